@@ -1,0 +1,43 @@
+* Bench crystal for vanxo: Butterworth-Van Dyke model of a 12.8 MHz AT-cut fundamental crystal.
+* Not part of the IP. XI is the crystal terminal; the other terminal returns to VSS on the board.
+*
+* Motional arm L1, C1, R1 and shunt C0, as the specification gives: C1 = 6 fF, C0 = 2.5 pF,
+* R1 = 50 ohm (low range) or 140 ohm (high range), passed as the parameter r1.
+*
+* Temperature drift of the series resonance (AT cut), from Gerber and Ballato, Precision Frequency
+* Control, vol. 2 (1985):
+*   fs(T) = fs0*(1 + A1*d + A2*d^2 + A3*d^3),  d = T - 25 C
+*   A3 = 108.6e-12 /K^3,  A2 = -0.45e-9 /K^2,  A1 = -5.08e-6 /K per degree of cut-angle offset.
+* The bench crystal has a cut-angle offset of +4 arcmin, so A1 = -5.08e-6*(4/60) = -3.3867e-7 /K.
+* L1 follows fs(T) at the simulator's temperature (temper), with C1 held.
+*
+* fs0 is set so that the crystal reads 12.800 MHz into the load CL_spec at 25 C:
+*   fs0 = 12.8 MHz / (1 + C1/(2*(C0 + CL_spec))).
+* CL_spec is the load that the sustaining circuit presents at mid-span (VCTRL = 0.7 V), typical
+* corner, 27 C, at its sustaining point (tools/xtal.py, sustain_ac). It is a constant of this file.
+*
+* The 0.5 pF of package and board stray at XI belongs to the circuit, not the crystal: it is a
+* separate instance (xtal_stray) so that measurements that remove the crystal keep it.
+
+.param xt_c1 = 6f
+.param xt_c0 = 2.5p
+.param xt_clspec = 7.0p
+.param xt_a1 = {-5.08e-6*4/60}
+.param xt_a2 = -0.45e-9
+.param xt_a3 = 108.6e-12
+.param xt_fs0 = {12.8e6/(1 + xt_c1/(2*(xt_c0 + xt_clspec)))}
+
+.subckt xtal XI XO r1=50
+.param d = {temper - 25}
+.param fs = {xt_fs0*(1 + xt_a1*d + xt_a2*d*d + xt_a3*d*d*d)}
+.param l1 = {1/((2*3.14159265358979*fs)**2*xt_c1)}
+Lm XI nm1 {l1}
+Cm nm1 nm2 {xt_c1}
+Rm nm2 XO {r1}
+C0 XI XO {xt_c0}
+.ends xtal
+
+* Package and board stray at XI, 0.5 pF to VSS: a board capacitance, not an IP device.
+.subckt xtal_stray XI VSS
+Cs XI VSS 0.5p
+.ends xtal_stray
