@@ -41,3 +41,17 @@ C0 XI XO {xt_c0}
 .subckt xtal_stray XI VSS
 Cs XI VSS 0.5p
 .ends xtal_stray
+
+* The same crystal with its motional arm pre-charged (R4): a source in series with the arm holds
+* vpre before t = 0 and steps to zero at t = 0, which leaves C1 charged vpre away from its
+* equilibrium, as a motional current of amplitude w*C1*vpre. A bench element only.
+.subckt xtal_pre XI XO r1=50 vpre=0
+.param d = {temper - 25}
+.param fs = {xt_fs0*(1 + xt_a1*d + xt_a2*d*d + xt_a3*d*d*d)}
+.param l1 = {1/((2*3.14159265358979*fs)**2*xt_c1)}
+Lm XI nm1 {l1}
+Cm nm1 nm2 {xt_c1}
+Vpre nm2 nm3 pwl(0 {vpre} 1p 0)
+Rm nm3 XO {r1}
+C0 XI XO {xt_c0}
+.ends xtal_pre

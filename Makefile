@@ -1,0 +1,31 @@
+# vanxo: make run (the whole circuit at typical), make test (the tests and the sign-off).
+# signoff (`signoff help`) is a tool the project needs; only its last line SIGNOFF PASS is signed off.
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: run test pytest signoff sustain decay clean
+
+# The whole macro oscillating in both ranges at the typical corner.
+run:
+	signoff sim signoff/vanxo.toml osc --corner tt
+
+# pytest (measurement code, the passive-crystal decay), then signoff run on each configuration.
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@cat signoff/pending
+	@for c in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+# One bench at one corner while designing: make sim BENCH=sustain_ac CORNER=tt
+BENCH ?= sustain_ac
+CORNER ?= tt
+sim:
+	signoff sim signoff/vanxo.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

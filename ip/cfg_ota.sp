@@ -1,0 +1,26 @@
+* cfg_ota: low-power two-stage Miller OTA for the compensation generator (cfg).
+* Ports: INP INN OUT VBP VDD VSS. VBP is the gate of a shared 1 uA pfet diode (W=4 L=4) in cfg:
+* cfg has ten OTAs, and the shared ota.sp (its own 1 uA diode and 1.5 uA stage 2, 3 uA each)
+* would take 30 uA of cfg's 35; sharing the diode and cutting the stages gives 0.75 uA each.
+* Stage 1: pfet lvt pair, input CM 0 to ~0.8 V at 1.62 V; nfet mirror load.
+* Stage 2: nfet common source, pfet current-source load (0.5 uA x nst); Miller Cc with nulling Rz.
+* Parameters: nst (stage-2 multiplier, 1 or 4), cs (side of the square MIM Cc in um, ~2 fF/um^2).
+* UGF = gm1/Cc, gm1 ~ 0.125u/(n*UT) ~ 3.7 uS: 5 pF (cs=50) -> 120 kHz; 10 pF (cs=71) -> 60 kHz.
+.subckt cfg_ota INP INN OUT VBP VDD VSS nst=1 cs=50
+* tail: 0.25 uA, a quarter of the 1 uA diode's W/L at the same L=4 so the ratio holds
+XMT  TAIL VBP  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* input pair: 0.125 uA each; W/L = 10/1 deep in weak inversion (low |VGS| for CM up to 0.8 V);
+* 10 um^2 each for an offset of a few mV
+XM1  D1   INN  TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2  O1   INP  TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* nfet mirror load: W/L = 1/2, long for gain, small so O1 stays light
+XM3  D1   D1   VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4  O1   D1   VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stage 2: 0.5 uA x nst = 4 x nst the load's 0.125 uA at the same VGS (no systematic offset)
+XM6  OUT  O1   VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m={nst} ad=1.16 as=1.16 pd=8.58 ps=8.58
+* stage 2 load: 0.5 uA x nst, half the diode's W at L=4
+XM7  OUT  VBP  VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m={nst} ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Miller Cc (MIM cs x cs um); Rz ~ 70 kohm ~ 1/gm6 at 0.5 uA moves the RHP zero out
+XCC  OUT  NZ   sky130_fd_pr__cap_mim_m3_1 w={cs} l={cs}
+XRZ  NZ   O1   VSS  sky130_fd_pr__res_high_po_0p35 l=60
+.ends cfg_ota

@@ -1,0 +1,37 @@
+* vanxo: the temperature-compensated 12.8 MHz crystal oscillator macro (top level, ports of the plan).
+* A level above the leaf blocks: it holds only their instances, the kit cells at its outputs and
+* estimated wire loads. See architecture.md for the block diagram.
+*
+* Not built yet: the clock-ready logic (rtl/clkready.sv). Until it exists CLK_OUT is CKRAW through a
+* kit buffer, READY is held low by a kit tie cell, and RST_N and RDY_SEL[3:0] are pins with no load.
+.subckt vanxo XI IREF RANGE TRIM_CAP0 TRIM_CAP1 TRIM_CAP2
++ TRIM_OFS0 TRIM_OFS1 TRIM_OFS2 TRIM_OFS3 TRIM_OFS4 TRIM_OFS5 TRIM_OFS6 TRIM_OFS7 TRIM_OFS8
++ TRIM_LIN0 TRIM_LIN1 TRIM_LIN2 TRIM_LIN3 TRIM_LIN4 TRIM_LIN5 TRIM_LIN6 TRIM_LIN7 TRIM_LIN8 TRIM_LIN9
++ TRIM_CUB0 TRIM_CUB1 TRIM_CUB2 TRIM_CUB3 TRIM_CUB4 TRIM_CUB5 TRIM_CUB6
++ TRIM_T00 TRIM_T01 TRIM_T02 TRIM_T03 TRIM_T04 TRIM_T05 TRIM_T06
++ RDY_SEL0 RDY_SEL1 RDY_SEL2 RDY_SEL3 RST_N CLK_OUT READY VDD VSS
+* sustaining circuit: Colpitts core, varcap, squarer
+Xxo XI IREF RANGE VCTRL TRIM_CAP0 TRIM_CAP1 TRIM_CAP2 CKRAW VBN VDD VSS xo
+* bias: 1 uA sinks mirrored from the core's IREF diode (VBN)
+Xbias VBN IB_TS IB_CFG0 IB_CFG1 VDD VSS bias
+* PTAT sensor and reference
+Xts VTS VREF IB_TS VDD VSS ts_ptat
+* compensation generator
+Xcfg VTS VREF VCTRL
++ TRIM_OFS0 TRIM_OFS1 TRIM_OFS2 TRIM_OFS3 TRIM_OFS4 TRIM_OFS5 TRIM_OFS6 TRIM_OFS7 TRIM_OFS8
++ TRIM_LIN0 TRIM_LIN1 TRIM_LIN2 TRIM_LIN3 TRIM_LIN4 TRIM_LIN5 TRIM_LIN6 TRIM_LIN7 TRIM_LIN8 TRIM_LIN9
++ TRIM_CUB0 TRIM_CUB1 TRIM_CUB2 TRIM_CUB3 TRIM_CUB4 TRIM_CUB5 TRIM_CUB6
++ TRIM_T00 TRIM_T01 TRIM_T02 TRIM_T03 TRIM_T04 TRIM_T05 TRIM_T06
++ IB_CFG0 IB_CFG1 VDD VSS cfg
+* CLK_OUT: kit buffer on CKRAW (the clock-ready gate will sit before it)
+Xbuf CKRAW VSS VSS VDD VDD CLK_OUT sky130_fd_sc_hd__buf_2
+* READY: not built; held low by a kit tie cell
+Xtie VSS VSS VDD VDD tie_hi READY sky130_fd_sc_hd__conb_1
+* estimated wire loads (routing between blocks, about 0.1 fF/um): VCTRL ~300 um, VTS and VREF ~200 um,
+* CKRAW ~100 um, VBN ~200 um
+Cw_vctrl VCTRL VSS 30f
+Cw_vts VTS VSS 20f
+Cw_vref VREF VSS 20f
+Cw_ckraw CKRAW VSS 10f
+Cw_vbn VBN VSS 20f
+.ends vanxo

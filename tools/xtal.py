@@ -1,0 +1,147 @@
+"""Crystal-terminal measurements of vanxo (architecture.md, "Crystal, frequency and the control span").
+
+The sustaining circuit is simulated with the crystal's L1, C1, R1 and C0 removed and the 0.5 pF stray
+left in place (R3). A 1 A AC current is injected at XI, so Zc = V(XI).
+
+    Rn  = -Re(Zc || 1/(j w C0))        start-up negative resistance, crystal's C0 put back
+    CL  = -1 / (w Im Zc)               load capacitance that the circuit presents to the crystal
+    f   = fs * (1 + C1 / (2 (C0 + CL)))  pulling equation
+    span = (max f - min f) / 12.8 MHz over the control span, in ppm
+    supply shift = max over VDD of abs(f(VDD) - f(1.80 V)), in ppm (R5)
+
+Frequency is taken at the sustaining point (R2): the bench's IREF is scaled by k until Rn(k) = R1
+of the range; `sustain_scale` finds k on a grid of simulated points and refines it.
+
+Every reader raises ValueError with a plain message on a missing, empty or garbled input.
+"""
+import math
+import os
+
+import numpy as np
+
+F_NOM = 12.8e6      # Hz, the product's frequency
+C1 = 6e-15          # F, motional capacitance of the bench crystal
+C0 = 2.5e-12        # F, shunt capacitance of the bench crystal
+
+
+def omega(f):
+    return 2.0 * math.pi * f
+
+
+def read_ac(path, columns=3):
+    """Read an ngspice `wrdata` file of one complex vector: rows of (x, re, im).
+
+    Returns an array of shape (rows, columns). Raises ValueError if the file is missing, empty,
+    or has a line that is not `columns` numbers.
+    """
+    if not os.path.isfile(path):
+        raise ValueError(f"AC file {path} is missing")
+    rows = []
+    with open(path) as fh:
+        for n, line in enumerate(fh, 1):
+            s = line.strip()
+            if not s:
+                continue
+            parts = s.split()
+            if len(parts) != columns:
+                raise ValueError(f"AC file {path} line {n}: expected {columns} numbers, got {s!r}")
+            try:
+                vals = [float(p) for p in parts]
+            except ValueError:
+                raise ValueError(f"AC file {path} line {n}: not numbers: {s!r}") from None
+            if not all(math.isfinite(v) for v in vals):
+                raise ValueError(f"AC file {path} line {n}: not finite: {s!r}")
+            rows.append(vals)
+    if not rows:
+        raise ValueError(f"AC file {path} is empty")
+    return np.array(rows)
+
+
+def zc_rows(path):
+    """Zc = V(XI) for 1 A injected, one complex value per row of a wrdata file; returns (f, Zc)."""
+    a = read_ac(path)
+    return a[:, 0], a[:, 1] + 1j * a[:, 2]
+
+
+def rn(zc, f, c0=C0):
+    """Start-up negative resistance: -Re(Zc || 1/(j w C0)). Positive means the circuit can start."""
+    zc = np.asarray(zc, dtype=complex)
+    y = 1.0 / zc + 1j * omega(np.asarray(f)) * c0
+    return -np.real(1.0 / y)
+
+
+def cl(zc, f):
+    """Load capacitance presented at the crystal terminals: -1/(w Im Zc)."""
+    zc = np.asarray(zc, dtype=complex)
+    im = np.imag(zc)
+    if np.any(im >= 0):
+        raise ValueError("Zc is not capacitive (Im Zc >= 0): no load capacitance")
+    return -1.0 / (omega(np.asarray(f)) * im)
+
+
+def pulled(fs, cload, c1=C1, c0=C0):
+    """Pulling equation: frequency of the crystal into the load cload."""
+    return fs * (1.0 + c1 / (2.0 * (c0 + np.asarray(cload))))
+
+
+def ppm(f, fref=F_NOM):
+    return (np.asarray(f) - fref) / fref * 1e6
+
+
+def span_ppm(freqs, fref=F_NOM):
+    """Pulling span: max f - min f, in ppm of fref."""
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.size < 2:
+        raise ValueError("a span needs at least two frequencies")
+    return (freqs.max() - freqs.min()) / fref * 1e6
+
+
+def worst_min(values):
+    """The least of several figures (Rn over the control span, span over the two ranges)."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values to pick a worst from")
+    return min(values)
+
+
+def supply_shift_ppm(f_by_vdd, vnom=1.80):
+    """R5: largest abs(f(VDD) - f(vnom)) in ppm of f(vnom); f_by_vdd maps VDD to frequency."""
+    if vnom not in f_by_vdd:
+        raise ValueError(f"no frequency at the nominal supply {vnom} V")
+    f0 = f_by_vdd[vnom]
+    others = [v for v in f_by_vdd if v != vnom]
+    if not others:
+        raise ValueError("a supply shift needs a frequency away from the nominal supply")
+    return max(abs(f_by_vdd[v] - f0) / f0 * 1e6 for v in others)
+
+
+def sustain_scale(scales, rns, r1):
+    """Sustaining point (R2): the IREF scale k at which Rn(k) = r1.
+
+    scales: increasing IREF scales of a grid; rns: Rn at each. Rn rises with k near the crossing.
+    Returns k, interpolated as a power law (log Rn linear in log k, exact for gm proportional to
+    k or to sqrt(k)) between the two grid points that bracket r1, the first crossing from below;
+    linearly where an end is not positive. Raises ValueError if r1 is not bracketed.
+    """
+    k = np.asarray(scales, dtype=float)
+    r = np.asarray(rns, dtype=float)
+    if k.size != r.size or k.size < 2:
+        raise ValueError("sustain_scale needs equal grids of at least two points")
+    if np.any(np.diff(k) <= 0):
+        raise ValueError("scales must increase")
+    for i in range(k.size - 1):
+        if r[i] <= r1 <= r[i + 1]:
+            if r[i + 1] == r[i]:
+                return k[i]
+            if r[i] > 0:
+                t = math.log(r1 / r[i]) / math.log(r[i + 1] / r[i])
+                return float(math.exp(math.log(k[i]) + t * math.log(k[i + 1] / k[i])))
+            t = (r1 - r[i]) / (r[i + 1] - r[i])
+            return float(k[i] + t * (k[i + 1] - k[i]))
+    raise ValueError(f"Rn does not cross {r1} ohm over IREF scales {k[0]:g}..{k[-1]:g}")
+
+
+def interp_at(scales, values, k):
+    """A quantity (CL) at the IREF scale k, log-linear in k between grid points."""
+    s = np.log(np.asarray(scales, dtype=float))
+    return float(np.interp(math.log(k), s, np.asarray(values, dtype=float)))
