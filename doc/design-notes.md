@@ -45,3 +45,16 @@ current to a node held at VREF and split it there with low-threshold followers.
 ## cfg: constant floor on I+ and I- (paper, open)
 A floor If added to each half leaves 3·If·x·|x| in the cube, about 1.5 % of the cube at full scale,
 which no trim removes; kept to about 4 nA (0.75 %) and left to the trim search to judge.
+
+## ota: input pair starved at ss with a 0.8 V common mode (schematic, build/dev/ota_ac.sp at ss)
+Seen: with standard pfet_01v8 inputs at 1.62 V, -40 C, |VGS| plus the tail's headroom passed the
+supply; the tail starved (2.3 uA) and the unity-gain frequency fell to 3.5 kHz. Fix: pfet_01v8_lvt
+input pair, W/L 10/1, deep in weak inversion: 76 dB and about 0.9 MHz up to 0.9 V common mode
+(measured with the earlier Rz of l = 20).
+
+## ota: phase margin at ff with 2 pF (schematic, build/dev/ota_ac.sp at ff)
+Seen: Rz of about 65 kohm (1.6/gm2) gave 56 degrees; the second pole sits near 3 MHz since gm2 is
+about 40 uS at 1.5 uA. Fix: Rz about 128 kohm (3/gm2), a left-half-plane zero near p2: 61 degrees.
+Figures with the final Rz, unity-gain buffer, 2 pF, 0.5 V common mode: tt 74.4 dB, 0.89 MHz,
+66.5 deg, 2.98 uA; ss 74.5 dB, 0.92 MHz, 71.9 deg; ff 73.8 dB, 0.91 MHz, 60.6 deg (design deck, not a
+signed bench; input range not rerun with the final Rz; mismatch offset not run).
