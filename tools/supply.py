@@ -63,7 +63,7 @@ def macro_vctrl(d):
         fh.write(r.stdout + r.stderr)
     if r.returncode != 0:
         raise RuntimeError(f"supply: ngspice failed on the macro ({r.returncode}); see supply_dc.log")
-    if "Transient op" in r.stdout + r.stderr or "transient op" in (r.stdout + r.stderr).lower():
+    if "transient op" in (r.stdout + r.stderr).lower():
         raise RuntimeError("supply: an operating point fell back to a transient op; see supply_dc.log")
     vals = [float(x) for x in re.findall(r"^VCTRL ([-0-9.eE+]+)\s*$", r.stdout, re.M)]
     if len(vals) != len(order):
@@ -83,11 +83,7 @@ def main():
     shifts = {}
     for rng in ("low", "high"):
         for code in OFS_CODES:
-            f_by_vdd = {}
-            for vdd in VDDS:
-                idx = [i for i, t in enumerate(tags) if t == (rng, vdd, code)]
-                c, _ = xoac.sustaining_cl([pts[i] for i in idx], rn[idx], cl[idx], rng)
-                f_by_vdd[vdd] = float(xtal.pulled(xtal.F_NOM, c))
+            f_by_vdd = {vdd: xoac.at_sustain(pts, tags, rn, cl, (rng, vdd, code), rng)[1] for vdd in VDDS}
             shifts[(rng, code)] = xtal.supply_shift_ppm(f_by_vdd)
     worst = max(shifts, key=shifts.get)
     dv = max(abs(vc[(r, v, c)] - vc[(r, 1.80, c)]) for (r, v, c) in vc)

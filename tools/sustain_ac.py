@@ -41,10 +41,9 @@ def main():
         figs[f"rn_{rng}_ohm"] = xtal.worst_min(rn[i] for i, t in enumerate(tags) if t[:2] == ("rn", rng))
         fs, cls = [], []
         for vc in VC_SPAN:
-            idx = [i for i, t in enumerate(tags) if t == ("span", rng, vc)]
-            c, k = xoac.sustaining_cl([pts[i] for i in idx], rn[idx], cl[idx], rng)
+            c, f, k = xoac.at_sustain(pts, tags, rn, cl, ("span", rng, vc), rng)
             cls.append(c)
-            fs.append(float(xtal.pulled(xtal.F_NOM, c)))
+            fs.append(f)
             if abs(vc - 0.7) < 1e-9:
                 figs[f"cl_mid_{rng}_pf"] = c * 1e12
                 figs[f"k_mid_{rng}"] = k

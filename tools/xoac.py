@@ -106,3 +106,10 @@ def sustaining_cl(points, rn, cl, rng):
     ks = [p["k"] for p in points]
     k = xtal.sustain_scale(ks, rn, R1[rng])
     return xtal.interp_at(ks, cl, k), k
+
+
+def at_sustain(pts, tags, rn, cl, tag, rng):
+    """CL, f and k at the sustaining point of the search whose points carry the given tag."""
+    idx = [i for i, t in enumerate(tags) if t == tag]
+    c, k = sustaining_cl([pts[i] for i in idx], rn[idx], cl[idx], rng)
+    return c, float(xtal.pulled(xtal.F_NOM, c)), k

@@ -10,7 +10,8 @@ left in place (R3). A 1 A AC current is injected at XI, so Zc = V(XI).
     supply shift = max over VDD of abs(f(VDD) - f(1.80 V)), in ppm (R5)
 
 Frequency is taken at the sustaining point (R2): the bench's IREF is scaled by k until Rn(k) = R1
-of the range; `sustain_scale` finds k on a grid of simulated points and refines it.
+of the range; `sustain_scale` finds k on a grid of simulated points, interpolating between the two
+that bracket R1 (no further simulation refines it).
 
 Every reader raises ValueError with a plain message on a missing, empty or garbled input.
 """
