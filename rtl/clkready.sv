@@ -1,0 +1,46 @@
+// Clock-ready gate
+module clkready (
+    input  logic       CKRAW,
+    input  logic       RST_N,
+    input  logic [3:0] RDY_SEL,
+    output logic       CLK_OUT,
+    output logic       READY
+);
+
+  // Release synchroniser
+  logic [1:0] sync;
+  always_ff @(posedge CKRAW or negedge RST_N)
+    if (!RST_N) sync <= 2'b00;
+    else        sync <= {sync[0], 1'b1};
+
+  wire running = sync[1];
+
+  // Cycle count: bit RDY_SEL+4 sets after 2^(RDY_SEL+4) cycles
+  logic [19:0] count;
+  logic        enable;
+  wire  [19:0] count_next = count + 20'd1;
+  wire  [4:0]  done_bit   = {1'b0, RDY_SEL} + 5'd4;
+
+  always_ff @(posedge CKRAW or negedge RST_N)
+    if (!RST_N)                 count <= '0;
+    else if (running && !enable) count <= count_next;
+
+  always_ff @(posedge CKRAW or negedge RST_N)
+    if (!RST_N)                 enable <= 1'b0;
+    else if (running && !enable) enable <= count_next[done_bit];
+
+  // Gate latch, open while CKRAW is low
+  // The clear keeps it known when CKRAW is stopped high.
+  logic gate;
+  always_latch
+    if (!RST_N)      gate <= 1'b0;
+    else if (!CKRAW) gate <= enable;
+
+  assign CLK_OUT = CKRAW & gate;
+
+  // Ready at the first gated edge
+  always_ff @(posedge CKRAW or negedge RST_N)
+    if (!RST_N) READY <= 1'b0;
+    else        READY <= gate;
+
+endmodule
