@@ -201,26 +201,30 @@ module vanxo_model (
   // The envelope grows as exp(t/tau) from power-up and is held at amp_ss by the AGC; CKRAW
   // toggles once it passes the squarer's threshold, and rests low before.
   initial begin
-    real t_ns, period_ns, tau_ns;
+    real t_ns, period_ns, tau_ns, amp_start, amp_sq, amp_ss, duty;
     CKRAW    = 1'b0;
     ENVELOPE = 0.0;
     wait (loaded);
-    tau_ns = tau_s(RANGE) * 1e9;
+    amp_start = p("amp_start");
+    amp_sq    = p("amp_sq");
+    amp_ss    = p("amp_ss");
+    duty      = p("duty");
+    tau_ns    = tau_s(RANGE) * 1e9;
     if (tau_ns < 0) begin
       $display("vanxo_model: Rn <= R1 in this range, the crystal does not start");
     end else begin
-      $display("vanxo_model: start-up tau = %0.2f us, CKRAW from %0.2f us", tau_ns * 1e-3,
+      $display("vanxo_model: start-up tau %0.2f us, CKRAW from %0.2f us", tau_ns * 1e-3,
                t_start_s(RANGE) * 1e6);
       forever begin
         period_ns = 1e9 / FREQ_HZ;
         t_ns = $realtime;
-        ENVELOPE = p("amp_start") * $exp(t_ns / tau_ns);
-        if (ENVELOPE > p("amp_ss")) ENVELOPE = p("amp_ss");
-        if (ENVELOPE >= p("amp_sq")) begin
+        ENVELOPE = amp_start * $exp(t_ns / tau_ns);
+        if (ENVELOPE > amp_ss) ENVELOPE = amp_ss;
+        if (ENVELOPE >= amp_sq) begin
           CKRAW = 1'b1;
-          #(period_ns * p("duty"));
+          #(period_ns * duty);
           CKRAW = 1'b0;
-          #(period_ns * (1 - p("duty")));
+          #(period_ns * (1 - duty));
         end else begin
           #(period_ns);
         end

@@ -1,4 +1,5 @@
 // Clock-ready gate
+`timescale 1ns / 1ps
 module clkready (
     input  logic       CKRAW,
     input  logic       RST_N,

@@ -1,0 +1,159 @@
+// Clock-ready reset test
+`timescale 1ns / 1fs
+
+module logic_reset;
+
+  localparam real HALF = 39.0625;  // 12.8 MHz
+
+  // Three copies: CKRAW stopped high, stopped low, toggling
+  logic       phase = 1'b1;
+  logic [2:0] running = 3'b100;
+  logic [2:0] rest = 3'b001;
+  logic [2:0] ckraw;
+  logic       rst_n = 1'b1;
+  logic [3:0] rdy_sel = 4'd0;
+  logic [2:0] clk_out, ready;
+
+  always #(HALF) phase = ~phase;
+
+  for (genvar i = 0; i < 3; i++) begin : copy
+    assign ckraw[i] = running[i] ? phase : rest[i];
+    clkready dut (
+        .CKRAW  (ckraw[i]),
+        .RST_N  (rst_n),
+        .RDY_SEL(rdy_sel),
+        .CLK_OUT(clk_out[i]),
+        .READY  (ready[i])
+    );
+  end
+
+  // Unknown outputs after the first reset assertion
+  // Sampled every 0.5 ns and at every change, so a zero-width x is counted too. $isunknown
+  // takes each vector alone: Icarus 13 reads a concatenation of known bits as unknown.
+  bit armed = 0;
+  int unknowns = 0;
+  int samples = 0;
+  always @(negedge rst_n) armed = 1;
+
+  always #0.5
+    if (armed) begin
+      samples++;
+      if ($isunknown(clk_out) || $isunknown(ready)) begin
+        unknowns++;
+        if (unknowns <= 10)
+          $display("unknown at %0.1f ns: CLK_OUT %b READY %b CKRAW %b RST_N %b", $realtime,
+                   clk_out, ready, ckraw, rst_n);
+      end
+    end
+
+  always @(clk_out or ready)
+    if (armed && ($isunknown(clk_out) || $isunknown(ready))) begin
+      unknowns++;
+      if (unknowns <= 10)
+        $display("unknown at %0.1f ns: CLK_OUT %b READY %b CKRAW %b RST_N %b", $realtime, clk_out,
+                 ready, ckraw, rst_n);
+    end
+
+  // Start stopped clocks without an edge
+  task automatic start_all();
+    @(posedge phase);
+    running[0] = 1'b1;
+    @(negedge phase);
+    running[1] = 1'b1;
+  endtask
+
+  // Stop copy 0 high and copy 1 low, in a high phase
+  task automatic stop_two();
+    @(posedge phase);
+    #(HALF / 2);
+    rest[0] = 1'b1;
+    running[0] = 1'b0;
+    @(negedge phase);
+    rest[1] = 1'b0;
+    running[1] = 1'b0;
+  endtask
+
+  // Value checks beside the count of unknowns
+  int failures = 0;
+  task automatic expect_state(input logic [2:0] want, input string when);
+    if (clk_out !== 3'b000 || ready !== want) begin
+      failures++;
+      $display("FAIL %0s: CLK_OUT %b READY %b", when, clk_out, ready);
+    end
+  endtask
+
+  initial begin
+    // Power-up unknown, CKRAW stopped high (0), low (1), toggling (2)
+    #20;
+    $display("reset asserted at 20 ns, in a high phase of the toggling CKRAW");
+    rst_n = 1'b0;
+    #2000;
+    expect_state(3'b000, "in reset");
+    $display("CKRAW of copy 1 unknown for 200 ns, in reset");
+    rest[1] = 1'bx;
+    #200;
+    rest[1] = 1'b0;
+    #200;
+
+    // Release, run to READY
+    start_all();
+    @(negedge phase);
+    #(HALF / 2);
+    rst_n = 1'b1;
+    $display("released at %0.1f ns, RDY_SEL 0", $realtime);
+    repeat (30) @(posedge phase);
+    #1;
+    if (ready !== 3'b111) begin
+      failures++;
+      $display("FAIL READY not high in all copies: %b", ready);
+    end
+
+    // Reset in a high phase with copy 0 stopped high
+    stop_two();
+    @(posedge phase);
+    #(HALF / 2);
+    $display("reset at %0.1f ns: copy 0 stopped high, copy 1 stopped low, copy 2 high", $realtime);
+    rst_n = 1'b0;
+    #1000;
+    expect_state(3'b000, "after reset with stopped clocks");
+
+    // Release with the clocks stopped
+    rst_n = 1'b1;
+    $display("released at %0.1f ns with copies 0 and 1 stopped", $realtime);
+    #1000;
+    expect_state(3'b000, "released with stopped clocks");
+    rdy_sel = 4'd1;
+    start_all();
+    repeat (60) @(posedge phase);
+    #1;
+    if (ready !== 3'b111) begin
+      failures++;
+      $display("FAIL READY not high in all copies: %b", ready);
+    end
+
+    // Reset in a low phase, then release while toggling
+    @(negedge phase);
+    #(HALF / 2);
+    rst_n = 1'b0;
+    $display("reset at %0.1f ns in a low phase", $realtime);
+    #500;
+    expect_state(3'b000, "after reset in a low phase");
+    @(posedge phase);
+    #(HALF / 3);
+    rst_n = 1'b1;
+    $display("released at %0.1f ns in a high phase", $realtime);
+    repeat (60) @(posedge phase);
+    #10;
+
+    #1;
+    if (ready !== 3'b111) begin
+      failures++;
+      $display("FAIL READY not high after the last release: %b", ready);
+    end
+    $display("samples %0d", samples);
+    $display("failed checks: %0d", failures);
+    $display("unknown samples: %0d", unknowns);
+    $finish;
+  end
+
+endmodule
