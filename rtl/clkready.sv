@@ -31,11 +31,22 @@ module clkready (
     else if (running && !enable) enable <= count_next[done_bit];
 
   // Gate latch, open while CKRAW is low
-  // The clear keeps it known when CKRAW is stopped high.
+  // The clear keeps it known when CKRAW is stopped high. Synthesis folds the clear of an
+  // inferred latch into its enable, which gates CKRAW with RST_N; the kit's latch with a
+  // reset pin keeps the clear off the clock.
   logic gate;
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlrtn_1 gate_latch (
+      .D      (enable),
+      .GATE_N (CKRAW),
+      .RESET_B(RST_N),
+      .Q      (gate)
+  );
+`else
   always_latch
     if (!RST_N)      gate <= 1'b0;
     else if (!CKRAW) gate <= enable;
+`endif
 
   assign CLK_OUT = CKRAW & gate;
 
