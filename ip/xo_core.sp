@@ -16,7 +16,9 @@
 * gm ~ 3.5 mS; L = 1 keeps gds (a loss at XS) small against 0.1*w*CB = 48 uS.
 XM1 VDD XI XS XS sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=36 as=36 pd=288 ps=288
 * p-well to deep n-well junction of M1's isolated well (about 30 x 20 um), a load at XS.
-XDW XS VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=600 perim=100
+* Its capacitance only (0.19 pF at 1.2 V reverse, from the kit's pw2dn model by AC): that model's
+* DC current is discontinuous in ngspice and gave false operating points (doc/design-notes.md).
+CDW XS VDD 0.19p
 
 * ---- feedback capacitors (cap_mim_m3_1, 2.0 fF/um^2)
 * CA ~ 12 pF: two 55 x 55 um plates.

@@ -47,9 +47,12 @@ def test_rn_and_f_of_known_rc_network(tmp_path):
     assert got == pytest.approx(want_rn, rel=1e-3)
     assert got > 0                      # a swapped sign would read negative
     assert 80 < got < 160               # 117 ohm: a factor of 2 either way falls outside
-    want_cl = -1 / (W * np.imag(z))
+    zp = 1 / (1 / z + 1j * W * 2.5e-12)
+    want_cl = -1 / (W * np.imag(zp)) - 2.5e-12
     c = xtal.cl(zc, f)[0]
     assert c == pytest.approx(want_cl, rel=1e-3)
+    # -1/(w Im Zc) without C0 put back reads a different load here (R13)
+    assert abs(-1 / (W * np.imag(z)) - want_cl) > 0.01e-12
     fx = float(xtal.pulled(12.79e6, c))
     want_f = 12.79e6 * (1 + 6e-15 / (2 * (2.5e-12 + want_cl)))
     assert fx == pytest.approx(want_f, rel=1e-9)

@@ -74,17 +74,14 @@ def macro_vctrl(d):
 def main():
     d = os.environ.get("SIGNOFF_DIR", ".")
     vc = macro_vctrl(d)
-    pts, tags = [], []
-    for (rng, vdd, code), v in vc.items():
-        for p in xoac.sustaining_points(rng, vdd, MID["cap_code"], v):
-            pts.append(p)
-            tags.append((rng, vdd, code))
-    rn, cl = xoac.run(pts, "supply_ac")
+    keys = list(vc)
+    bases = [dict(rng=rng, vdd=vdd, tc=MID["cap_code"], vctrl=vc[(rng, vdd, code)]) for rng, vdd, code in keys]
+    res = xoac.sustaining(bases, "supply_ac")
+    f = {key: r[1] for key, r in zip(keys, res)}
     shifts = {}
     for rng in ("low", "high"):
         for code in OFS_CODES:
-            f_by_vdd = {vdd: xoac.at_sustain(pts, tags, rn, cl, (rng, vdd, code), rng)[1] for vdd in VDDS}
-            shifts[(rng, code)] = xtal.supply_shift_ppm(f_by_vdd)
+            shifts[(rng, code)] = xtal.supply_shift_ppm({vdd: f[(rng, vdd, code)] for vdd in VDDS})
     worst = max(shifts, key=shifts.get)
     dv = max(abs(vc[(r, v, c)] - vc[(r, 1.80, c)]) for (r, v, c) in vc)
     print(f"shift_ppm = {shifts[worst]:.6g}")

@@ -18,7 +18,7 @@ import xtal  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 IREF = 5e-6
 R1 = {"low": 50.0, "high": 140.0}
-SCALES = list(np.geomspace(0.01, 1.0, 40))
+COARSE = list(np.geomspace(1e-3, 1.0, 13))
 
 
 def header_lines(title):
@@ -96,20 +96,45 @@ def run(points, name):
     return xtal.rn(zc, f), xtal.cl(zc, f)
 
 
-def sustaining_points(rng, vdd, tc, vctrl):
-    """The grid of IREF scales for one sustaining-point search."""
-    return [dict(rng=rng, vdd=vdd, tc=tc, vctrl=vctrl, k=k) for k in SCALES]
+def sustaining(bases, name):
+    """CL, f and k at the sustaining point (Rn = R1 of the range) of each base point (R2, R18).
+
+    bases: dicts with keys rng, vdd, tc, vctrl. Two ngspice runs: a coarse grid of IREF scales,
+    then three scales inside the bracket of each search; the merged grid is interpolated.
+    Raises ValueError when a search does not bracket R1.
+    """
+    coarse = [dict(b, k=k) for b in bases for k in COARSE]
+    rn1, cl1 = run(coarse, f"{name}_coarse")
+    n = len(COARSE)
+    fine = []
+    for j, b in enumerate(bases):
+        r = rn1[j * n:(j + 1) * n]
+        i = bracket(r, R1[b["rng"]])
+        if i is None:
+            raise ValueError(f"Rn does not cross {R1[b['rng']]} ohm over IREF scales "
+                             f"{COARSE[0]:g}..{COARSE[-1]:g} at {describe(b)}")
+        fine += [dict(b, k=k) for k in np.geomspace(COARSE[i], COARSE[i + 1], 5)[1:-1]]
+    rn2, cl2 = run(fine, f"{name}_fine")
+    out = []
+    for j, b in enumerate(bases):
+        ks = list(COARSE) + [p["k"] for p in fine[3 * j:3 * j + 3]]
+        rs = list(rn1[j * n:(j + 1) * n]) + list(rn2[3 * j:3 * j + 3])
+        cs = list(cl1[j * n:(j + 1) * n]) + list(cl2[3 * j:3 * j + 3])
+        order = np.argsort(ks)
+        ks, rs, cs = (np.asarray(v)[order] for v in (ks, rs, cs))
+        k = xtal.sustain_scale(ks, rs, R1[b["rng"]])
+        c = xtal.interp_at(ks, cs, k)
+        out.append((c, float(xtal.pulled(xtal.F_NOM, c)), k))
+    return out
 
 
-def sustaining_cl(points, rn, cl, rng):
-    """CL at Rn = R1 of the range, from the results of sustaining_points (same order)."""
-    ks = [p["k"] for p in points]
-    k = xtal.sustain_scale(ks, rn, R1[rng])
-    return xtal.interp_at(ks, cl, k), k
+def bracket(rns, r1):
+    """Index i of the first grid interval with Rn[i] <= r1 <= Rn[i+1], or None."""
+    for i in range(len(rns) - 1):
+        if rns[i] <= r1 <= rns[i + 1]:
+            return i
+    return None
 
 
-def at_sustain(pts, tags, rn, cl, tag, rng):
-    """CL, f and k at the sustaining point of the search whose points carry the given tag."""
-    idx = [i for i, t in enumerate(tags) if t == tag]
-    c, k = sustaining_cl([pts[i] for i in idx], rn[idx], cl[idx], rng)
-    return c, float(xtal.pulled(xtal.F_NOM, c)), k
+def describe(b):
+    return f"range {b['rng']}, VDD {b['vdd']} V, TRIM_CAP {b['tc']}, VCTRL {b['vctrl']} V"

@@ -4,14 +4,14 @@ The sustaining circuit is simulated with the crystal's L1, C1, R1 and C0 removed
 left in place (R3). A 1 A AC current is injected at XI, so Zc = V(XI).
 
     Rn  = -Re(Zc || 1/(j w C0))        start-up negative resistance, crystal's C0 put back
-    CL  = -1 / (w Im Zc)               load capacitance that the circuit presents to the crystal
+    CL  = -1 / (w Im Zp) - C0          load capacitance beside C0, Zp = Zc || 1/(j w C0)
     f   = fs * (1 + C1 / (2 (C0 + CL)))  pulling equation
     span = (max f - min f) / 12.8 MHz over the control span, in ppm
     supply shift = max over VDD of abs(f(VDD) - f(1.80 V)), in ppm (R5)
 
 Frequency is taken at the sustaining point (R2): the bench's IREF is scaled by k until Rn(k) = R1
 of the range; `sustain_scale` finds k on a grid of simulated points, interpolating between the two
-that bracket R1 (no further simulation refines it).
+that bracket R1 (tools/xoac.py simulates a coarse grid, then three points inside the bracket).
 
 Every reader raises ValueError with a plain message on a missing, empty or garbled input.
 """
@@ -71,13 +71,18 @@ def rn(zc, f, c0=C0):
     return -np.real(1.0 / y)
 
 
-def cl(zc, f):
-    """Load capacitance presented at the crystal terminals: -1/(w Im Zc)."""
+def cl(zc, f, c0=C0):
+    """Load capacitance that the motional arm sees beside C0: -1/(w Im Zp) - C0, Zp = Zc || C0.
+
+    Exact where Re Zp is not zero; -1/(w Im Zc) alone reads several ppm off there (R13).
+    """
     zc = np.asarray(zc, dtype=complex)
-    im = np.imag(zc)
+    w = omega(np.asarray(f))
+    zp = 1.0 / (1.0 / zc + 1j * w * c0)
+    im = np.imag(zp)
     if np.any(im >= 0):
-        raise ValueError("Zc is not capacitive (Im Zc >= 0): no load capacitance")
-    return -1.0 / (omega(np.asarray(f)) * im)
+        raise ValueError("Zp is not capacitive (Im Zp >= 0): no load capacitance")
+    return -1.0 / (w * im) - c0
 
 
 def pulled(fs, cload, c1=C1, c0=C0):

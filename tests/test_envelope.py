@@ -1,0 +1,78 @@
+"""Tests of tools/envelope.py: known growth, both signs, absolute amplitude, duty, bad files."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "tools"))
+import envelope  # noqa: E402
+
+F = 12.8e6
+
+
+def ringing(sigma, amplitude=1e-4, cycles=300, offset_ppm=330.0, seed=1):
+    """A sine a little off 12.8 MHz whose envelope grows at sigma /s, on uneven time steps."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.5, 1.5, cycles * 200) / (F * 200)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t <= cycles / F]
+    if t[-1] < cycles / F:
+        t = np.append(t, cycles / F)
+    f = F * (1 + offset_ppm * 1e-6)
+    return t, amplitude * np.exp(sigma * t) * np.sin(2 * math.pi * f * t + 0.7)
+
+
+@pytest.mark.parametrize("sigma", [4000.0, -1000.0])
+def test_envelope_ratio_known_growth_and_decay(sigma):
+    t, y = ringing(sigma)
+    got = envelope.envelope_ratio(t, y, early=40, late=280)
+    want = math.exp(sigma * 240 / F)
+    # read to 0.1 % (the plan), here within 0.05 % with the frequency 330 ppm off
+    assert got == pytest.approx(want, rel=5e-4)
+    # a swapped sign of sigma would give the inverse, at least 1.5 % away
+    assert abs(got - 1 / want) > 0.01
+
+
+def test_cycle_amplitude_is_the_peak_amplitude():
+    t, y = ringing(0.0, amplitude=2.5e-4)
+    _, amps = envelope.cycle_amplitudes(t, y)
+    assert len(amps) == 300
+    assert amps.mean() == pytest.approx(2.5e-4, rel=1e-3)
+
+
+def test_windows_too_close_or_outside_fail():
+    t, y = ringing(0.0)
+    with pytest.raises(ValueError, match="150 cycles"):
+        envelope.envelope_ratio(t, y, early=100, late=200)
+    with pytest.raises(ValueError, match="outside"):
+        envelope.envelope_ratio(t, y, early=40, late=290)
+
+
+def test_duty_of_a_known_square_wave():
+    t = np.linspace(0, 20 / F, 20 * 400 + 1)
+    phase = (t * F) % 1.0
+    y = np.where(phase < 0.4, 1.8, 0.0)
+    assert envelope.duty(t, y, 0.9, 0.0, 20 / F) == pytest.approx(0.40, abs=2e-3)
+    assert envelope.duty(t, 1.8 - y, 0.9, 0.0, 20 / F) == pytest.approx(0.60, abs=2e-3)
+
+
+def test_missing_empty_garbled_files_fail(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        envelope.read_columns(str(tmp_path / "nope.txt"), 2)
+    e = tmp_path / "empty.txt"
+    e.write_text("\n")
+    with pytest.raises(ValueError, match="empty"):
+        envelope.read_columns(str(e), 2)
+    g = tmp_path / "garbled.txt"
+    g.write_text("0 1 0 2\n1e-9 1 1e-9\n")
+    with pytest.raises(ValueError, match="expected 4"):
+        envelope.read_columns(str(g), 2)
+    g.write_text("0 1 0 2\n1e-9 x 1e-9 2\n")
+    with pytest.raises(ValueError, match="not numbers"):
+        envelope.read_columns(str(g), 2)
+    g.write_text("0 1 0 2\n0 1 0 2\n")
+    with pytest.raises(ValueError, match="does not increase"):
+        envelope.read_columns(str(g), 2)

@@ -1,0 +1,93 @@
+"""Envelope of a transient oscillation by per-cycle demodulation."""
+import math
+import os
+
+import numpy as np
+
+F_NOM = 12.8e6
+
+
+def read_columns(path, columns):
+    """An ngspice `wrdata` file of `columns` vectors: rows of (t, y1, t, y2, ...); returns t, [y...]."""
+    if not os.path.isfile(path):
+        raise ValueError(f"transient file {path} is missing")
+    rows = []
+    with open(path) as fh:
+        for n, line in enumerate(fh, 1):
+            s = line.split()
+            if not s:
+                continue
+            if len(s) != 2 * columns:
+                raise ValueError(f"transient file {path} line {n}: expected {2 * columns} numbers, got {len(s)}")
+            try:
+                vals = [float(x) for x in s]
+            except ValueError:
+                raise ValueError(f"transient file {path} line {n}: not numbers") from None
+            if not all(math.isfinite(v) for v in vals):
+                raise ValueError(f"transient file {path} line {n}: not finite")
+            rows.append(vals)
+    if len(rows) < 2:
+        raise ValueError(f"transient file {path} is empty")
+    a = np.array(rows)
+    t = a[:, 0]
+    if np.any(np.diff(t) <= 0):
+        raise ValueError(f"transient file {path}: time does not increase")
+    return t, [a[:, 2 * i + 1] for i in range(columns)]
+
+
+def cycle_amplitudes(t, y, f=F_NOM, start=0.0):
+    """Amplitude of y in each whole cycle of 1/f from `start`: |2/T * integral y exp(-j w t) dt|.
+
+    Each window is exact: y is interpolated at its ends, and integrated by the trapezoidal rule over
+    the simulator's own points inside it. Returns (cycle start times, amplitudes).
+    """
+    period = 1.0 / f
+    n = int(math.floor((t[-1] - start) / period + 1e-9))
+    if n < 1 or start < t[0]:
+        raise ValueError("the transient holds no whole cycle after the start time")
+    starts, amps = [], []
+    w = 2 * math.pi * f
+    for i in range(n):
+        a, b = start + i * period, start + (i + 1) * period
+        inside = (t > a) & (t < b)
+        tt = np.concatenate(([a], t[inside], [b]))
+        yy = np.concatenate(([np.interp(a, t, y)], y[inside], [np.interp(b, t, y)]))
+        z = np.trapezoid(yy * np.exp(-1j * w * tt), tt) * 2 / period
+        starts.append(a)
+        amps.append(abs(z))
+    return np.array(starts), np.array(amps)
+
+
+def window_mean(starts, amps, first, count):
+    """Mean amplitude of `count` cycles from cycle index `first`."""
+    if first < 0 or first + count > len(amps):
+        raise ValueError(f"cycles {first}..{first + count - 1} are outside the run's {len(amps)} cycles")
+    return float(np.mean(amps[first:first + count]))
+
+
+def envelope_ratio(t, y, early, late, count=20, f=F_NOM):
+    """Late over early envelope: mean amplitude of `count` cycles from cycle `late` over `early`."""
+    if late - early < 150:
+        raise ValueError("the late window must start at least 150 cycles after the early one")
+    starts, amps = cycle_amplitudes(t, y, f)
+    e = window_mean(starts, amps, early, count)
+    if e <= 0:
+        raise ValueError("no oscillation in the early window")
+    return window_mean(starts, amps, late, count) / e
+
+
+def duty(t, y, level, start, stop):
+    """Share of [start, stop] during which y is above `level`, with linear interpolation at crossings."""
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError("the duty window lies outside the run")
+    inside = (t > start) & (t < stop)
+    tt = np.concatenate(([start], t[inside], [stop]))
+    yy = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)])) - level
+    high = 0.0
+    for i in range(len(tt) - 1):
+        a, b, dt = yy[i], yy[i + 1], tt[i + 1] - tt[i]
+        if a >= 0 and b >= 0:
+            high += dt
+        elif a > 0 or b > 0:
+            high += dt * max(a, b) / abs(b - a)
+    return high / (stop - start)
