@@ -55,7 +55,7 @@ module vanxo_model (
     while ($fgets(line, fd) > 0) begin
       lineno++;
       for (int k = 0; k < line.len(); k++)
-        if (line[k] == "#") begin
+        if (line[k] == "#" || line[k] == "\n" || line[k] == 8'h0d) begin
           line = line.substr(0, k - 1);
           break;
         end
