@@ -83,12 +83,13 @@ module logic_bench;
     end
 
   // Reset entry in a high phase
+  // 1 ns leaves room for the cells' delay when the bench runs on a netlist.
   task automatic reset_in_high_phase();
     @(posedge ckraw);
     #(period_ns() / 4);
     rst_n = 1'b0;
-    #0.001;
-    check(clk_out === 1'b0 && ready === 1'b0, "outputs not cleared at once by RST_N");
+    #1;
+    check(clk_out === 1'b0 && ready === 1'b0, "outputs not cleared within 1 ns of RST_N");
     repeat (4) @(posedge ckraw);
   endtask
 
@@ -137,8 +138,9 @@ module logic_bench;
     @(negedge ckraw);
     #(period_ns() / 4);
     rst_n = 1'b0;
-    #0.001;
-    check(clk_out === 1'b0 && ready === 1'b0, "outputs not cleared by RST_N in a low phase");
+    #1;
+    check(clk_out === 1'b0 && ready === 1'b0,
+          "outputs not cleared within 1 ns of RST_N in a low phase");
     repeat (4) @(posedge ckraw);
 
     check(pulses > 5 * 40, $sformatf("only %0d whole CLK_OUT pulses seen", pulses));
