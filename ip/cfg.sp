@@ -55,7 +55,8 @@ XMPT TREF TREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=10 ad=0.58 as=0.58 
 
 * ---- V-to-I: N1 held at TOP (0.70 V); Rx = 16 Ru from VTS
 * VT0 = 0.70 V - Rx (77 + T0 code) 0.179 nA: 0.645 V down to 0.554 V in 0.71 mV steps
-XA1  TOP N1 GN IB_CFG0 VDD VSS cfg_ota nst=1 cs=50
+* Cc 10 pF: at full scale the followers make this a unity loop, with the battery on GN
+XA1  TOP N1 GN IB_CFG0 VDD VSS cfg_ota nst=1 cs=71
 XRX16 VTS RX15 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRX15 RX15 RX14 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRX14 RX14 RX13 VSS sky130_fd_pr__res_high_po_0p35 l=250
@@ -102,15 +103,15 @@ XLU  LOGU LOGU VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=14 ad=1.16 as=1.16 pd=8
 * Iu log buffered: the summers' resistors draw current
 XBU  LOGU LOGUB LOGUB IB_CFG0 VDD VSS cfg_ota nst=1 cs=50
 
-* ---- summers: 3 VG(I+-) - 2 VG(Iu), resistors 2 Ru and 4 Ru
-XSP  LOGP SPM EXPP IB_CFG0 VDD VSS cfg_ota nst=1 cs=50
+* ---- summers: 3 VG(I+-) - 2 VG(Iu), resistors 2 Ru and 4 Ru; Cc 10 pF for up to 7 pF of exp gates
+XSP  LOGP SPM EXPP IB_CFG0 VDD VSS cfg_ota nst=1 cs=71
 XRSP1 LOGUB SPM1 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRSP2 SPM1 SPM VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRSP3 SPM SPM3 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRSP4 SPM3 SPM4 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRSP5 SPM4 SPM5 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRSP6 SPM5 EXPP VSS sky130_fd_pr__res_high_po_0p35 l=250
-XSN  LOGN SNM EXPN IB_CFG0 VDD VSS cfg_ota nst=1 cs=50
+XSN  LOGN SNM EXPN IB_CFG0 VDD VSS cfg_ota nst=1 cs=71
 XRSN1 LOGUB SNM1 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRSN2 SNM1 SNM VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRSN3 SNM SNM3 VSS sky130_fd_pr__res_high_po_0p35 l=250

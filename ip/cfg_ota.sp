@@ -1,17 +1,13 @@
-* cfg_ota: low-power two-stage Miller OTA for the compensation generator (cfg).
-* Ports: INP INN OUT VBP VDD VSS. VBP is the gate of a shared 1 uA pfet diode (W=4 L=4) in cfg:
-* cfg has ten OTAs, and the shared ota.sp (its own 1 uA diode and 1.5 uA stage 2, 3 uA each)
-* would take 30 uA of cfg's 35; sharing the diode and cutting the stages gives 0.75 uA each.
-* Stage 1: pfet lvt pair, input CM 0 to ~0.8 V at 1.62 V; nfet mirror load.
-* Stage 2: nfet common source, pfet current-source load (0.5 uA x nst); Miller Cc with nulling Rz.
-* Parameters: nst (stage-2 multiplier, 1 or 4), cs (side of the square MIM Cc in um, ~2 fF/um^2).
-* UGF = gm1/Cc, gm1 ~ 0.125u/(n*UT) ~ 3.7 uS: 5 pF (cs=50) -> 120 kHz; 10 pF (cs=71) -> 60 kHz.
+* cfg_ota: low-power two-stage OTA of the compensation generator
 .subckt cfg_ota INP INN OUT VBP VDD VSS nst=1 cs=50
+* 0.75 uA each with nst=1: ten OTAs share cfg's budget; VBP is cfg's 1 uA pfet diode
+* input resistor: stab_gen opens it to break the loop (DC and signal see a wire)
+XRIN INN  INNG VSS sky130_fd_pr__res_high_po_0p35 l=1
 * tail: 0.25 uA, a quarter of the 1 uA diode's W/L at the same L=4 so the ratio holds
 XMT  TAIL VBP  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * input pair: 0.125 uA each; W/L = 10/1 deep in weak inversion (low |VGS| for CM up to 0.8 V);
 * 10 um^2 each for an offset of a few mV
-XM1  D1   INN  TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM1  D1   INNG TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM2  O1   INP  TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * nfet mirror load: W/L = 1/2, long for gain, small so O1 stays light
 XM3  D1   D1   VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
