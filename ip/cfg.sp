@@ -10,7 +10,7 @@
 * OTA tails and loads: 1 uA diode (the bias block sinks it)
 XMB0 IB_CFG0 IB_CFG0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascode gate: VDD - ~1.0 V, so that each cascoded leg keeps about the VSD of its diode
-XMB1 IB_CFG1 IB_CFG1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB1 IB_CFG1 IB_CFG1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- reference current: VREF across 12 unit resistors
 * Iref = VREF/(12 Ru) = 200 nA with Ru = 250 kohm; string taps 0.70 V (TOP), 0.60 V (REFTAP),
@@ -47,11 +47,12 @@ XMND NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=14 ad=1.16 as=1.16 pd=8
 * VCTRL base: 5 units, 125 nA out of the summing node (VCTRL 0.225 V at OFS code 0)
 XPB  IBC PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPBC SUM IB_CFG1 IBC VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* T0 DAC reference: one nfet unit (1.79 nA) from 10 pfet units (0.179 nA each)
+* T0 DAC reference: one nfet unit (1.79 nA) from 10 pfet units (0.179 nA each); standard Vt,
+* as low-Vt units leak 0.5 nA each at VSG = 0 at ff, 85 C
 XNT  TNC NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascode from TOP holds TNC near NREF's VDS: unequal VDS read VT0 37 mV low
 XNTC TREF TOP TNC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPT TREF TREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPT TREF TREF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- V-to-I: N1 held at TOP (0.70 V); Rx = 16 Ru from VTS
 * VT0 = 0.70 V - Rx (77 + T0 code) 0.179 nA: 0.645 V down to 0.554 V in 0.71 mV steps
@@ -74,7 +75,7 @@ XRX3 RX3 RX2 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRX2 RX2 RX1 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRX1 RX1 N1 VSS sky130_fd_pr__res_high_po_0p35 l=250
 * T0 DAC: base of 77 units, then 7 bits, summed at T0D and cascoded into N1
-XT0B T0D TREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=77 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT0B T0D TREF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m=77 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT0L0 T0D TREF TRIM_T00 VDD VSS cfg_dacleg_p mu=1
 XT0L1 T0D TREF TRIM_T01 VDD VSS cfg_dacleg_p mu=2
 XT0L2 T0D TREF TRIM_T02 VDD VSS cfg_dacleg_p mu=4
