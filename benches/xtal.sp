@@ -14,14 +14,15 @@
 * fs0 is set so that the crystal reads 12.800 MHz into the load CL_spec at 25 C:
 *   fs0 = 12.8 MHz / (1 + C1/(2*(C0 + CL_spec))).
 * CL_spec is the load that the sustaining circuit presents at mid-span (VCTRL = 0.7 V), typical
-* corner, 27 C, at its sustaining point (tools/xtal.py, sustain_ac). It is a constant of this file.
+* corner, 27 C, low range, TRIM_CAP 100, at its sustaining point: 6.61 pF (tools/xoac.py at tt,
+* schematic, 2026-12-22). It is a constant of this file, set once the varcap is sized.
 *
 * The 0.5 pF of package and board stray at XI belongs to the circuit, not the crystal: it is a
 * separate instance (xtal_stray) so that measurements that remove the crystal keep it.
 
 .param xt_c1 = 6f
 .param xt_c0 = 2.5p
-.param xt_clspec = 7.0p
+.param xt_clspec = 6.61p
 .param xt_a1 = {-5.08e-6*4/60}
 .param xt_a2 = -0.45e-9
 .param xt_a3 = 108.6e-12
@@ -55,3 +56,18 @@ Vpre nm2 nm3 pwl(0 {vpre} 1p 0)
 Rm nm3 XO {r1}
 C0 XI XO {xt_c0}
 .ends xtal_pre
+
+* The same crystal with a sine burst in series with the motional arm (R4, R17): vburst at 12.8 MHz
+* for the first nburst whole cycles, then zero. The burst carries no DC, so XI's DC level stays put;
+* the motional current builds up by about vburst*nburst/(2 L1 f). A bench element only.
+.subckt xtal_burst XI XO r1=50 vburst=0 nburst=20
+.param d = {temper - 25}
+.param fs = {xt_fs0*(1 + xt_a1*d + xt_a2*d*d + xt_a3*d*d*d)}
+.param l1 = {1/((2*3.14159265358979*fs)**2*xt_c1)}
+.param tb = {nburst/12.8e6}
+Lm XI nm1 {l1}
+Cm nm1 nm2 {xt_c1}
+Bb nm2 nm3 V = time < tb ? vburst*sin(2*3.14159265358979*12.8e6*time) : 0
+Rm nm3 XO {r1}
+C0 XI XO {xt_c0}
+.ends xtal_burst
