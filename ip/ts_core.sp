@@ -1,9 +1,9 @@
 * ts_core: PTAT pair, gain divider and reference
 .subckt ts_core VTS VREF VA D2 NO IB VDD VSS
 * current feeds from the OTA's IB diode (4/4 at 1 uA)
-* pair feeds: 1/10 of IB each, long for output resistance
-XP1 VA IB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP2 D2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pair feeds: 1/10 of IB each; 40 um^2 each, since their mismatch bends VTS
+XP1 VA IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2 D2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * reference diode feed: 1/4 of IB
 XP3 G3 IB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * sink bias: 1/2 of IB into a 1/2 diode
