@@ -28,7 +28,7 @@ Vvi vi_src 0 0.6
 
 .control
 set num_threads=1
-save v(vts) v(vref) i(vits)
+save v(vts) v(vref) v(ib_ts) i(vits)
 * temperature sweep, 1 K steps; index 67 is 27 C
 dc temp -40 85 1
 let tk = vector(length(v(vts))) - 40
@@ -56,6 +56,9 @@ echo "vts_min_v = $&vts_min_v"
 echo "vts_max_v = $&vts_max_v"
 echo "vref_27_v = $&vref_27_v"
 echo "vref_tempco_per_k = $&vref_tempco_per_k"
+* bias headroom: the least voltage on the sensor's bias pin
+let ib_ts_min_v = vecmin(v(ib_ts))
 echo "idd_ua = $&idd_ua"
+echo "ib_ts_min_v = $&ib_ts_min_v"
 .endc
 .end

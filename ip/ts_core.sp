@@ -49,7 +49,7 @@ XRPN8 NRP_7 NRP_8 VSS sky130_fd_pr__res_high_po_0p35 l=125
 XRPN9 NRP_8 VSS VSS sky130_fd_pr__res_high_po_0p35 l=125
 
 * output follower and its 2 uA sink: the stage-2 node sees no resistive load
-XMF VDD NO VTS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMF VDD NO VTS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMS VTS GS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reference: CTAT diode plus a sixth of VTS - G3
