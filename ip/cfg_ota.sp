@@ -3,12 +3,12 @@
 * 0.75 uA each with nst=1: ten OTAs share cfg's budget; VBP is cfg's 1 uA pfet diode
 * input resistor: stab_gen opens it to break the loop (DC and signal see a wire)
 XRIN INN  INNG VSS sky130_fd_pr__res_high_po_0p35 l=1
-* tail: 0.25 uA, a quarter of the 1 uA diode's W/L at the same L=4 so the ratio holds
-XMT  TAIL VBP  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* input pair: 0.125 uA each; W/L = 10/1 deep in weak inversion (low |VGS| for CM up to 0.8 V);
-* 10 um^2 each for an offset of a few mV
-XM1  D1   INNG TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2  O1   INP  TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* tail: 0.25 uA, a quarter of the 1 uA diode's W/L; L = 8 halves the offset's supply shift
+XMT  TAIL VBP  VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input pair: 0.125 uA each, low-Vt, weak inversion; L = 2 for the first stage's gain: at L = 1
+* the offset moved 5 uV per 20 mV of supply, which the cube amplifies 33 times (PSRR 51 dB)
+XM1  D1   INNG TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2  O1   INP  TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * nfet mirror load: W/L = 1/2, long for gain, small so O1 stays light
 XM3  D1   D1   VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4  O1   D1   VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
