@@ -1,6 +1,6 @@
 * ts_core: PTAT pair, gain divider and reference
 .subckt ts_core VTS VREF VA D2 NO IB VDD VSS
-* current feeds from the OTA's IB diode (4/4 at 1 uA)
+* feeds from the OTA's IB diode (4/4 at 1 uA)
 * pair feeds: 1/10 of IB each; 40 um^2 each, since their mismatch bends VTS
 XP1 VA IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP2 D2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -10,10 +10,9 @@ XP3 G3 IB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.5
 XP4 GS IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSD GS GS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PTAT pair: unit 32/1 and N = 8 units at equal currents (~0.15 uA)
-* W/L = 32 keeps the unit at an inversion level near 0.02: at W/L 4 the moderate-inversion
-* error gave 1.5 C of nonlinearity, at W/L 32 about 0.2 C.
-* The pair's gates meet through the OTA; S - S1 = UT ln 8 times the model's slope factor.
+* PTAT pair: unit 32/1, N = 8 units, ~0.15 uA each
+* W/L 32 keeps the unit deep in weak inversion: at W/L 4 the moderate-inversion error gave
+* 1.5 C of nonlinearity. The OTA makes the gates equal, so S - S1 = UT ln 8 (about 1.1 x).
 XM1 VA VA S1 VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XM2a D2 D2 S VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XM2b D2 D2 S VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
@@ -24,8 +23,7 @@ XM2f D2 D2 S VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 
 XM2g D2 D2 S VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XM2h D2 D2 S VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
-* gain divider: VTS = (1 + R2/R1) (VS - VS1), units of 125 um (~125 kohm)
-* R2 = 9 units, R1 = 1 unit: gain 10, about 1.9 mV/K
+* gain divider: R2 = 9 units, R1 = 1 unit of 125 um (~125 kohm)
 XR2N1 VTS NR2_1 VSS sky130_fd_pr__res_high_po_0p35 l=125
 XR2N2 NR2_1 NR2_2 VSS sky130_fd_pr__res_high_po_0p35 l=125
 XR2N3 NR2_2 NR2_3 VSS sky130_fd_pr__res_high_po_0p35 l=125
@@ -36,7 +34,8 @@ XR2N7 NR2_6 NR2_7 VSS sky130_fd_pr__res_high_po_0p35 l=125
 XR2N8 NR2_7 NR2_8 VSS sky130_fd_pr__res_high_po_0p35 l=125
 XR2N9 NR2_8 S VSS sky130_fd_pr__res_high_po_0p35 l=125
 XR1 S VSS VSS sky130_fd_pr__res_high_po_0p35 l=125
-* R1 parallel R2 under M1: the pair current then drops out of VTS
+* source resistor of M1: R1 parallel R2, one unit beside nine
+* It carries the pair current as R1 and R2 do at S, so that current drops out of VTS.
 XRP1 S1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=125
 XRPN1 S1 NRP_1 VSS sky130_fd_pr__res_high_po_0p35 l=125
 XRPN2 NRP_1 NRP_2 VSS sky130_fd_pr__res_high_po_0p35 l=125
@@ -48,11 +47,12 @@ XRPN7 NRP_6 NRP_7 VSS sky130_fd_pr__res_high_po_0p35 l=125
 XRPN8 NRP_7 NRP_8 VSS sky130_fd_pr__res_high_po_0p35 l=125
 XRPN9 NRP_8 VSS VSS sky130_fd_pr__res_high_po_0p35 l=125
 
-* output follower and its 2 uA sink: the stage-2 node sees no resistive load
+* output follower and 2 uA sink
+* Loaded by the dividers, the OTA's stage 2 lost gain and its offset bent VTS.
 XMF VDD NO VTS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMS VTS GS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* reference: CTAT diode plus a sixth of VTS - G3
+* reference: diode plus a sixth of VTS - G3
 XM3 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRAN1 VTS NRA_1 VSS sky130_fd_pr__res_high_po_0p35 l=125
 XRAN2 NRA_1 NRA_2 VSS sky130_fd_pr__res_high_po_0p35 l=125
@@ -60,6 +60,6 @@ XRAN3 NRA_2 NRA_3 VSS sky130_fd_pr__res_high_po_0p35 l=125
 XRAN4 NRA_3 NRA_4 VSS sky130_fd_pr__res_high_po_0p35 l=125
 XRAN5 NRA_4 VREF VSS sky130_fd_pr__res_high_po_0p35 l=125
 XRB1 VREF G3 VSS sky130_fd_pr__res_high_po_0p35 l=125
-* 1 pF of its own against gate coupling in the generator
+* 1 pF against gate coupling
 XCR VREF VSS sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 .ends ts_core
