@@ -6,7 +6,7 @@ XP1 VA IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.
 XP2 D2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * reference diode feed: 1/4 of IB
 XP3 G3 IB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* sink bias: 1/2 of IB into a 1/2 diode
+* sink bias: 1/2 of IB into a 1/4 diode, 1 uA in the sink
 XP4 GS IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSD GS GS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -47,10 +47,10 @@ XRPN7 NRP_6 NRP_7 VSS sky130_fd_pr__res_high_po_0p35 l=125
 XRPN8 NRP_7 NRP_8 VSS sky130_fd_pr__res_high_po_0p35 l=125
 XRPN9 NRP_8 VSS VSS sky130_fd_pr__res_high_po_0p35 l=125
 
-* output follower and 2 uA sink
+* output follower and 1 uA sink
 * Loaded by the dividers, the OTA's stage 2 lost gain and its offset bent VTS.
-XMF VDD NO VTS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMS VTS GS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMF VDD NO VTS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMS VTS GS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference: diode plus a sixth of VTS - G3
 XM3 G3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
