@@ -33,7 +33,7 @@ def header_lines(title):
 
 
 def deck(points, out, vdd0):
-    """points: dicts with keys rng ('low'/'high'), vdd, tc (0..7), vctrl, k."""
+    """points: dicts with keys rng ('low'/'high'), vdd, tc (0..7), vctrl, k, and temp (C) if not the corner's."""
     lines = header_lines("xo at the crystal terminal") + [
         f"Vdd vdd 0 dc {vdd0}",
         f"Iiref vdd iref dc {IREF}",
@@ -55,6 +55,7 @@ def deck(points, out, vdd0):
         "set num_threads=1",
         "set wr_singlescale",
         "set appendwrite",
+        "save xi",
     ]
     state = {}
 
@@ -64,6 +65,9 @@ def deck(points, out, vdd0):
             state[src] = val
 
     for p in points:
+        if "temp" in p and state.get("temp") != p["temp"]:
+            lines.append(f"option temp={p['temp']:.6g}")
+            state["temp"] = p["temp"]
         vdd = p["vdd"]
         setv("vdd", vdd)
         setv("vrange", vdd if p["rng"] == "high" else 0.0)
@@ -71,7 +75,8 @@ def deck(points, out, vdd0):
             setv(f"vtc{b}", vdd if (p["tc"] >> b) & 1 else 0.0)
         setv("vvctrl", p["vctrl"])
         setv("iiref", IREF * p["k"])
-        lines += ["ac lin 1 12.8e6 12.8e6", f"wrdata {out} v(xi)"]
+        # one plot at a time: a plot kept per point ran ngspice out of memory at ff
+        lines += ["ac lin 1 12.8e6 12.8e6", f"wrdata {out} v(xi)", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -99,7 +104,7 @@ def run(points, name):
 def sustaining(bases, name):
     """CL, f and k at the sustaining point (Rn = R1 of the range) of each base point (R2, R18).
 
-    bases: dicts with keys rng, vdd, tc, vctrl. Two ngspice runs: a coarse grid of IREF scales,
+    bases: dicts with keys rng, vdd, tc, vctrl (and temp). Two ngspice runs: a coarse grid of IREF scales,
     then three scales inside the bracket of each search; the merged grid is interpolated.
     Raises ValueError when a search does not bracket R1.
     """
@@ -137,4 +142,5 @@ def bracket(rns, r1):
 
 
 def describe(b):
-    return f"range {b['rng']}, VDD {b['vdd']} V, TRIM_CAP {b['tc']}, VCTRL {b['vctrl']} V"
+    where = f"range {b['rng']}, VDD {b['vdd']} V, TRIM_CAP {b['tc']}, VCTRL {b['vctrl']:.4g} V"
+    return where + (f", {b['temp']:g} C" if "temp" in b else "")

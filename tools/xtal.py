@@ -151,3 +151,49 @@ def interp_at(scales, values, k):
     """A quantity (CL) at the IREF scale k, log-linear in k between grid points."""
     s = np.log(np.asarray(scales, dtype=float))
     return float(np.interp(math.log(k), s, np.asarray(values, dtype=float)))
+
+
+def crystal(path=None):
+    """The bench crystal's constants from the .param lines of benches/xtal.sp (C1, C0, CL_spec, A1..A3)."""
+    path = path or os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "xtal.sp")
+    if not os.path.isfile(path):
+        raise ValueError(f"crystal file {path} is missing")
+    units = {"p": 1e-12, "f": 1e-15, "n": 1e-9, "u": 1e-6}
+    par = {}
+    with open(path) as fh:
+        for line in fh:
+            if not line.startswith(".param xt_"):
+                continue
+            name, _, value = line[len(".param "):].partition("=")
+            name, value = name.strip(), value.strip().strip("{}")
+            if "xt_" in value:
+                continue
+            scale = units.get(value[-1:], 1.0)
+            text = value[:-1] if value[-1:] in units else value
+            try:
+                # plain arithmetic of numbers only, such as -5.08e-6*4/60
+                par[name] = float(eval(text, {"__builtins__": {}})) * scale
+            except (SyntaxError, NameError, TypeError, ZeroDivisionError) as e:
+                raise ValueError(f"crystal file {path}: cannot read {name} = {value}") from e
+    need = ("xt_c1", "xt_c0", "xt_clspec", "xt_a1", "xt_a2", "xt_a3")
+    missing = [n for n in need if n not in par]
+    if missing:
+        raise ValueError(f"crystal file {path} has no {', '.join(missing)}")
+    c = {n[3:]: par[n] for n in need}
+    c["fs0"] = F_NOM / (1 + c["c1"] / (2 * (c["c0"] + c["clspec"])))
+    return c
+
+
+def fs(temp, xt, arcmin=None):
+    """Series resonance of the crystal at temp (C): AT-cut cubic about 25 C; arcmin overrides the cut."""
+    a1 = xt["a1"] if arcmin is None else -5.08e-6 * arcmin / 60
+    d = np.asarray(temp, dtype=float) - 25.0
+    return xt["fs0"] * (1 + a1 * d + xt["a2"] * d**2 + xt["a3"] * d**3)
+
+
+def load_for(f_target, fs_t, c1=C1, c0=C0):
+    """The load CL at which a crystal of series resonance fs_t runs at f_target (pulling equation solved)."""
+    ratio = np.asarray(f_target) / np.asarray(fs_t) - 1
+    if np.any(ratio <= 0):
+        raise ValueError("the target lies below the series resonance: no load reaches it")
+    return c1 / (2 * ratio) - c0
