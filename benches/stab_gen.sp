@@ -88,26 +88,27 @@ Vt06 t06_s 0 {vdd*bit(t0_code,6)}
 Rt06 t06_s t06 1k
 Vlin9 lin9_s 0 {vdd*lin_neg}
 Rlin9 lin9_s lin9 1k
-* loop breaks: each OTA's input resistor is opened in turn; L keeps its DC, C injects
-Lb_ar xcfg.reftap xcfg.xar.inng 1e9
+* loop breaks: each OTA's input resistor is opened in turn; L keeps its DC, C injects.
+* 1e9 H, 1 F and 1e15 ohm left the AC matrix ill-conditioned (loop gains read as noise)
+Lb_ar xcfg.reftap xcfg.xar.inng 1e6
 Cb_ar xcfg.xar.inng ac_ar 1e-18
 Vac_ar ac_ar 0 dc 0 ac 1
-Lb_a1 xcfg.n1 xcfg.xa1.inng 1e9
+Lb_a1 xcfg.n1 xcfg.xa1.inng 1e6
 Cb_a1 xcfg.xa1.inng ac_a1 1e-18
 Vac_a1 ac_a1 0 dc 0 ac 1
-Lb_bu xcfg.logub xcfg.xbu.inng 1e9
+Lb_bu xcfg.logub xcfg.xbu.inng 1e6
 Cb_bu xcfg.xbu.inng ac_bu 1e-18
 Vac_bu ac_bu 0 dc 0 ac 1
-Lb_sp xcfg.spm xcfg.xsp.inng 1e9
+Lb_sp xcfg.spm xcfg.xsp.inng 1e6
 Cb_sp xcfg.xsp.inng ac_sp 1e-18
 Vac_sp ac_sp 0 dc 0 ac 1
-Lb_sn xcfg.snm xcfg.xsn.inng 1e9
+Lb_sn xcfg.snm xcfg.xsn.inng 1e6
 Cb_sn xcfg.xsn.inng ac_sn 1e-18
 Vac_sn ac_sn 0 dc 0 ac 1
-Lb_inv xcfg.sumq xcfg.xinv.inng 1e9
+Lb_inv xcfg.sumq xcfg.xinv.inng 1e6
 Cb_inv xcfg.xinv.inng ac_inv 1e-18
 Vac_inv ac_inv 0 dc 0 ac 1
-Lb_tia xcfg.sum xcfg.xtia.inng 1e9
+Lb_tia xcfg.sum xcfg.xtia.inng 1e6
 Cb_tia xcfg.xtia.inng ac_tia 1e-18
 Vac_tia ac_tia 0 dc 0 ac 1
 .control
@@ -162,10 +163,10 @@ foreach codes 1 2 3 4
     let rh = @r.xcfg.xar.xrin.x0.rhead[resistance]
     set rbv = "$&rb"
     set rhv = "$&rh"
-    alter r.xcfg.xar.xrin.x0.rbody = 1e15
-    alter r.xcfg.xar.xrin.x0.rhead = 1e15
-    alter cb_ar = 1
-    ac dec 20 1 1e9
+    alter r.xcfg.xar.xrin.x0.rbody = 1e12
+    alter r.xcfg.xar.xrin.x0.rhead = 1e12
+    alter cb_ar = 1e-6
+    ac dec 20 10 1e9
     let t = -v(xcfg.reftap)/v(xcfg.xar.inng)
     let tdb = db(t)
     let tph = 180/pi*cph(t)
@@ -192,10 +193,10 @@ foreach codes 1 2 3 4
     let rh = @r.xcfg.xa1.xrin.x0.rhead[resistance]
     set rbv = "$&rb"
     set rhv = "$&rh"
-    alter r.xcfg.xa1.xrin.x0.rbody = 1e15
-    alter r.xcfg.xa1.xrin.x0.rhead = 1e15
-    alter cb_a1 = 1
-    ac dec 20 1 1e9
+    alter r.xcfg.xa1.xrin.x0.rbody = 1e12
+    alter r.xcfg.xa1.xrin.x0.rhead = 1e12
+    alter cb_a1 = 1e-6
+    ac dec 20 10 1e9
     let t = -v(xcfg.n1)/v(xcfg.xa1.inng)
     let tdb = db(t)
     let tph = 180/pi*cph(t)
@@ -222,10 +223,10 @@ foreach codes 1 2 3 4
     let rh = @r.xcfg.xbu.xrin.x0.rhead[resistance]
     set rbv = "$&rb"
     set rhv = "$&rh"
-    alter r.xcfg.xbu.xrin.x0.rbody = 1e15
-    alter r.xcfg.xbu.xrin.x0.rhead = 1e15
-    alter cb_bu = 1
-    ac dec 20 1 1e9
+    alter r.xcfg.xbu.xrin.x0.rbody = 1e12
+    alter r.xcfg.xbu.xrin.x0.rhead = 1e12
+    alter cb_bu = 1e-6
+    ac dec 20 10 1e9
     let t = -v(xcfg.logub)/v(xcfg.xbu.inng)
     let tdb = db(t)
     let tph = 180/pi*cph(t)
@@ -252,10 +253,10 @@ foreach codes 1 2 3 4
     let rh = @r.xcfg.xsp.xrin.x0.rhead[resistance]
     set rbv = "$&rb"
     set rhv = "$&rh"
-    alter r.xcfg.xsp.xrin.x0.rbody = 1e15
-    alter r.xcfg.xsp.xrin.x0.rhead = 1e15
-    alter cb_sp = 1
-    ac dec 20 1 1e9
+    alter r.xcfg.xsp.xrin.x0.rbody = 1e12
+    alter r.xcfg.xsp.xrin.x0.rhead = 1e12
+    alter cb_sp = 1e-6
+    ac dec 20 10 1e9
     let t = -v(xcfg.spm)/v(xcfg.xsp.inng)
     let tdb = db(t)
     let tph = 180/pi*cph(t)
@@ -282,10 +283,10 @@ foreach codes 1 2 3 4
     let rh = @r.xcfg.xsn.xrin.x0.rhead[resistance]
     set rbv = "$&rb"
     set rhv = "$&rh"
-    alter r.xcfg.xsn.xrin.x0.rbody = 1e15
-    alter r.xcfg.xsn.xrin.x0.rhead = 1e15
-    alter cb_sn = 1
-    ac dec 20 1 1e9
+    alter r.xcfg.xsn.xrin.x0.rbody = 1e12
+    alter r.xcfg.xsn.xrin.x0.rhead = 1e12
+    alter cb_sn = 1e-6
+    ac dec 20 10 1e9
     let t = -v(xcfg.snm)/v(xcfg.xsn.inng)
     let tdb = db(t)
     let tph = 180/pi*cph(t)
@@ -312,10 +313,10 @@ foreach codes 1 2 3 4
     let rh = @r.xcfg.xinv.xrin.x0.rhead[resistance]
     set rbv = "$&rb"
     set rhv = "$&rh"
-    alter r.xcfg.xinv.xrin.x0.rbody = 1e15
-    alter r.xcfg.xinv.xrin.x0.rhead = 1e15
-    alter cb_inv = 1
-    ac dec 20 1 1e9
+    alter r.xcfg.xinv.xrin.x0.rbody = 1e12
+    alter r.xcfg.xinv.xrin.x0.rhead = 1e12
+    alter cb_inv = 1e-6
+    ac dec 20 10 1e9
     let t = -v(xcfg.sumq)/v(xcfg.xinv.inng)
     let tdb = db(t)
     let tph = 180/pi*cph(t)
@@ -342,10 +343,10 @@ foreach codes 1 2 3 4
     let rh = @r.xcfg.xtia.xrin.x0.rhead[resistance]
     set rbv = "$&rb"
     set rhv = "$&rh"
-    alter r.xcfg.xtia.xrin.x0.rbody = 1e15
-    alter r.xcfg.xtia.xrin.x0.rhead = 1e15
-    alter cb_tia = 1
-    ac dec 20 1 1e9
+    alter r.xcfg.xtia.xrin.x0.rbody = 1e12
+    alter r.xcfg.xtia.xrin.x0.rhead = 1e12
+    alter cb_tia = 1e-6
+    ac dec 20 10 1e9
     let t = -v(xcfg.sum)/v(xcfg.xtia.inng)
     let tdb = db(t)
     let tph = 180/pi*cph(t)
