@@ -85,11 +85,12 @@ XT0L5 T0D TREF TRIM_T05 VDD VSS cfg_dacleg_p mu=32
 XT0L6 T0D TREF TRIM_T06 VDD VSS cfg_dacleg_p mu=64
 XT0C N1 IB_CFG1 T0D VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * class-AB split: followers Mn (sources I-) and Mp (sinks I+) at N1
-XMN  PDN GN N1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP  LOGP GP N1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* battery GN to GP at 1.79 nA: 3.5x the followers, so I+ I- = (0.5 nA)^2 (floor 1 % of 50 nA)
+XMN  PDN GN N1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Mp W/L 32: at ss, -40 C a W/L of 2 sank only 23 nA with its gate at VSS
+XMP  LOGP GP N1 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* battery GN to GP at 1.79 nA; Mbn 7x Mn, Mbp 0.9x Mp, so I+ I- = (0.7 nA)^2 (1.4 % of 50 nA)
 XMBN GN GN BX VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMBP GP GP BX VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMBP GP GP BX VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XNB  GP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * I- turned: low-Vt pfet diode and a cascoded leg into the I- log device
 XMPD PDN PDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
