@@ -6,7 +6,7 @@ module vanxo_model (
     input  logic              RANGE,
     input  logic [2:0]        TRIM_CAP,
     input  logic [8:0]        TRIM_OFS,
-    input  logic signed [9:0] TRIM_LIN,
+    input  logic [9:0]        TRIM_LIN,  // TRIM_LIN[9] the sign (1 negative), [8:0] the magnitude
     input  logic [6:0]        TRIM_CUB,
     input  logic [6:0]        TRIM_T0,
     input  logic [3:0]        RDY_SEL,
@@ -97,20 +97,35 @@ module vanxo_model (
     return v0 + (v1 - v0) * (temp_c - t0) / (t1 - t0);
   endfunction
 
-  // Generator: VCTRL = VMID + K0 + K1 x + K3 x^3 / Xu^2, x = VTS - VT0
-  function automatic real vctrl_at(input real vts, input int ofs, input int lin, input int cub,
-                                   input int t0);
+  // Generator: VCTRL = VMID(T) + K0 + K1 x + K3 x^3 / Xu^2, x = VTS - VT0
+  // VMID(T) is the generator's rest level, a table on the sensor's temperature axis; lin is the
+  // signed line code, whose negative half has its own step (a DAC path of its own)
+  function automatic real vctrl_at(input real temp_c, input real vts, input int ofs, input int lin,
+                                   input int cub, input int t0);
     real k0  = p("k0_zero") + p("k0_lsb") * ofs;
-    real k1  = p("k1_zero") + p("k1_lsb") * lin;
+    real k1  = p("k1_zero") + (lin < 0 ? p("k1n_lsb") : p("k1_lsb")) * lin;
     real k3  = p("k3_zero") + p("k3_lsb") * cub;
     real vt0 = p("vt0_zero") + p("vt0_lsb") * t0;
     real xu  = p("xu");
     real x   = vts - vt0;
-    real v   = p("vmid") + k0 + k1 * x + k3 * x * x * x / (xu * xu);
+    real v   = vmid_at(temp_c) + k0 + k1 * x + k3 * x * x * x / (xu * xu);
     // output stage limits
     if (v < p("vctrl_min")) v = p("vctrl_min");
     if (v > p("vctrl_max")) v = p("vctrl_max");
     return v;
+  endfunction
+
+  function automatic real vmid_at(input real temp_c);
+    int  n = int'(p("ts_n"));
+    int  k = segment("ts_t", n, temp_c);
+    real t0 = axis_at("ts_t", k), t1 = axis_at("ts_t", k + 1);
+    real v0 = axis_at("vm_v", k), v1 = axis_at("vm_v", k + 1);
+    return v0 + (v1 - v0) * (temp_c - t0) / (t1 - t0);
+  endfunction
+
+  // Signed line code from the pins
+  function automatic int lin_value(input logic [9:0] code);
+    return code[9] ? -int'(code[8:0]) : int'(code[8:0]);
   endfunction
 
   // Sustaining circuit: load CL(VCTRL, T) per range and TRIM_CAP code, bilinear
@@ -136,7 +151,7 @@ module vanxo_model (
   // Pulling equation
   function automatic real f_hz(input real temp_c, input bit range, input int cap, input int ofs,
                                input int lin, input int cub, input int t0);
-    real vc = vctrl_at(vts_at(temp_c), ofs, lin, cub, t0);
+    real vc = vctrl_at(temp_c, vts_at(temp_c), ofs, lin, cub, t0);
     real cl = cl_at(vc, temp_c, range, cap);
     return fs_at(temp_c) * (1 + p("c1") / (2 * (p("c0") + cl)));
   endfunction
@@ -168,14 +183,15 @@ module vanxo_model (
   task automatic check_params();
     string scalars[$] = '{"fnom", "c1", "c0", "cl_spec", "t_ref", "a1", "a2", "a3",
                           "r1_low", "r1_high", "rn_low", "rn_high", "amp_start", "amp_sq",
-                          "amp_ss", "duty", "ts_n", "vmid", "xu", "k0_zero", "k0_lsb",
+                          "amp_ss", "duty", "ts_n", "xu", "k0_zero", "k0_lsb", "k1n_lsb",
                           "k1_zero", "k1_lsb", "k3_zero", "k3_lsb", "vt0_zero", "vt0_lsb",
                           "vctrl_min", "vctrl_max", "cl_nv", "cl_nt"};
     real probe;
     foreach (scalars[i]) probe = p(scalars[i]);
     if (p("ts_n") < 2 || p("cl_nv") < 2 || p("cl_nt") < 2)
       $fatal(1, "vanxo_model: a table needs two points or more");
-    for (int k = 0; k < int'(p("ts_n")); k++) probe = axis_at("ts_t", k) + axis_at("ts_v", k);
+    for (int k = 0; k < int'(p("ts_n")); k++)
+      probe = axis_at("ts_t", k) + axis_at("ts_v", k) + axis_at("vm_v", k);
     for (int k = 0; k < int'(p("cl_nv")); k++) probe = axis_at("cl_v", k);
     for (int k = 0; k < int'(p("cl_nt")); k++) probe = axis_at("cl_t", k);
     if (p("duty") <= 0 || p("duty") >= 1) $fatal(1, "vanxo_model: duty must lie in (0, 1)");
@@ -193,8 +209,8 @@ module vanxo_model (
   always @(TEMP or TRIM_OFS or TRIM_LIN or TRIM_CUB or TRIM_T0 or RANGE or TRIM_CAP or loaded)
     if (loaded) begin
       VTS     = vts_at(TEMP);
-      VCTRL   = vctrl_at(VTS, TRIM_OFS, TRIM_LIN, TRIM_CUB, TRIM_T0);
-      FREQ_HZ = f_hz(TEMP, RANGE, TRIM_CAP, TRIM_OFS, TRIM_LIN, TRIM_CUB, TRIM_T0);
+      VCTRL   = vctrl_at(TEMP, VTS, TRIM_OFS, lin_value(TRIM_LIN), TRIM_CUB, TRIM_T0);
+      FREQ_HZ = f_hz(TEMP, RANGE, TRIM_CAP, TRIM_OFS, lin_value(TRIM_LIN), TRIM_CUB, TRIM_T0);
     end
 
   // Oscillator and squarer

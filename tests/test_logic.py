@@ -60,7 +60,8 @@ def linear_case(temp):
     """VTS, VCTRL and CL of tests/cases/model_linear.txt at the bench's codes, by hand."""
     vts = 0.47 + 0.002 * temp
     x = vts - (0.45 + 2e-3 * T0)
-    vctrl = 0.7 + (-0.03 + 1e-4 * OFS) + 2e-3 * LIN * x + 5e-3 * CUB * x**3 / 0.1**2
+    vmid = 0.70 + 0.01 * (temp + 40) / 60 if temp <= 20 else 0.71 + 0.025 * (temp - 20) / 65
+    vctrl = vmid + (-0.03 + 1e-4 * OFS) + 3e-3 * LIN * x + 5e-3 * CUB * x**3 / 0.1**2
     cl = 7e-12 - 2e-12 * (vctrl - 0.7) + 1e-15 * (temp - 25)
     return vts, vctrl, cl
 
@@ -88,8 +89,9 @@ def test_generator_terms_and_load_plane(model):
         assert vts == pytest.approx(want_vts, abs=1e-9)
         assert vctrl == pytest.approx(want_vctrl, abs=1e-9)
         assert ppm == pytest.approx(crystal_ppm(p, temp, cl), abs=2e-4)
-    # 85 C by hand: x = 0.15, VCTRL = 0.705 - 0.03 + 0.0675 = 0.7425 (K1 of the other sign: 0.8025)
-    assert points(r.stdout)[4][2] == pytest.approx(0.7425, abs=1e-9)
+    # 85 C by hand: x = 0.15, VCTRL = 0.735 + 0.005 - 0.045 + 0.0675 = 0.7625; the positive line's
+    # step would read 0.7775, a flat rest level 0.7275, a line of the other sign 0.8525
+    assert points(r.stdout)[4][2] == pytest.approx(0.7625, abs=1e-9)
 
 
 def test_start_up_and_ckraw(model):
@@ -134,10 +136,10 @@ def test_no_file_given_fails(model):
 def test_missing_parameter_fails(model, tmp_path):
     lines = open(os.path.join(CASES, "model_flat.txt")).read().splitlines()
     short = tmp_path / "short.txt"
-    short.write_text("\n".join(l for l in lines if not l.startswith("vmid ")) + "\n")
+    short.write_text("\n".join(l for l in lines if not l.startswith("vm_v[0] ")) + "\n")
     r = run(model, "+params=" + str(short))
     assert r.returncode != 0
-    assert "parameter vmid is missing" in r.stdout + r.stderr
+    assert "parameter vm_v[0] is missing" in r.stdout + r.stderr
 
 
 def test_repeated_parameter_fails(model, tmp_path):

@@ -13,7 +13,7 @@ module model_tb;
       .RANGE   (1'b0),
       .TRIM_CAP(3'd0),
       .TRIM_OFS(9'd350),
-      .TRIM_LIN(-10'sd100),
+      .TRIM_LIN({1'b1, 9'd100}),
       .TRIM_CUB(7'd40),
       .TRIM_T0 (7'd20),
       .RDY_SEL (4'd0),

@@ -18,7 +18,7 @@ module logic_bench;
       .RANGE   (1'b0),
       .TRIM_CAP(3'd3),
       .TRIM_OFS(9'd256),
-      .TRIM_LIN(10'sd0),
+      .TRIM_LIN(10'd0),
       .TRIM_CUB(7'd64),
       .TRIM_T0 (7'd64),
       .RDY_SEL (rdy_sel),
