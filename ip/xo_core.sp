@@ -1,52 +1,47 @@
-* xo_core: single-NMOS Colpitts sustaining core of vanxo.
-* M1 is a source follower (drain VDD, gate XI, source XS) in an isolated p-well over deep n-well with
-* its body tied to XS, so gmb adds no loss at XS (design review R1). CA from XI to XS, CB from XS to
-* VSS. The gate bias of XI is a replica referred to VSS: the 5 uA reference that enters IREF runs
-* down a stack of a 1/12 replica of M1 (MR), the cascode-reference diode (MX) and the mirror diode
-* (MD, gate = VBN). XS then sits at V(NA) + VGS(MR) - VGS(M1) = V(NA) at matched current density,
-* which is exactly the cascode gate voltage plus one VGS of the cascode: the sink keeps VDS = VBN on
-* its mirror device in the low range. The sink: 12x mirror (60 uA) plus a RANGE leg of 48x (240 uA),
-* 300 uA in the high range. All currents scale with IREF.
-* Ports: XI crystal; XS source node; IREF reference current in; RANGE 1.8 V logic (1 = high);
-* VBN mirror diode gate (for the bias block); VDD; VSS.
+* xo_core: Colpitts sustaining core
 .subckt xo_core XI XS IREF RANGE VBN VDD VSS
 
 * ---- sustaining device
-* W/L = 240/1 (24 fingers of 10 um): at 60 uA IC ~ 0.5 (gm/Id ~ 20, gm ~ 1.1 mS), at 300 uA
-* gm ~ 3.5 mS; L = 1 keeps gds (a loss at XS) small against 0.1*w*CB = 48 uS.
-XM1 VDD XI XS XS sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=36 as=36 pd=288 ps=288
-* p-well to deep n-well junction of M1's isolated well (about 30 x 20 um), a load at XS.
-* Its capacitance only (0.19 pF at 1.2 V reverse, from the kit's pw2dn model by AC): that model's
-* DC current is discontinuous in ngspice and gave false operating points (doc/design-notes.md).
-CDW XS VDD 0.19p
+* W/L = 960/1 in 96 fingers: weak inversion at 70 uA for the most gm (rn_low), gm ~ 5.5 mS at 260 uA;
+* L = 1 keeps gds (a loss at XS) small against 0.1*w*CB.
+XM1 VDD XI XS XS sky130_fd_pr__nfet_01v8 w=960 l=1 nf=96 ad=144 as=144 pd=1152 ps=1152
+* p-well to deep n-well junction of M1's isolated well (about 140 x 14 um), a load at XS.
+* Its capacitance only, scaled from 0.19 pF for a 600 um^2 well (the kit's pw2dn model by AC at
+* 1.2 V reverse): that model's DC current is discontinuous in ngspice and gave false operating points.
+CDW XS VDD 0.63p
 
 * ---- feedback capacitors (cap_mim_m3_1, 2.0 fF/um^2)
-* CA ~ 12 pF: two 55 x 55 um plates.
-XCA1 XI XS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
-XCA2 XI XS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
-* CB ~ 6 pF: one 55 x 55 um plate, bottom plate on the VSS side.
-XCB XS VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+* CA ~ 16 pF (+ M1's 4 pF of gate capacitance): two 63 x 63 um plates; a larger CA pulls more
+* but costs rn_low at the largest load.
+XCA1 XI XS sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2
+XCA2 XI XS sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2
+* CB ~ 3.5 pF: one 42 x 42 um plate, bottom plate on the VSS side; the sink and well add ~1.6 pF.
+XCB XS VSS sky130_fd_pr__cap_mim_m3_1 w=41.8 l=41.8
 
 * ---- gate bias: replica stack in the IREF path
-* MR: M1 / 12 (20/1, 2 fingers), its own isolated p-well with body at its source, as M1.
+* MR: M1 / 14 (68/1, 7 fingers), its own isolated p-well with body at its source, as M1.
 * V(IREF) = VBN + VGS(MR), so XS = V(IREF) - VGS(M1) = VBN at equal current density.
-XMR IREF IREF VBN VBN sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=3 as=3 pd=24 ps=24
-* Reference diode, self-cascoded: MX (lvt, gate VBN) over MD (gate VBN). The lvt/nfet threshold
-* difference (~0.2 V) holds MD's VDS at VBN - VGS(MX), the same as the sink's mirror devices.
-* MD W/L = 20 near weak inversion keeps VBN ~ 0.55 V for headroom; MX W/L = 40.
+XMR IREF IREF VBN VBN sky130_fd_pr__nfet_01v8 w=68 l=1 nf=7 ad=10.2 as=10.2 pd=81.6 ps=81.6
+* reference diode, self-cascoded: MX (lvt) over MD, both gates at VBN
+* the lvt/nfet threshold difference (~0.2 V) holds MD's VDS at VBN - VGS(MX), as in the sink.
 XMX VBN VBN NM VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=3 as=3 pd=24 ps=24
 XMD NM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=3 as=3 pd=24 ps=24
-* Bias resistor from the replica gate to XI: 2 Mohm res_high_po (0.35 x 2000 um, ~1 kohm/um);
-* 0.5 uS at XI costs a few ohm of Rn.
+* bias resistor: 2 Mohm, 0.5 uS at XI costs a few ohm of Rn
 XRB IREF XI VSS sky130_fd_pr__res_high_po w=0.35 l=2000
 
 * ---- bias current sink at XS, cascoded
-* low range: 12 x (MD, MX) = 60 uA at IREF = 5 uA.
-XMS1 NS1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=36 as=36 pd=288 ps=288
-XMC1 XS VBN NS1 VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=24 ad=36 as=36 pd=288 ps=288
-* RANGE leg: 48 x = 240 uA more, its mirror gate switched between VBN and VSS.
-XMS2 NS2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=960 l=1 nf=96 ad=144 as=144 pd=1152 ps=1152
-XMC2 XS VBN NS2 VSS sky130_fd_pr__nfet_01v8_lvt w=960 l=0.5 nf=96 ad=144 as=144 pd=1152 ps=1152
+* cascode gates: VBN through 400 kohm, so XS, coupled through the cascodes' Cgd, does not reach
+* VBN and the mirror gates (that path cost half of Rn); the cascodes' own gate capacitance filters.
+XRBC VBN VBC VSS sky130_fd_pr__res_high_po w=0.35 l=400
+* VBC held by 10 pF (71 x 71 um, over the sink): with VBC free, XS moved the cascodes' sources
+* and the sink's drain capacitance cost 500 ohm of rn_high.
+XCBC VBC VSS sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+* low range: 14 x (MD, MX) = 70 uA at IREF = 5 uA, the budget's whole share for gm
+XMS1 NS1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=280 l=1 nf=28 ad=42 as=42 pd=336 ps=336
+XMC1 XS VBC NS1 VSS sky130_fd_pr__nfet_01v8_lvt w=280 l=0.5 nf=28 ad=42 as=42 pd=336 ps=336
+* RANGE leg: 38 x = 190 uA more, 260 uA in all: gm ~ 5.5 mS, at Rn's peak in gm
+XMS2 NS2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=760 l=1 nf=76 ad=114 as=114 pd=912 ps=912
+XMC2 XS VBC NS2 VSS sky130_fd_pr__nfet_01v8_lvt w=760 l=0.5 nf=76 ad=114 as=114 pd=912 ps=912
 * switches: RANGE = 1 passes VBN to G2; RANGE = 0 grounds G2 (minimum-size, DC only).
 XSW1 G2 RANGE VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW2 G2 RANGEB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
