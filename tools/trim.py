@@ -1,0 +1,207 @@
+#!/usr/bin/env python3
+"""trim: frequency error after trim over temperature and supply."""
+import itertools
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import macro  # noqa: E402
+import xoac  # noqa: E402
+import xtal  # noqa: E402
+
+TEMPS = np.array(macro.TEMPS)
+VDDS = (1.62, 1.80, 1.98)
+RANGES = ("low", "high")
+VC_WINDOW = [round(0.2 + 0.2 * i, 3) for i in range(6)]
+VC_TABLE = [round(0.2 + 0.1 * i, 3) for i in range(11)]
+# characterisation: base, offset step, line of both signs, cube, line and base at another T0
+CHARACTERISE = {
+    "base": dict(ofs=256, lin=0, cub=0, t0=64),
+    "ofs": dict(ofs=384, lin=0, cub=0, t0=64),
+    "lin_pos": dict(ofs=256, lin=256, cub=0, t0=64),
+    "lin_neg": dict(ofs=256, lin=512 + 256, cub=0, t0=64),
+    "cub": dict(ofs=256, lin=0, cub=64, t0=64),
+    "lin_t0": dict(ofs=256, lin=256, cub=0, t0=0),
+    "base_t0": dict(ofs=256, lin=0, cub=0, t0=0),
+}
+
+
+def say(text):
+    print(f"trim: {text}", flush=True)
+
+
+class Chain:
+    """Block data at 1.80 V: VCTRL's parts over temperature and CL(VCTRL, T) of the sustaining circuit."""
+
+    def __init__(self, parts, cl_tables, cap):
+        self.parts, self.cl, self.cap = parts, cl_tables, cap
+        p = parts
+        self.lin_pos = p["lin_pos"] - p["base"]
+        self.lin_neg = p["lin_neg"] - p["base"]
+        self.lin_per_t0 = ((p["lin_t0"] - p["base_t0"]) - self.lin_pos) / (0 - 64)
+        cube = p["cub"] - p["base"]
+        # the cube's gain against the line's cube (both grow with x = VTS - VT0)
+        self.kappa = float(np.dot(cube, self.lin_pos**3) / np.dot(self.lin_pos**3, self.lin_pos**3))
+        self.cube_fit_mv = float(np.max(np.abs(cube - self.kappa * self.lin_pos**3))) * 1e3
+        self.offset = 0.0
+
+    def line(self, t0):
+        return self.lin_pos + (t0 - 64) * self.lin_per_t0
+
+    def vctrl(self, codes):
+        ofs, lin, cub, t0 = codes
+        line = self.line(t0)
+        mag, negative = lin & 511, lin >> 9
+        signed = self.lin_neg - (line - self.lin_pos) if negative else line
+        v = self.parts["base"] + self.offset + (ofs - 256) / 128 * (self.parts["ofs"] - self.parts["base"])
+        return v + mag / 256 * signed + cub / 64 * self.kappa * line**3
+
+
+def cl_at(table, v):
+    """CL at VCTRL v for each temperature, quadratic through the three nearest table points."""
+    grid = np.array(VC_TABLE)
+    out = np.empty(len(TEMPS))
+    for j, vj in enumerate(v):
+        i = int(np.clip(np.searchsorted(grid, vj) - 1, 0, len(grid) - 3))
+        coef = np.polyfit(grid[i:i + 3], table[i:i + 3, j], 2)
+        out[j] = np.polyval(coef, vj)
+    return out
+
+
+def error_ppm(chain, rng, codes, xt):
+    v = chain.vctrl(codes)
+    outside = np.maximum(0, np.maximum(0.2 - v, v - 1.2))
+    f = xtal.pulled(xtal.fs(TEMPS, xt), cl_at(chain.cl[rng], np.clip(v, 0.2, 1.2)))
+    return float(np.max(np.abs(xtal.ppm(f)))) + 1e4 * float(np.max(outside))
+
+
+def search(chain, rng, xt, target_v, around=None):
+    """Codes (ofs, lin, cub, t0) of least predicted error; a least-squares start, then a local search."""
+    starts = []
+    t0s = range(128) if around is None else range(max(0, around[3] - 4), min(127, around[3] + 4) + 1)
+    dofs = chain.parts["ofs"] - chain.parts["base"]
+    for t0 in t0s:
+        line = chain.line(t0)
+        for negative in (0, 1):
+            signed = chain.lin_neg - (line - chain.lin_pos) if negative else line
+            a = np.stack([dofs, signed, chain.kappa * line**3], axis=1)
+            rhs = target_v - chain.parts["base"] - chain.offset
+            x, *_ = np.linalg.lstsq(a, rhs, rcond=None)
+            ofs = int(np.clip(round(256 + 128 * x[0]), 0, 511))
+            mag = int(np.clip(round(256 * x[1]), 0, 511))
+            cub = int(np.clip(round(64 * x[2]), 0, 127))
+            codes = (ofs, mag + 512 * negative, cub, t0)
+            starts.append((error_ppm(chain, rng, codes, xt), codes))
+    if around is not None:
+        starts.append((error_ppm(chain, rng, around, xt), around))
+    starts.sort()
+    best = starts[0]
+    for _, (ofs, lin, cub, t0) in starts[:6]:
+        for do, dl, dc, dt in itertools.product((-2, -1, 0, 1, 2), (-2, -1, 0, 1, 2), (-1, 0, 1), (-1, 0, 1)):
+            mag = (lin & 511) + dl
+            if not (0 <= ofs + do <= 511 and 0 <= mag <= 511 and 0 <= cub + dc <= 127 and 0 <= t0 + dt <= 127):
+                continue
+            codes = (ofs + do, mag + (lin & 512), cub + dc, t0 + dt)
+            e = error_ppm(chain, rng, codes, xt)
+            if e < best[0]:
+                best = (e, codes)
+    return best
+
+
+def target_vctrl(table, cl_needed):
+    """VCTRL at which the table's CL equals the needed load, at each temperature."""
+    grid = np.array(VC_TABLE)
+    return np.array([np.interp(cl_needed[j], table[:, j], grid) for j in range(len(TEMPS))])
+
+
+def run():
+    """Search and verify the codes of both ranges; returns the figures and the data behind them."""
+    xt = xtal.crystal()
+    cl_needed = xtal.load_for(xtal.F_NOM, xtal.fs(TEMPS, xt))
+    say(f"needed load over -40..85 C: {cl_needed.min() * 1e12:.3f} to {cl_needed.max() * 1e12:.3f} pF")
+
+    # coarse code: the window at 27 C whose VCTRL for the mean needed load lies nearest mid-span
+    say("coarse windows at 27 C, 1.80 V, 8 codes")
+    bases = [dict(rng="low", vdd=1.8, tc=c, vctrl=v, temp=27.0) for c in range(8) for v in VC_WINDOW]
+    res = xoac.sustaining(bases, "trim_window")
+    mid_cl = 0.5 * (cl_needed.min() + cl_needed.max())
+    pick = []
+    for c in range(8):
+        cls = [r[0] for b, r in zip(bases, res) if b["tc"] == c]
+        pick.append((abs(np.interp(mid_cl, cls, VC_WINDOW) - 0.7) if cls[0] < mid_cl < cls[-1] else 9, c))
+    cap = min(pick)[1]
+    say(f"TRIM_CAP {cap}")
+
+    say("sustaining circuit: CL over VCTRL and temperature, both ranges")
+    bases = [dict(rng=r, vdd=1.8, tc=cap, vctrl=v, temp=float(t)) for r in RANGES for v in VC_TABLE for t in TEMPS]
+    res = xoac.sustaining(bases, "trim_table")
+    tables = {r: np.array([x[0] for b, x in zip(bases, res) if b["rng"] == r]).reshape(len(VC_TABLE), len(TEMPS))
+              for r in RANGES}
+
+    say("whole macro at DC, 1.80 V: the generator's parts over temperature")
+    settings = [dict(vdd=1.8, rng="low", cap=cap, **c) for c in CHARACTERISE.values()]
+    vc, vts = macro.vctrl(settings, "trim_parts")
+    parts = dict(zip(CHARACTERISE, vc))
+    chain = Chain(parts, tables, cap)
+
+    out = dict(chain=chain, cap=cap, vts=vts[0], xt=xt, codes={}, curves={})
+    figs = {"trim_cap": cap, "cube_fit_mv": chain.cube_fit_mv,
+            "vts_slope_mv_per_k": float(np.polyfit(TEMPS, vts[0], 1)[0]) * 1e3}
+    worst = 0.0
+    for rng in RANGES:
+        target = target_vctrl(tables[rng], cl_needed)
+        chain.offset = 0.0
+        predicted, codes = search(chain, rng, xt, target)
+        say(f"{rng} range: codes ofs {codes[0]} lin {codes[1]} cub {codes[2]} t0 {codes[3]}, predicted {predicted:.3f} ppm")
+        for attempt in (1, 2):
+            errs = verify(chain, rng, codes, xt, f"trim_verify_{rng}_{attempt}")
+            if attempt == 2:
+                break
+            # the search model's miss at 1.80 V, added to its base, and a local search again
+            chain.offset = errs["vctrl_1.8"] - chain.vctrl(codes) + chain.offset
+            predicted, codes = search(chain, rng, xt, target, around=codes)
+            say(f"{rng} range, corrected: codes ofs {codes[0]} lin {codes[1]} cub {codes[2]} t0 {codes[3]}, "
+                f"predicted {predicted:.3f} ppm")
+        for vdd in VDDS:
+            figs[f"err_{rng}_{vdd:.2f}_ppm"] = errs[vdd]
+        figs[f"err_{rng}_ppm"] = max(errs[v] for v in VDDS)
+        figs[f"ofs_{rng}"], figs[f"lin_{rng}"], figs[f"cub_{rng}"], figs[f"t0_{rng}"] = codes
+        worst = max(worst, figs[f"err_{rng}_ppm"])
+        out["codes"][rng], out["curves"][rng] = codes, errs["curve"]
+        for t, e in zip(TEMPS, errs["curve"]):
+            say(f"{rng} range at 1.80 V, {t:6.2f} C: {e:+.4f} ppm")
+    figs["err_ppm"] = worst
+    out["figs"] = figs
+    return out
+
+
+def main():
+    for name, v in run()["figs"].items():
+        print(f"{name} = {v:.6g}")
+
+
+def verify(chain, rng, codes, xt, name):
+    """The whole chain with these codes: macro DC at three supplies, then the sustaining circuit."""
+    ofs, lin, cub, t0 = codes
+    settings = [dict(vdd=v, rng=rng, cap=chain.cap, ofs=ofs, lin=lin, cub=cub, t0=t0) for v in VDDS]
+    say(f"{rng} range: whole macro at DC with the codes, {len(VDDS)} supplies x {len(TEMPS)} temperatures")
+    vc, _ = macro.vctrl(settings, f"{name}_dc")
+    bases = [dict(rng=rng, vdd=v, tc=chain.cap, vctrl=float(vc[i, j]), temp=float(t))
+             for i, v in enumerate(VDDS) for j, t in enumerate(TEMPS)]
+    res = xoac.sustaining(bases, f"{name}_ac")
+    cl = np.array([r[0] for r in res]).reshape(len(VDDS), len(TEMPS))
+    err = xtal.ppm(xtal.pulled(xtal.fs(TEMPS, xt), cl))
+    out = {v: float(np.max(np.abs(err[i]))) for i, v in enumerate(VDDS)}
+    out["curve"] = err[VDDS.index(1.80)]
+    out["vctrl_1.8"] = vc[VDDS.index(1.80)]
+    say(f"{rng} range: error {', '.join(f'{out[v]:.3f} ppm at {v} V' for v in VDDS)}")
+    return out
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError) as e:
+        sys.exit(f"trim: {e}")

@@ -12,21 +12,65 @@ XS = VBN = 0.58 V.
 Seen: a diode of W/L 5 gave VBN = 0.63 V and took the sink's headroom. Fix: W/L 20, near weak
 inversion (VBN = 0.59 V); the sink devices scaled to match (240/1 and 960/1).
 
-## xo_core: low-range current over budget (open)
-Seen: 82 uA from the supply in the low range against 70 uA; the sink mirrors about 15 times, not the
-12 intended. Likely cause, not yet checked: VDS difference between the sink and its reference. Next:
-MS1 about 190/1, MS2 about 770/1.
+## xo_core: false operating points from the kit's pw2dn junction (schematic, design decks at tt)
+Seen: the core's operating point changed with trivial netlist edits (82, 36 and 66 uA from the supply
+for the same circuit; XS at 1.99 V above VDD in one), and KCL did not close at XS. Cause: the kit's
+sky130_fd_pr__model__parasitic__diode_pw2dn subcircuit has a broken DC curve in ngspice (zero
+current from 0.1 to 0.6 V forward, then -0.55 mA at 0.7 V), and Newton settled on false points.
+Fix: the p-well to deep-n-well junction is its capacitance alone (0.19 pF at 1.2 V reverse, read from
+the same model by AC). The "82 uA, sink mirrors 15 times" of the first cut was this fault: the core
+draws 60 uA plus the 5 uA reference in the low range.
 
 ## Rn design deck: ngspice control-language traps (design deck)
 Seen: `let k` collides with ngspice's constant k; `j*x` is not valid (j(x) is); a loop counter kept
 in the op plot is not visible once `ac` switches plots. Fix taken in tools/xoac.py: the loop is
 unrolled in the generated deck and the results are written with wrdata and read by tools/xtal.py.
 
-## sustain_ac: 53 of 964 AC points in 30 minutes (open)
-Seen: `signoff sim ... sustain_ac --corner tt` timed out at 30 minutes with 53 points written, while
-other simulations loaded the machine. Cause not found yet (each point re-solves the operating point
-after an `alter`; the search grid of 40 IREF scales starts at 1 % of IREF, where the circuit may be
-hard to bias). The bench is not listed until it runs in time.
+## sustain_ac: too slow, then out of memory at ff (signoff sim sustain_ac)
+Seen: the first cut wrote 53 of 964 AC points in 30 minutes; after the pw2dn fix the bench ran in
+50 s at tt but ngspice was killed at ff ("approaching max data size", 3.3 GB). Cause: every `ac` left
+a plot of every node in memory, thousands of them. Fix: `save xi` and `destroy all` after each point
+(12 s at ff), and a two-pass sustaining-point search: 13 IREF scales from 1e-3 to 1, then three
+inside the bracket.
+
+## xo_sq: CKRAW stuck high in the whole-circuit transient (osc at tt)
+Seen: CLK_OUT at 1.8 V for all 300 cycles. Cause: the L = 4 gain inverter's 48 fF input took most of
+the 42 fF coupling capacitor's swing, and the Schmitt's feedback devices (L = 0.5) were four times
+stronger than its L = 2 stack, so its thresholds lay outside the swing. Fix: gain inverter at
+L = 0.5 (12 fF input, 70 % of the XS swing at SI), a small skewed Schmitt (thresholds 1.10 and 0.97 V,
+both above the 0.74 V rest level, so CKRAW rests high instead of mid-rail, R11). Duty 46.9 % at tt.
+
+## Whole-macro DC: gmin stepping at every point (trim, supply)
+Seen: each temperature point of a DC sweep of the whole macro took 1.2 to 6 s, and every one logged
+"Starting dynamic gmin stepping"; cfg alone does the same (26 points in 30 s). Cause: in the
+generator, not found yet. More Newton iterations (itl2 = 500) made it slower. Open.
+
+## ts_ptat: first-cut failures (schematic, sensor_dc)
+- VTS stuck at 0.615 V above 55 C: res_high_po_0p35 read as 2 kohm/um where it is about 1 kohm/um,
+  so the divider and its load took all of the OTA's stage 2. Fix: 1.25 Mohm dividers and a follower.
+- Nonlinearity 1.15 C: M2's current flows into the divider node, so VTS = G VS - I R2 and I(T) R2(T)
+  curves. Fix: M1 gets a source resistor equal to R1 || R2, which cancels the feed current.
+- Nonlinearity 1.5 C with pair units of W/L 4 (moderate inversion). Fix: W/L 32 (0.23 C); W/L 64 at
+  25 nA was worse (0.96 C), with the OTA's offset growing at hot.
+- OTA offset moving with temperature: the resistive load cut stage 2's gain to about 30. Fix: the
+  follower.
+- Mismatch up to 0.71 C: the pfet feed pair in strong inversion, and the OTA load's offset through
+  gm3/gm1. Fix: feeds 2/20, OTA load 2/4, stage 2 12/4, input pair 20/2: worst of 10 samples 0.40 C.
+- Bias legs gave 0.94 uA with W = 4 in one finger against the reference's 10 um fingers. Fix: W = 4.25.
+- A wider IB diode for more headroom gained 34 mV at ss and worsened the nonlinearity; reverted.
+
+## clkready and the flow
+- Synthesis folded the gate latch's clear into its enable, NAND(CKRAW, RST_N) into a plain latch:
+  RST_N gated the clock, hold was -24.2 ns, repair added 91 buffers and placement failed (DPL-0036).
+  Fix: the kit's latch with a reset pin (dlrtn_1), its RESET_B to Q arc untimed (the cut high phase at
+  reset entry is the stated behaviour).
+- 0.5 ns of clock uncertainty on hold too: -0.29 ns flop to flop, placement failed on a 60 um die.
+  Fix: 0.5 ns for setup, 0.1 ns for hold, an 80 um die.
+- Icarus 13's $isunknown on a concatenation of known bits returns 1 (34,207 false unknowns). Fix:
+  test each vector alone.
+- Icarus reads "\r" in a string as the letter r, which cut parameter names. Fix: compare with 8'h0d.
+- The flow's report has one path per group: the first hold slack read was the asynchronous group's
+  14.24 ns where the worst is 0.11 ns. Fix: the least over the section, from 6_report.json.
 
 ## cfg: log amplifier with a bare current-fed input (paper)
 Seen in analysis: the OTA and the current-fed node are both integrators, so the phase margin is
@@ -45,6 +89,10 @@ current to a node held at VREF and split it there with low-threshold followers.
 ## cfg: constant floor on I+ and I- (paper, open)
 A floor If added to each half leaves 3·If·x·|x| in the cube, about 1.5 % of the cube at full scale,
 which no trim removes; kept to about 4 nA (0.75 %) and left to the trim search to judge.
+
+## ota: resized for the sensor (supersedes the figures below)
+The sensor's mismatch work resized the OTA (input pair lvt 20/2, load 2/4, stage 2 12/4, still 3 uA);
+its unity-buffer figures below are of the old sizing and were not rerun. Rz is about 40 kohm.
 
 ## ota: input pair starved at ss with a 0.8 V common mode (schematic, build/dev/ota_ac.sp at ss)
 Seen: with standard pfet_01v8 inputs at 1.62 V, -40 C, |VGS| plus the tail's headroom passed the
