@@ -33,9 +33,9 @@ XRB IREF XI VSS sky130_fd_pr__res_high_po w=0.35 l=2000
 * cascode gates: VBN through 400 kohm, so XS, coupled through the cascodes' Cgd, does not reach
 * VBN and the mirror gates (that path cost half of Rn); the cascodes' own gate capacitance filters.
 XRBC VBN VBC VSS sky130_fd_pr__res_high_po w=0.35 l=400
-* VBC held by 10 pF (71 x 71 um, over the sink): with VBC free, XS moved the cascodes' sources
-* and the sink's drain capacitance cost 500 ohm of rn_high.
-XCBC VBC VSS sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+* VBC held by 20 pF (100 x 100 um, over the sink): with VBC free, XS moved the cascodes' sources
+* and the sink's drain capacitance cost 500 ohm of rn_high; 10 pF still cost 20 ohm at ff.
+XCBC VBC VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * low range: 14 x (MD, MX) = 70 uA at IREF = 5 uA, the budget's whole share for gm
 XMS1 NS1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=280 l=1 nf=28 ad=42 as=42 pd=336 ps=336
 XMC1 XS VBC NS1 VSS sky130_fd_pr__nfet_01v8_lvt w=280 l=0.5 nf=28 ad=42 as=42 pd=336 ps=336

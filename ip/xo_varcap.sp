@@ -6,23 +6,23 @@
 * Fine segments turn on one after another, so only one is lossy at a time; each switch is fully
 * on (g >= 5*w*C) at 1.2 V and fully off (g <= 0.2*w*C) at 0.2 V at every corner.
 
-* ---- fine segment 1: 1.2 pF, widest lvt switch, on first (tt ~0.5 V)
+* ---- fine segment 1: 1.27 pF, widest lvt switch, on first (tt ~0.5 V)
 * smallest first: at the least load a lossy segment costs the most Rn
-XCF1 XS NF1 sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
-XMF1 NF1 VCTRL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XCF1 XS NF1 sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
+XMF1 NF1 VCTRL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 nf=2 ad=3.63 as=7.25 pd=25.58 ps=51.16
 XRF1 NF1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-* ---- fine segment 2: 2.4 pF, narrow lvt switch (tt ~0.62 V)
-XCF2 XS NF2 sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6
-XMF2 NF2 VCTRL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 nf=1 ad=2.09 as=2.09 pd=14.98 ps=14.98
+* ---- fine segment 2: 2.53 pF, narrow lvt switch (tt ~0.62 V)
+XCF2 XS NF2 sky130_fd_pr__cap_mim_m3_1 w=35.6 l=35.6
+XMF2 NF2 VCTRL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.6 l=0.15 nf=1 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XRF2 NF2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-* ---- fine segment 3: 3 pF, standard-threshold switch (tt ~0.7 V)
-XCF3 XS NF3 sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
-XMF3 NF3 VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=1 ad=2.09 as=2.09 pd=14.98 ps=14.98
+* ---- fine segment 3: 3.17 pF, standard-threshold switch (tt ~0.7 V)
+XCF3 XS NF3 sky130_fd_pr__cap_mim_m3_1 w=39.8 l=39.8
+XMF3 NF3 VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 nf=1 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XRF3 NF3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-* ---- fine segment 4: 3 pF, narrowest switch, on last (tt ~0.78 V)
-* W = 2.64: 1.6 mS (6.6*w*C) at 1.2 V, ff
-XCF4 XS NF4 sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
-XMF4 NF4 VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.77 as=0.77 pd=5.86 ps=5.86
+* ---- fine segment 4: 3.17 pF, narrowest switch, on last (tt ~0.78 V)
+* W = 2.8: 1.7 mS (6.6*w*C) at 1.2 V, ff
+XCF4 XS NF4 sky130_fd_pr__cap_mim_m3_1 w=39.8 l=39.8
+XMF4 NF4 VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
 XRF4 NF4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * ---- coarse bank, binary: 0.45, 0.9, 1.8 pF
