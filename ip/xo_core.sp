@@ -2,7 +2,7 @@
 .subckt xo_core XI XS IREF RANGE VBN VDD VSS
 
 * ---- sustaining device
-* W/L = 960/1 in 96 fingers: weak inversion at 70 uA for the most gm (rn_low), gm ~ 5.5 mS at 260 uA;
+* W/L = 960/1 in 96 fingers: weak inversion at 67.5 uA for the most gm (rn_low), gm ~ 5.5 mS at 257.5 uA;
 * L = 1 keeps gds (a loss at XS) small against 0.1*w*CB.
 XM1 VDD XI XS XS sky130_fd_pr__nfet_01v8 w=960 l=1 nf=96 ad=144 as=144 pd=1152 ps=1152
 * p-well to deep n-well junction of M1's isolated well (about 140 x 14 um), a load at XS.
@@ -19,9 +19,9 @@ XCA2 XI XS sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2
 XCB XS VSS sky130_fd_pr__cap_mim_m3_1 w=41.8 l=41.8
 
 * ---- gate bias: replica stack in the IREF path
-* MR: M1 / 14 (68/1, 7 fingers), its own isolated p-well with body at its source, as M1.
+* MR: M1 / 13.5 (71/1, 7 fingers), its own isolated p-well with body at its source, as M1.
 * V(IREF) = VBN + VGS(MR), so XS = V(IREF) - VGS(M1) = VBN at equal current density.
-XMR IREF IREF VBN VBN sky130_fd_pr__nfet_01v8 w=68 l=1 nf=7 ad=10.2 as=10.2 pd=81.6 ps=81.6
+XMR IREF IREF VBN VBN sky130_fd_pr__nfet_01v8 w=71 l=1 nf=7 ad=10.65 as=10.65 pd=85.2 ps=85.2
 * reference diode, self-cascoded: MX (lvt) over MD, both gates at VBN
 * the lvt/nfet threshold difference (~0.2 V) holds MD's VDS at VBN - VGS(MX), as in the sink.
 XMX VBN VBN NM VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=3 as=3 pd=24 ps=24
@@ -36,10 +36,10 @@ XRBC VBN VBC VSS sky130_fd_pr__res_high_po w=0.35 l=400
 * VBC held by 20 pF (100 x 100 um, over the sink): with VBC free, XS moved the cascodes' sources
 * and the sink's drain capacitance cost 500 ohm of rn_high; 10 pF still cost 20 ohm at ff.
 XCBC VBC VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-* low range: 14 x (MD, MX) = 70 uA at IREF = 5 uA, the budget's whole share for gm
-XMS1 NS1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=280 l=1 nf=28 ad=42 as=42 pd=336 ps=336
-XMC1 XS VBC NS1 VSS sky130_fd_pr__nfet_01v8_lvt w=280 l=0.5 nf=28 ad=42 as=42 pd=336 ps=336
-* RANGE leg: 38 x = 190 uA more, 260 uA in all: gm ~ 5.5 mS, at Rn's peak in gm
+* low range: 13.5 x (MD, MX) = 67.5 uA at IREF = 5 uA, 70 uA budget less the mirror's spread
+XMS1 NS1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=270 l=1 nf=27 ad=40.5 as=40.5 pd=324 ps=324
+XMC1 XS VBC NS1 VSS sky130_fd_pr__nfet_01v8_lvt w=270 l=0.5 nf=27 ad=40.5 as=40.5 pd=324 ps=324
+* RANGE leg: 38 x = 190 uA more, 257.5 uA in all: gm ~ 5.5 mS, at Rn's peak in gm
 XMS2 NS2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=760 l=1 nf=76 ad=114 as=114 pd=912 ps=912
 XMC2 XS VBC NS2 VSS sky130_fd_pr__nfet_01v8_lvt w=760 l=0.5 nf=76 ad=114 as=114 pd=912 ps=912
 * switches: RANGE = 1 passes VBN to G2; RANGE = 0 grounds G2 (minimum-size, DC only).
