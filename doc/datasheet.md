@@ -1,0 +1,58 @@
+# vanxo datasheet (first cut)
+
+vanxo gives your microcontroller a temperature-compensated 12.8 MHz clock from a plain crystal. A
+single-NMOS Colpitts core sustains the crystal; a PTAT sensor reads the die temperature; a generator
+of weak-inversion log and exponential amplifiers makes a cubic-plus-linear control voltage VCTRL;
+VCTRL pulls the crystal through a variable capacitance at the core's source. You load the
+coefficients once, per part and range, on static pins.
+
+## Pins
+
+| pin | dir | what |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| IREF | in | 5 uA sunk from your bias |
+| XI | analog | crystal terminal; the crystal's other terminal goes to VSS |
+| RANGE | in | 0: low current, ESR up to 50 ohm; 1: high margin, ESR up to 140 ohm, cold start |
+| TRIM_CAP[2:0] | in, static | coarse load; a higher code adds capacitance and lowers the frequency |
+| TRIM_OFS[8:0] | in, static | offset; a higher code raises VCTRL and lowers the frequency |
+| TRIM_LIN[9:0] | in, static | linear term: TRIM_LIN[9] the sign (1 negative), [8:0] the magnitude |
+| TRIM_CUB[6:0] | in, static | cubic term's gain |
+| TRIM_T0[6:0] | in, static | the temperature of the cubic's centre, about 8 to 42 C |
+| RDY_SEL[3:0] | in, static | clock-ready count: 2^(RDY_SEL+4) cycles |
+| RST_N | in | asynchronous reset of the clock-ready logic, active low |
+| CLK_OUT, READY | out | the gated clock into up to 20 fF; READY high once CLK_OUT runs |
+
+## Clock-ready behaviour
+
+- Asserting RST_N clears CLK_OUT and READY at once. A high phase of CLK_OUT in progress is cut
+  short; this happens only at reset entry.
+- After release, CLK_OUT stays low for 2^(RDY_SEL+4) + 2 cycles of CKRAW. Its first pulse is whole,
+  and READY rises with it.
+- The count runs from 16 cycles (1.25 us at RDY_SEL 0) to 524,288 cycles (41 ms at RDY_SEL 15).
+  The crystal's start-up time constant 2 L1/(Rn - R1) is 0.08 to 0.3 ms; settling takes about
+  4.6 of them, 4,700 to 17,700 cycles, so choose RDY_SEL 9 to 11 (arithmetic from the bench crystal,
+  not yet from the model's per-corner figures).
+
+## The bench crystal
+
+Butterworth-Van Dyke: C1 = 6 fF, C0 = 2.5 pF, R1 = 50 ohm (low range) or 140 ohm (high range), plus
+0.5 pF of package and board stray at XI. Its series resonance drifts as the AT-cut cubic
+fs(T) = fs0 (1 + A1 d + A2 d^2 + A3 d^3), d = T - 25 C, with A3 = 108.6e-12 /K^3,
+A2 = -0.45e-9 /K^2 and A1 = -5.08e-6 /K per degree of cut-angle offset (Gerber and Ballato, Precision
+Frequency Control, vol. 2, 1985); the bench crystal is cut 4 arcmin off. It reads 12.800 MHz into
+CL_spec = 6.61 pF, the load at mid-span at typical.
+
+## Results
+
+The README's table lists every figure with the run that made it. All figures so far come from
+schematic simulations (no layout is drawn yet) and from the trim bench's codes, which it searches
+on block data at 1.80 V and checks on the whole chain at 1.62, 1.80 and 1.98 V.
+
+## Limits of this cut
+
+- The oscillator has no amplitude regulation yet: it settles in class C, with XI swinging about
+  1.4 Vpp in the low range and past the rails in the high range. Frequency figures come from the
+  small-signal sustaining point; the real oscillator's frequency will differ until the AGC is in.
+- The error after trim, the start-up margin in the high range and the pulling span do not meet the
+  specification yet (signoff/pending).
