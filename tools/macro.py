@@ -65,10 +65,16 @@ def vctrl(settings, name, temps=None):
     for trap in ("transient op", "no convergence", "singular matrix"):
         if trap in log.lower():
             raise RuntimeError(f"{name}: '{trap}' in {d}/{name}.log")
-    if not os.path.isfile(out):
-        raise RuntimeError(f"{name}: ngspice wrote no {out}")
+    return read_dc(out, len(settings), temps)
+
+
+def read_dc(path, count, temps):
+    """A wrdata file of DC temperature sweeps (temp, VCTRL, VTS): two arrays (count, len(temps))."""
+    name = os.path.basename(path)
+    if not os.path.isfile(path):
+        raise RuntimeError(f"{name}: ngspice wrote no {path}")
     rows = []
-    with open(out) as fh:
+    with open(path) as fh:
         for n, line in enumerate(fh, 1):
             parts = line.split()
             if not parts:
@@ -76,15 +82,14 @@ def vctrl(settings, name, temps=None):
             try:
                 vals = [float(x) for x in parts]
             except ValueError:
-                raise RuntimeError(f"{name}: line {n} of {out} is not numbers") from None
+                raise RuntimeError(f"{name}: line {n} is not numbers") from None
             if len(vals) != 3:
-                raise RuntimeError(f"{name}: line {n} of {out} has {len(vals)} numbers, 3 expected")
+                raise RuntimeError(f"{name}: line {n} has {len(vals)} numbers, 3 expected")
             rows.append(vals)
-    want = len(settings) * len(temps)
-    if len(rows) != want:
-        raise RuntimeError(f"{name}: {len(rows)} DC points written, {want} expected")
+    if len(rows) != count * len(temps):
+        raise RuntimeError(f"{name}: {len(rows)} DC points written, {count * len(temps)} expected")
     a = np.array(rows)
-    shape = (len(settings), len(temps))
+    shape = (count, len(temps))
     if np.max(np.abs(a[:, 0].reshape(shape) - np.array(temps))) > 1e-3:
         raise RuntimeError(f"{name}: the DC sweep's temperatures are not {temps[0]}..{temps[-1]} C")
     return a[:, 1].reshape(shape), a[:, 2].reshape(shape)

@@ -1,0 +1,129 @@
+"""Tests of the trim search, the crystal's constants, the whole-macro DC reader and the model fit."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "tools"))
+import macro  # noqa: E402
+import model_bench  # noqa: E402
+import trim  # noqa: E402
+import xtal  # noqa: E402
+
+T = trim.TEMPS
+
+
+def test_crystal_constants_and_drift():
+    xt = xtal.crystal()
+    assert xt["clspec"] == pytest.approx(6.61e-12)
+    assert xt["fs0"] == pytest.approx(12.8e6 / (1 + 6e-15 / (2 * (2.5e-12 + 6.61e-12))))
+    # -40 C, 4 arcmin: A1 d = +22.0 ppm, A2 d^2 = -1.9, A3 d^3 = -29.8 (a swapped A1 reads +34.3)
+    drift = (xtal.fs(-40.0, xt) / xt["fs0"] - 1) * 1e6
+    assert drift == pytest.approx(-9.712, abs=2e-3)
+    # a 0-arcmin crystal has no linear term
+    assert (xtal.fs(-40.0, xt, arcmin=0) / xt["fs0"] - 1) * 1e6 == pytest.approx(-31.73, abs=2e-2)
+
+
+def test_crystal_file_garbled_or_missing_fails(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        xtal.crystal(str(tmp_path / "none.sp"))
+    bad = tmp_path / "bad.sp"
+    bad.write_text(".param xt_c1 = 6f\n.param xt_c0 = 2.5p\n")
+    with pytest.raises(ValueError, match="has no xt_clspec"):
+        xtal.crystal(str(bad))
+    bad.write_text(".param xt_c1 = six\n")
+    with pytest.raises(ValueError, match="cannot read"):
+        xtal.crystal(str(bad))
+
+
+def test_load_for_inverts_the_pulling_equation():
+    cl = xtal.load_for(12.8e6, 12.7958e6)
+    assert float(xtal.pulled(12.7958e6, cl)) == pytest.approx(12.8e6, rel=1e-12)
+    with pytest.raises(ValueError):
+        xtal.load_for(12.7e6, 12.7958e6)
+
+
+def plane(slope):
+    """A CL table over VC_TABLE x TEMPS: 5 pF + slope * VCTRL, flat in temperature."""
+    v = np.array(trim.VC_TABLE)[:, None]
+    return np.repeat(5e-12 + slope * v, len(T), axis=1)
+
+
+def test_cl_at_and_target_vctrl_known_answers():
+    table = plane(3e-12)
+    v = np.linspace(0.25, 1.15, len(T))
+    assert trim.cl_at(table, v) == pytest.approx(5e-12 + 3e-12 * v, rel=1e-9)
+    # a quadratic table is read exactly
+    q = 5e-12 + 1e-12 * (np.array(trim.VC_TABLE)[:, None] ** 2) * np.ones(len(T))
+    assert trim.cl_at(q, v) == pytest.approx(5e-12 + 1e-12 * v**2, rel=1e-9)
+    assert trim.target_vctrl(table, 5e-12 + 3e-12 * v) == pytest.approx(v, abs=1e-9)
+
+
+def synthetic_chain():
+    """A generator of ideal parts: base 0.7 V, 0.2 V an offset step, a line and its cube."""
+    vts = 0.615 + 1.9e-3 * (T - 27)
+    x64 = vts - 0.60
+    x0 = vts - 0.64
+    parts = {"base": 0.7 + 0 * T, "ofs": 0.9 + 0 * T, "lin_pos": 0.7 + 2.0 * x64,
+             "lin_neg": 0.7 - 2.0 * x64, "cub": 0.7 + 30.0 * x64**3, "lin_t0": 0.7 + 2.0 * x0,
+             "base_t0": 0.7 + 0 * T}
+    return trim.Chain(parts, {"low": plane(3e-12)}, cap=4)
+
+
+def test_chain_reads_back_its_parts():
+    c = synthetic_chain()
+    assert c.cube_fit_mv == pytest.approx(0.0, abs=1e-6)
+    assert c.vctrl((256, 0, 0, 64)) == pytest.approx(c.parts["base"])
+    assert c.vctrl((384, 0, 0, 64)) == pytest.approx(c.parts["ofs"])
+    assert c.vctrl((256, 256, 0, 64)) == pytest.approx(c.parts["lin_pos"])
+    assert c.vctrl((256, 512 + 256, 0, 64)) == pytest.approx(c.parts["lin_neg"])
+    assert c.vctrl((256, 256, 0, 0)) == pytest.approx(c.parts["lin_t0"])
+
+
+def test_search_finds_codes_that_null_a_known_drift():
+    c = synthetic_chain()
+    xt = xtal.crystal()
+    true = (300, 512 + 40, 20, 50)
+    # a crystal whose drift these codes cancel exactly: f(T) = 12.8 MHz at the codes' load
+    load = trim.cl_at(c.cl["low"], c.vctrl(true))
+    fs = 12.8e6 / (1 + xt["c1"] / (2 * (xt["c0"] + load)))
+    fake = dict(xt, a1=0.0, a2=0.0, a3=0.0, fs0=1.0)
+    orig = xtal.fs
+    try:
+        xtal.fs = lambda temp, x, arcmin=None: fs
+        target = trim.target_vctrl(c.cl["low"], xtal.load_for(xtal.F_NOM, fs))
+        err, codes = trim.search(c, "low", fake, target)
+    finally:
+        xtal.fs = orig
+    assert err < 0.05
+    # the line's sign and the cube are found (a swapped sign reads hundreds of ppm)
+    assert codes[1] >> 9 == 1
+    assert abs(codes[2] - 20) <= 2
+
+
+def test_line_fit_known_slope_and_zero():
+    vts = np.linspace(0.49, 0.73, 14)
+    slope, zero = model_bench.line_fit(vts, 2.5 * (vts - 0.61))
+    assert slope == pytest.approx(2.5)
+    assert zero == pytest.approx(0.61)
+
+
+def test_dc_reader_garbled_short_or_wrong_temperatures_fail(tmp_path):
+    temps = [-40.0, 22.5, 85.0]
+    good = tmp_path / "dc.txt"
+    good.write_text("".join(f"{t} {0.5 + i * 0.1} 0.6\n" for i, t in enumerate(temps)))
+    vc, vts = macro.read_dc(str(good), 1, temps)
+    assert vc[0] == pytest.approx([0.5, 0.6, 0.7])
+    with pytest.raises(RuntimeError, match="wrote no"):
+        macro.read_dc(str(tmp_path / "none.txt"), 1, temps)
+    with pytest.raises(RuntimeError, match="expected"):
+        macro.read_dc(str(good), 2, temps)
+    bad = tmp_path / "bad.txt"
+    bad.write_text("-40 0.5 0.6\n22.5 x 0.6\n85 0.7 0.6\n")
+    with pytest.raises(RuntimeError, match="not numbers"):
+        macro.read_dc(str(bad), 1, temps)
+    bad.write_text("-40 0.5 0.6\n20 0.6 0.6\n85 0.7 0.6\n")
+    with pytest.raises(RuntimeError, match="temperatures"):
+        macro.read_dc(str(bad), 1, temps)
