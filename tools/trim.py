@@ -155,15 +155,19 @@ def run():
         chain.offset = 0.0
         predicted, codes = search(chain, rng, xt, target)
         say(f"{rng} range: codes ofs {codes[0]} lin {codes[1]} cub {codes[2]} t0 {codes[3]}, predicted {predicted:.3f} ppm")
-        for attempt in (1, 2):
+        # each verified set of codes corrects the search model's base; the best at 1.80 V is kept
+        tried = []
+        for attempt in (1, 2, 3):
             errs = verify(chain, rng, codes, xt, f"trim_verify_{rng}_{attempt}")
-            if attempt == 2:
+            tried.append((errs[1.80], attempt, codes, errs))
+            if attempt == 3:
                 break
-            # the search model's miss at 1.80 V, added to its base, and a local search again
             chain.offset = errs["vctrl_1.8"] - chain.vctrl(codes) + chain.offset
             predicted, codes = search(chain, rng, xt, target, around=codes)
             say(f"{rng} range, corrected: codes ofs {codes[0]} lin {codes[1]} cub {codes[2]} t0 {codes[3]}, "
                 f"predicted {predicted:.3f} ppm")
+        _, attempt, codes, errs = min(tried, key=lambda t: t[0])
+        say(f"{rng} range: the codes of pass {attempt} are kept")
         for vdd in VDDS:
             figs[f"err_{rng}_{vdd:.2f}_ppm"] = errs[vdd]
         figs[f"err_{rng}_ppm"] = max(errs[v] for v in VDDS)
