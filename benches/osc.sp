@@ -1,8 +1,6 @@
 osc: the whole vanxo macro oscillating with the bench crystal
-* Trapezoidal, step T/200, 300 cycles, low range then high range (R4, R17). The motional arm is
-* pre-charged by a 20-cycle sine burst to about half the steady amplitude (XI about 0.35 V low,
-* 0.75 V high). tools/osc_post.py reads the motional current (the voltage across R1) by per-cycle
-* demodulation: env = cycles 280-299 over cycles 40-59; idd_low_ua and duty_pct over the last 20.
+* A 20-cycle burst pre-charges the motional arm to about half the steady amplitude (XI about
+* 0.35 V low, 0.75 V high) without moving XI's DC level (R4, R17).
 .include ../ip/xo.sp
 .include ../ip/ts_ptat.sp
 .include ../ip/cfg.sp

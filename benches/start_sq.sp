@@ -1,11 +1,11 @@
 start_sq: the self-biased squarer from a supply ramp
-* VDD rises in 1 us; XS sits at the core's level (0.59 V) through 1 kohm, about the core's output
-* impedance; CKRAW drives the CLK_OUT buffer into 20 fF. t_us: from the ramp's start until the gain
-* inverter's input stays within 20 mV of its bias point VB.
+* supply ramp, 1 us
 Vdd vdd 0 pwl(0 0 1u {vdd})
+* XS at the core's level through about the core's output impedance
 Vxs vxs 0 dc 0.59
 Rxs vxs xs 1k
 Xsq xs ckraw vdd 0 xo_sq
+* the CLK_OUT buffer and its load
 Xbuf ckraw 0 0 vdd vdd clk_out sky130_fd_sc_hd__buf_2
 Cclk clk_out 0 20f
 * measurement only: the distance of SI from VB

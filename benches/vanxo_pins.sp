@@ -1,8 +1,5 @@
-* Bench drive of the vanxo macro's pins (osc, supply, trim): IREF from a 5 uA source with 100 Mohm
-* and 0.2 pF beside it (R6); every static pin through 1 kohm from a source at 0 or vdd; the crystal
-* and its stray at XI; CLK_OUT into 20 fF. Codes are parameters: cap_code, ofs_code, lin_code
-* (as the generator reads it), cub_code, t0_code, rdy_code; rng (0 low, 1 high).
-* bit(c, i) = bit i of code c, as 0 or 1.
+* Bench drive of the vanxo macro's pins
+* IREF through 100 Mohm and 0.2 pF (R6); each static pin through 1 kohm; lin_code's bit 9 the sign
 .func bit(c, i) {floor(c/2**i) - 2*floor(c/2**(i+1))}
 Vdd vdd 0 {vdd}
 Iiref vdd iref dc 5u

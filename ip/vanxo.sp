@@ -1,9 +1,6 @@
-* vanxo: the temperature-compensated 12.8 MHz crystal oscillator macro (top level, ports of the plan).
-* A level above the leaf blocks: it holds only their instances, the kit cells at its outputs and
-* estimated wire loads. See architecture.md for the block diagram.
-*
-* Not built yet: the clock-ready logic (rtl/clkready.sv). Until it exists CLK_OUT is CKRAW through a
-* kit buffer, READY is held low by a kit tie cell, and RST_N and RDY_SEL[3:0] are pins with no load.
+* vanxo: top level
+* The clock-ready logic (rtl/clkready.sv) is not in this netlist yet (signoff/pending osc_logic):
+* CLK_OUT is CKRAW through a kit buffer, READY a tie cell, RST_N and RDY_SEL unloaded.
 .subckt vanxo XI IREF RANGE TRIM_CAP0 TRIM_CAP1 TRIM_CAP2
 + TRIM_OFS0 TRIM_OFS1 TRIM_OFS2 TRIM_OFS3 TRIM_OFS4 TRIM_OFS5 TRIM_OFS6 TRIM_OFS7 TRIM_OFS8
 + TRIM_LIN0 TRIM_LIN1 TRIM_LIN2 TRIM_LIN3 TRIM_LIN4 TRIM_LIN5 TRIM_LIN6 TRIM_LIN7 TRIM_LIN8 TRIM_LIN9

@@ -1,5 +1,4 @@
-* xo: the sustaining circuit of vanxo: core, variable capacitance and squarer.
-* Wire loads are estimates until the layout is extracted (plain C, marked).
+* xo: sustaining circuit
 .subckt xo XI IREF RANGE VCTRL TRIM_CAP0 TRIM_CAP1 TRIM_CAP2 CKRAW VBN VDD VSS
 Xcore XI XS IREF RANGE VBN VDD VSS xo_core
 Xvar XS VCTRL TRIM_CAP0 TRIM_CAP1 TRIM_CAP2 VSS xo_varcap
