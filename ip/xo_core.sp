@@ -2,23 +2,23 @@
 .subckt xo_core XI XS IREF RANGE VBN VDD VSS
 
 * ---- sustaining device
-* 960/1, weak inversion at 67.5 uA: most gm for rn_low; 5.5 mS at 257.5 uA
-XM1 VDD XI XS XS sky130_fd_pr__nfet_01v8 w=960 l=1 nf=96 ad=144 as=144 pd=1152 ps=1152
-* well junction, about 140 x 14 um
+* 480/1: 1.5 mS at 67.5 uA, 5.0 mS at 257.5 uA; wider only adds gate capacitance
+XM1 VDD XI XS XS sky130_fd_pr__nfet_01v8 w=480 l=1 nf=48 ad=72 as=72 pd=576 ps=576
+* well junction, about 70 x 14 um
 * Its capacitance only, scaled from 0.19 pF for 600 um^2 (the kit's pw2dn by AC at 1.2 V reverse):
 * that model's DC current is discontinuous in ngspice and gave false operating points.
-CDW XS VDD 0.63p
+CDW XS VDD 0.315p
 
 * ---- feedback capacitors
-* CA 16 pF, plus 4 pF of M1's gate: more pulls further but costs rn_low at full load
+* CA 16 pF, plus 2 pF of M1's gate: more pulls further but costs rn_low at full load
 XCA1 XI XS sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2
 XCA2 XI XS sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2
-* CB 3.5 pF, plus 1.6 pF of sink and well
-XCB XS VSS sky130_fd_pr__cap_mim_m3_1 w=41.8 l=41.8
+* CB 3.75 pF, plus about 1.3 pF of sink and well: less loses rn_high at the least load
+XCB XS VSS sky130_fd_pr__cap_mim_m3_1 w=43.3 l=43.3
 
 * ---- gate bias replica
 * M1 / 13.5: XS = VBN at equal current density
-XMR IREF IREF VBN VBN sky130_fd_pr__nfet_01v8 w=71 l=1 nf=7 ad=10.65 as=10.65 pd=85.2 ps=85.2
+XMR IREF IREF VBN VBN sky130_fd_pr__nfet_01v8 w=36 l=1 nf=4 ad=5.4 as=5.4 pd=43.2 ps=43.2
 * reference diode, self-cascoded
 XMX VBN VBN NM VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=3 as=3 pd=24 ps=24
 XMD NM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=3 as=3 pd=24 ps=24
