@@ -13,5 +13,5 @@ ss and ff.
 
 Result: every row met, but rn_low at ff keeps only 8 % margin; the larger fine load costs rn_low
 at code 111, full load. Adopted instead (commit 304865c): unit 0.55 pF, fine segments 1.2 times
-larger, reach 92 ppm with 11 % margin on rn_low at ff. A reach of 140 ppm with span_ppm >= 88 at
-code 111 would need about 4 pF more fine load and fails rn_low (attempt 2 and the trend here).
+larger, reach 92 ppm with 11 % margin on rn_low at ff. Not reached: 140 ppm; attempt 2 already
+missed pull_span at 116 ppm.
