@@ -14,15 +14,16 @@
 * fs0 is set so that the crystal reads 12.800 MHz into the load CL_spec at 25 C:
 *   fs0 = 12.8 MHz / (1 + C1/(2*(C0 + CL_spec))).
 * CL_spec is the load that the sustaining circuit presents at mid-span (VCTRL = 0.7 V), typical
-* corner, 27 C, low range, TRIM_CAP 100, at its sustaining point: 6.61 pF (tools/xoac.py at tt,
-* schematic, 2026-12-22). It is a constant of this file, set once the varcap is sized.
+* corner, 27 C, low range, TRIM_CAP 100, at its sustaining point: 8.795 pF (tools/xoac.py at tt,
+* schematic, with the varcap of commit 304865c). It is a constant of this file, set once the varcap
+* is sized.
 *
 * The 0.5 pF of package and board stray at XI belongs to the circuit, not the crystal: it is a
 * separate instance (xtal_stray) so that measurements that remove the crystal keep it.
 
 .param xt_c1 = 6f
 .param xt_c0 = 2.5p
-.param xt_clspec = 6.61p
+.param xt_clspec = 8.795p
 .param xt_a1 = {-5.08e-6*4/60}
 .param xt_a2 = -0.45e-9
 .param xt_a3 = 108.6e-12

@@ -17,8 +17,8 @@ T = trim.TEMPS
 
 def test_crystal_constants_and_drift():
     xt = xtal.crystal()
-    assert xt["clspec"] == pytest.approx(6.61e-12)
-    assert xt["fs0"] == pytest.approx(12.8e6 / (1 + 6e-15 / (2 * (2.5e-12 + 6.61e-12))))
+    assert xt["clspec"] == pytest.approx(8.795e-12)
+    assert xt["fs0"] == pytest.approx(12.8e6 / (1 + 6e-15 / (2 * (2.5e-12 + 8.795e-12))))
     # -40 C, 4 arcmin: A1 d = +22.0 ppm, A2 d^2 = -1.9, A3 d^3 = -29.8 (a swapped A1 reads +34.3)
     drift = (xtal.fs(-40.0, xt) / xt["fs0"] - 1) * 1e6
     assert drift == pytest.approx(-9.712, abs=2e-3)

@@ -41,7 +41,7 @@ Butterworth-Van Dyke: C1 = 6 fF, C0 = 2.5 pF, R1 = 50 ohm (low range) or 140 ohm
 fs(T) = fs0 (1 + A1 d + A2 d^2 + A3 d^3), d = T - 25 C, with A3 = 108.6e-12 /K^3,
 A2 = -0.45e-9 /K^2 and A1 = -5.08e-6 /K per degree of cut-angle offset (Gerber and Ballato, Precision
 Frequency Control, vol. 2, 1985); the bench crystal is cut 4 arcmin off. It reads 12.800 MHz into
-CL_spec = 6.61 pF, the load at mid-span at typical.
+CL_spec = 8.795 pF, the load at mid-span at typical.
 
 ## Results
 
