@@ -106,3 +106,40 @@ about 40 uS at 1.5 uA. Fix: Rz about 128 kohm (3/gm2), a left-half-plane zero ne
 Figures with the final Rz, unity-gain buffer, 2 pF, 0.5 V common mode: tt 74.4 dB, 0.89 MHz,
 66.5 deg, 2.98 uA; ss 74.5 dB, 0.92 MHz, 71.9 deg; ff 73.8 dB, 0.91 MHz, 60.6 deg (design deck, not a
 signed bench; input range not rerun with the final Rz; mismatch offset not run).
+
+## xo_core and xo_varcap: second sizing (schematic, sustain_ac at tt, ss, ff)
+- Sink cascodes coupled XS onto VBN: rn_low 49 ohm and rn_high 509 ohm at tt with the new sizes.
+  XS reached VBN through the cascodes' Cgd, and VBN also drives the mirror gates, so the sink current
+  followed XS (holding VBN at AC ground doubled Rn). Fix: the cascode gates on their own node VBC.
+- VBC left free behind its resistor: rn_high 487 ohm; XS moved the cascode sources onto the sink's
+  drain capacitance. Fix: a 20 pF MIM holds VBC (10 pF left ff 18 ohm short).
+- Fine segments clustered: four equal 2.5 pF segments switched within 0.55 to 0.8 V and rn_low
+  dipped to 143 ohm at 0.6 V; width and threshold stagger a 60 fF gate load over only about 0.3 V.
+  Fix: unequal segments, smallest first (1.52, 3.04, 3.8, 3.8 pF), smaller CA and CB.
+- High-range current past Rn's peak in gm (360 uA read lower); fix: 257.5 uA.
+- M1 960/1 too wide: its 4 pF of gate capacitance cost rn_low and span; fix: 480/1.
+- A single instance of w=1200 nf=120 stopped ngspice with "could not find a valid modelname";
+  avoided, cause not found.
+- The coarse bank reaches 92 ppm against the plan's 140 to 190 (doc/attempts/coarse_reach-1 to -3).
+
+## cfg: first-cut failures (schematic, cfg_dc and stab_gen)
+- VT0 read 37 mV low: the T0 reference's nfet leg ran at VDS 1.6 V against its diode's 0.35 V (DIBL).
+  Fix: an nfet cascode from the 0.70 V tap.
+- The I- half's cube was 2.5 % larger than the I+ half's: cascoded pfet legs at VSD 0.58 V against
+  0.35 V for their diodes. Fix: IB_CFG1 diode low-Vt W1 L3, cascodes L = 4.
+- The T0 DAC read 108 nA instead of 25 nA at ff, 85 C: low-Vt pfet units leak 0.5 nA each at VSG = 0.
+  Fix: standard-Vt units.
+- The T0 reference diode pulled to VDD at ff, 85 C by off minimum-length pass switches. Fix: L = 1 on
+  every pass and pull switch.
+- The T0 range shrank to 0.61 to 0.65 V at ss, -40 C: the pfet pass switch drops tens of mV with its
+  gate near 0.77 V. Fix: a transmission gate.
+- The V-to-I lost hold above x = +0.1 V at ss, -40 C (the split's Mp too small). Fix: Mp W32 L1,
+  Mn W2 L2.
+- stab_gen read noise for loop gain: 1e9 H, 1 F and a 1e15 ohm open left the AC matrix
+  ill-conditioned. Fix: 1e6 H, 1 uF, 1e12 ohm, sweep from 10 Hz.
+- V-to-I phase margin 47.7 deg with 5 pF. Fix: 10 pF on the V-to-I and summer OTAs.
+- Supply rejection 40 to 44 dB against 55 dB (open): the summers' and the Iu buffer's offsets move
+  with VDD, and the cube multiplies a gate-voltage error by about 33 at full cube.
+- The plan's OTA log amplifier has two integrators in its loop (about 0 deg of margin): the log
+  devices are diode-connected instead, which leaves their VDS at their own gate voltage while the
+  arrays sit at 0.35 V; the cube's shape error is 1.0, 2.8 and 2.1 % at tt, ss, ff (open).
