@@ -66,15 +66,21 @@ def synthetic_chain():
     vts = 0.615 + 1.9e-3 * (T - 27)
     x64 = vts - 0.60
     x0 = vts - 0.64
-    parts = {"base": 0.7 + 0 * T, "ofs": 0.9 + 0 * T, "lin_pos": 0.7 + 2.0 * x64,
-             "lin_neg": 0.7 - 2.0 * x64, "cub": 0.7 + 30.0 * x64**3, "lin_t0": 0.7 + 2.0 * x0,
-             "base_t0": 0.7 + 0 * T}
+    # the base holds a fixed cube of 15 V/V^3 on the line, as the generator's fixed exponential units
+    base, base_t0 = 0.7 + 15.0 * (2.0 * x64) ** 3, 0.7 + 15.0 * (2.0 * x0) ** 3
+    parts = {"base": base, "ofs": base + 0.2, "lin_pos": base + 2.0 * x64,
+             "lin_neg": base - 2.0 * x64, "cub": base + 30.0 * (2.0 * x64) ** 3,
+             "lin_t0": base_t0 + 2.0 * x0, "base_t0": base_t0}
     return trim.Chain(parts, {"low": plane(3e-12)}, cap=4)
 
 
 def test_chain_reads_back_its_parts():
     c = synthetic_chain()
     assert c.cube_fit_mv == pytest.approx(0.0, abs=1e-6)
+    assert c.kappa == pytest.approx(30.0)
+    assert c.kappa_zero == pytest.approx(15.0)
+    assert c.rest == pytest.approx(0.7)
+    assert c.vctrl((256, 0, 0, 0)) == pytest.approx(c.parts["base_t0"])
     assert c.vctrl((256, 0, 0, 64)) == pytest.approx(c.parts["base"])
     assert c.vctrl((384, 0, 0, 64)) == pytest.approx(c.parts["ofs"])
     assert c.vctrl((256, 256, 0, 64)) == pytest.approx(c.parts["lin_pos"])
@@ -127,3 +133,22 @@ def test_dc_reader_garbled_short_or_wrong_temperatures_fail(tmp_path):
     bad.write_text("-40 0.5 0.6\n20 0.6 0.6\n85 0.7 0.6\n")
     with pytest.raises(RuntimeError, match="temperatures"):
         macro.read_dc(str(bad), 1, temps)
+
+
+def test_model_parameters_reproduce_the_chain(tmp_path):
+    """The model filled from a chain of ideal parts gives the chain's own f(T), sign and scale."""
+    import shutil
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed: the model cannot run")
+    c = synthetic_chain()
+    c.cl["high"] = plane(2e-12)
+    xt = xtal.crystal()
+    vts = 0.615 + 1.9e-3 * (T - 27)
+    r = dict(chain=c, xt=xt, vts=vts, cap=4)
+    params = tmp_path / "params.txt"
+    params.write_text(model_bench.parameters(r, {"low": 300.0, "high": 800.0}))
+    for rng, codes in (("low", (300, 512 + 40, 20, 50)), ("high", (200, 100, 60, 90))):
+        want = xtal.ppm(xtal.pulled(xtal.fs(T, xt), trim.cl_at(c.cl[rng], c.vctrl(codes))))
+        got = model_bench.model_curve(str(tmp_path), str(params), rng, 4, codes)
+        assert got == pytest.approx(want, abs=1e-3)

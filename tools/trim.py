@@ -42,9 +42,13 @@ class Chain:
         self.lin_neg = p["lin_neg"] - p["base"]
         self.lin_per_t0 = ((p["lin_t0"] - p["base_t0"]) - self.lin_pos) / (0 - 64)
         cube = p["cub"] - p["base"]
-        # the cube's gain against the line's cube (both grow with x = VTS - VT0)
-        self.kappa = float(np.dot(cube, self.lin_pos**3) / np.dot(self.lin_pos**3, self.lin_pos**3))
+        # the cube's gain per 64 codes against the line's cube (both grow with x = VTS - VT0)
+        self.kappa = fit(self.lin_pos**3, cube)
         self.cube_fit_mv = float(np.max(np.abs(cube - self.kappa * self.lin_pos**3))) * 1e3
+        # the cube left at code 0 (the exponential array's fixed units), read from the move of the
+        # base between two T0 codes; the rest level is the base without it
+        self.kappa_zero = fit(self.line(0)**3 - self.lin_pos**3, p["base_t0"] - p["base"])
+        self.rest = p["base"] - self.kappa_zero * self.lin_pos**3
         self.offset = 0.0
 
     def line(self, t0):
@@ -55,8 +59,14 @@ class Chain:
         line = self.line(t0)
         mag, negative = lin & 511, lin >> 9
         signed = self.lin_neg - (line - self.lin_pos) if negative else line
-        v = self.parts["base"] + self.offset + (ofs - 256) / 128 * (self.parts["ofs"] - self.parts["base"])
-        return v + mag / 256 * signed + cub / 64 * self.kappa * line**3
+        v = self.rest + self.offset + (ofs - 256) / 128 * (self.parts["ofs"] - self.parts["base"])
+        return v + mag / 256 * signed + (self.kappa_zero + cub / 64 * self.kappa) * line**3
+
+
+def fit(basis, data):
+    """Least-squares gain of data on one basis vector; zero for a null basis."""
+    norm = float(np.dot(basis, basis))
+    return float(np.dot(basis, data)) / norm if norm > 0 else 0.0
 
 
 def cl_at(table, v):
@@ -87,7 +97,7 @@ def search(chain, rng, xt, target_v, around=None):
         for negative in (0, 1):
             signed = chain.lin_neg - (line - chain.lin_pos) if negative else line
             a = np.stack([dofs, signed, chain.kappa * line**3], axis=1)
-            rhs = target_v - chain.parts["base"] - chain.offset
+            rhs = target_v - chain.rest - chain.offset - chain.kappa_zero * line**3
             x, *_ = np.linalg.lstsq(a, rhs, rcond=None)
             ofs = int(np.clip(round(256 + 128 * x[0]), 0, 511))
             mag = int(np.clip(round(256 * x[1]), 0, 511))
