@@ -39,20 +39,23 @@ XRS1 STR1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=250
 * ---- pfet legs of Iref, each cascoded from IB_CFG1 (constant VSD over the supply)
 * Iu: 1 unit, 25 nA
 XPU  IUC PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPUC LOGU IB_CFG1 IUC VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cascodes at L = 8, same W/L: at L = 4 their DIBL let each leg's VSD follow VDD
+XPUC LOGU IB_CFG1 IUC VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * nfet DAC reference: 1 unit, 25 nA into 14 nfet units (1.79 nA each)
 XPN  INC PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPNC NREF IB_CFG1 INC VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPNC NREF IB_CFG1 INC VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMND NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * VCTRL base: 5 units, 125 nA out of the summing node (VCTRL 0.225 V at OFS code 0)
 XPB  IBC PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPBC SUM IB_CFG1 IBC VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* T0 DAC reference: one nfet unit (1.79 nA) from 10 pfet units (0.179 nA each); standard Vt,
-* as low-Vt units leak 0.5 nA each at VSG = 0 at ff, 85 C
-XNT  TNC NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPBC SUM IB_CFG1 IBC VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* T0 DAC reference: 10 nfet units (17.9 nA) from 100 pfet units (0.179 nA each); standard Vt,
+* as low-Vt units leak 0.5 nA each at VSG = 0 at ff, 85 C. At 1.79 nA the leakage of the
+* pass gates' nfet junctions on TREF, which moves with VDD, set the PSRR (43.6 dB)
+XNT  TNC NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascode from TOP holds TNC near NREF's VDS: unequal VDS read VT0 37 mV low
-XNTC TREF TOP TNC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPT TREF TREF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* L = 4: with L = 1 its DIBL moved TNC 0.1 mV per 20 mV of VDD
+XNTC TREF TOP TNC VSS sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XMPT TREF TREF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m=100 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- V-to-I: N1 held at TOP (0.70 V); Rx = 16 Ru from VTS
 * VT0 = 0.70 V - Rx (77 + T0 code) 0.179 nA: 0.645 V down to 0.554 V in 0.71 mV steps
@@ -83,7 +86,7 @@ XT0L3 T0D TREF TRIM_T03 VDD VSS cfg_dacleg_p mu=8
 XT0L4 T0D TREF TRIM_T04 VDD VSS cfg_dacleg_p mu=16
 XT0L5 T0D TREF TRIM_T05 VDD VSS cfg_dacleg_p mu=32
 XT0L6 T0D TREF TRIM_T06 VDD VSS cfg_dacleg_p mu=64
-XT0C N1 IB_CFG1 T0D VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT0C N1 IB_CFG1 T0D VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * class-AB split: followers Mn (sources I-) and Mp (sinks I+) at N1
 XMN  PDN GN N1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Mp W/L 32: at ss, -40 C a W/L of 2 sank only 23 nA with its gate at VSS
@@ -95,15 +98,16 @@ XNB  GP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 * I- turned: low-Vt pfet diode and a cascoded leg into the I- log device
 XMPD PDN PDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPL PLC PDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPC LOGN IB_CFG1 PLC VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPC LOGN IB_CFG1 PLC VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- log devices: 16 units for I+ and I-, 14 for Iu, diode connected
 * units in weak inversion: I+- <= 3.1 nA per unit, Iu 1.79 nA per unit
 XLP  LOGP LOGP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLN  LOGN LOGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLU  LOGU LOGU VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Iu log buffered: the summers' resistors draw current
-XBU  LOGU LOGUB LOGUB IB_CFG0 VDD VSS cfg_ota nst=1 cs=50
+* Iu log buffered: the summers' resistors draw current. nst = 4: at nst = 1 they took half
+* of stage 2, and the offset moved 0.7 uV per 20 mV of VDD
+XBU  LOGU LOGUB LOGUB IB_CFG0 VDD VSS cfg_ota nst=4 cs=50
 
 * ---- summers: 3 VG(I+-) - 2 VG(Iu), resistors 2 Ru and 4 Ru; Cc 10 pF for up to 7 pF of exp gates
 XSP  LOGP SPM EXPP IB_CFG0 VDD VSS cfg_ota nst=1 cs=71
