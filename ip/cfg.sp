@@ -49,8 +49,8 @@ XMND NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=14 ad=1.16 as=1.16 pd=8
 XPB  IBC PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPBC SUM IB_CFG1 IBC VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * T0 DAC reference: 10 nfet units (17.9 nA) from 100 pfet units (0.179 nA each); standard Vt,
-* as low-Vt units leak 0.5 nA each at VSG = 0 at ff, 85 C. At 1.79 nA the leakage of the
-* pass gates' nfet junctions on TREF, which moves with VDD, set the PSRR (43.6 dB)
+* as low-Vt units leak 0.5 nA each at VSG = 0 at ff, 85 C. At 1.79 nA the 1 pS junction
+* conductance (the simulator's gmin) of the nfets on TREF, which moves with VDD, set the PSRR
 XNT  TNC NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascode from TOP holds TNC near NREF's VDS: unequal VDS read VT0 37 mV low
 * L = 4: with L = 1 its DIBL moved TNC 0.1 mV per 20 mV of VDD
