@@ -40,10 +40,28 @@ stronger than its L = 2 stack, so its thresholds lay outside the swing. Fix: gai
 L = 0.5 (12 fF input, 70 % of the XS swing at SI), a small skewed Schmitt (thresholds 1.10 and 0.97 V,
 both above the 0.74 V rest level, so CKRAW rests high instead of mid-rail, R11). Duty 46.9 % at tt.
 
-## Whole-macro DC: gmin stepping at every point (trim, supply)
+## Whole-macro DC: gmin stepping at every point (trim, supply; open)
 Seen: each temperature point of a DC sweep of the whole macro took 1.2 to 6 s, and every one logged
-"Starting dynamic gmin stepping"; cfg alone does the same (26 points in 30 s). Cause: in the
-generator, not found yet. More Newton iterations (itl2 = 500) made it slower. Open.
+"Starting dynamic gmin stepping"; cfg alone does the same (26 points in 21 to 30 s). More Newton
+iterations (itl2 = 500) made it slower. Cause: signoff's .spiceinit sets ngbehavior=hsa, under which
+ngspice 45 starts every DC sweep point from its built-in guess instead of the point before; a cold
+start of cfg needs about 590 Newton iterations against the 100 allowed. Without hsa the same sweep
+gives the same VCTRL within 1 uV, steps only 3 times and takes 5.4 s (design deck). `set
+ngbehavior=std` in .control has no effect (the mode is read at parse time). Not changed yet.
+
+## cfg: supply rejection (schematic, cfg_dc)
+Seen: 43.6, 42.7, 40.1 dB at tt, ss, ff against 55 dB. Causes, found by the move of each node for
+20 mV of VDD and confirmed with `tf`: the T0 reference node carried 1.79 nA, and the simulator's
+1 pS junction conductance on its nfets took a share that moved with VDD (0.014 % of Ix, tripled by
+the cube); the pfet-leg cascodes let each leg's VSD follow VDD (DIBL); the Iu log buffer's offset moved
+with its load. Fix: the T0 reference at 17.9 nA with a 160/4 cascode, L = 8 cascodes on the pfet legs,
+the Iu buffer at four times its stage-2 current: 56.5, 53.6, 54.4 dB (open at ss and ff).
+
+## trim with mismatch: TRIM_T0 at its end (CI, ferr_trim_mc; open)
+Seen: 25.4 and 8.8 ppm in two of five samples, with TRIM_T0 at code 0 and TRIM_CUB at 0, and a cube
+that no longer fits the line's cube (cube_fit_mv 105 mV). Cause, from the figures: the sensor's
+mismatch moves VTS by -21 to +45 mV at 27 C (sensor_dc, 10 samples), while TRIM_T0 spans VT0 0.559
+to 0.646 V; the plan asks TRIM_T0's range to absorb the sensor's offset too. Next: widen VT0's range.
 
 ## ts_ptat: first-cut failures (schematic, sensor_dc)
 - VTS stuck at 0.615 V above 55 C: res_high_po_0p35 read as 2 kohm/um where it is about 1 kohm/um,
