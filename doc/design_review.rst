@@ -18,7 +18,7 @@ S1 to S4), with what covers it. Runs are ``signoff sim signoff/vanxo.toml BENCH 
      - M1's body at VSS puts gmb loss at XS; no sizing meets rn_high
      - high
      - M1 in an isolated p-well, body at XS (ip/xo_core.sp)
-     - sustain_ac rn_high at every corner (694 ohm at tt: still short, signoff/pending)
+     - sustain_ac rn_high at every corner (777 to 821 ohm at tt, ss, ff)
    * - R2
      - frequency taken at the start-up bias
      - high
@@ -83,7 +83,7 @@ S1 to S4), with what covers it. Runs are ``signoff sim signoff/vanxo.toml BENCH 
      - Rn and span judged at one TRIM_CAP code
      - high
      - sustain_ac takes the worst over all eight codes, both ranges
-     - sustain_ac (span 80 ppm at code 000, 48 at code 111: pull_span pending)
+     - sustain_ac (90 to 98 ppm worst over the codes at tt, ss, ff; 48 ppm on the first-cut varcap)
    * - R15
      - coarse steps too large for a 0-arcmin crystal
      - high
@@ -142,8 +142,8 @@ S1 to S4), with what covers it. Runs are ``signoff sim signoff/vanxo.toml BENCH 
    * - R26
      - fine span and coarse steps do not close at 100 ppm
      - medium
-     - code-000 fine span 135 to 185 ppm with more segments
-     - sustain_ac per-code spans (open, pull_span pending)
+     - four staggered fine segments: 165 to 171 ppm at code 000; the bank reaches 92 ppm, not 140 to 190
+     - sustain_ac per-code spans; own rows coarse_overlap_*; pending coarse_reach
    * - S1
      - the running oscillator clips on the rails; no frequency row simulates it
      - high
