@@ -88,13 +88,18 @@ module vanxo_model (
     return p($sformatf("%0s[%0d]", axis, k));
   endfunction
 
-  // Sensor: VTS(T), table ts_t[i], ts_v[i]
-  function automatic real vts_at(input real temp_c);
+  // A table on the sensor's temperature axis ts_t[i], linear between points
+  function automatic real on_temperature(input string values, input real temp_c);
     int  n = int'(p("ts_n"));
     int  k = segment("ts_t", n, temp_c);
     real t0 = axis_at("ts_t", k), t1 = axis_at("ts_t", k + 1);
-    real v0 = axis_at("ts_v", k), v1 = axis_at("ts_v", k + 1);
+    real v0 = axis_at(values, k), v1 = axis_at(values, k + 1);
     return v0 + (v1 - v0) * (temp_c - t0) / (t1 - t0);
+  endfunction
+
+  // Sensor: VTS(T), table ts_v[i]
+  function automatic real vts_at(input real temp_c);
+    return on_temperature("ts_v", temp_c);
   endfunction
 
   // Generator: VCTRL = VMID(T) + K0 + K1 x + K3 x^3 / Xu^2, x = VTS - VT0
@@ -116,11 +121,7 @@ module vanxo_model (
   endfunction
 
   function automatic real vmid_at(input real temp_c);
-    int  n = int'(p("ts_n"));
-    int  k = segment("ts_t", n, temp_c);
-    real t0 = axis_at("ts_t", k), t1 = axis_at("ts_t", k + 1);
-    real v0 = axis_at("vm_v", k), v1 = axis_at("vm_v", k + 1);
-    return v0 + (v1 - v0) * (temp_c - t0) / (t1 - t0);
+    return on_temperature("vm_v", temp_c);
   endfunction
 
   // Signed line code from the pins

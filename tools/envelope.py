@@ -1,34 +1,21 @@
 """Envelope of a transient oscillation by per-cycle demodulation."""
 import math
 import os
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import xtal  # noqa: E402
 
 F_NOM = 12.8e6
 
 
 def read_columns(path, columns):
     """An ngspice `wrdata` file of `columns` vectors: rows of (t, y1, t, y2, ...); returns t, [y...]."""
-    if not os.path.isfile(path):
-        raise ValueError(f"transient file {path} is missing")
-    rows = []
-    with open(path) as fh:
-        for n, line in enumerate(fh, 1):
-            s = line.split()
-            if not s:
-                continue
-            if len(s) != 2 * columns:
-                raise ValueError(f"transient file {path} line {n}: expected {2 * columns} numbers, got {len(s)}")
-            try:
-                vals = [float(x) for x in s]
-            except ValueError:
-                raise ValueError(f"transient file {path} line {n}: not numbers") from None
-            if not all(math.isfinite(v) for v in vals):
-                raise ValueError(f"transient file {path} line {n}: not finite")
-            rows.append(vals)
-    if len(rows) < 2:
+    a = xtal.read_numbers(path, 2 * columns, "transient file")
+    if len(a) < 2:
         raise ValueError(f"transient file {path} is empty")
-    a = np.array(rows)
     t = a[:, 0]
     if np.any(np.diff(t) <= 0):
         raise ValueError(f"transient file {path}: time does not increase")

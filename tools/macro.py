@@ -1,8 +1,12 @@
 """The whole vanxo macro at DC: VCTRL over temperature for given codes and supplies."""
 import os
 import subprocess
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import xtal  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LEVELS = ("xo", "ts_ptat", "cfg", "vanxo")
@@ -73,22 +77,12 @@ def read_dc(path, count, temps):
     name = os.path.basename(path)
     if not os.path.isfile(path):
         raise RuntimeError(f"{name}: ngspice wrote no {path}")
-    rows = []
-    with open(path) as fh:
-        for n, line in enumerate(fh, 1):
-            parts = line.split()
-            if not parts:
-                continue
-            try:
-                vals = [float(x) for x in parts]
-            except ValueError:
-                raise RuntimeError(f"{name}: line {n} is not numbers") from None
-            if len(vals) != 3:
-                raise RuntimeError(f"{name}: line {n} has {len(vals)} numbers, 3 expected")
-            rows.append(vals)
-    if len(rows) != count * len(temps):
-        raise RuntimeError(f"{name}: {len(rows)} DC points written, {count * len(temps)} expected")
-    a = np.array(rows)
+    try:
+        a = xtal.read_numbers(path, 3, name)
+    except ValueError as e:
+        raise RuntimeError(str(e)) from None
+    if len(a) != count * len(temps):
+        raise RuntimeError(f"{name}: {len(a)} DC points written, {count * len(temps)} expected")
     shape = (count, len(temps))
     if np.max(np.abs(a[:, 0].reshape(shape) - np.array(temps))) > 1e-3:
         raise RuntimeError(f"{name}: the DC sweep's temperatures are not {temps[0]}..{temps[-1]} C")

@@ -29,14 +29,13 @@ def omega(f):
     return 2.0 * math.pi * f
 
 
-def read_ac(path, columns=3):
-    """Read an ngspice `wrdata` file of one complex vector: rows of (x, re, im).
+def read_numbers(path, columns, what="AC file"):
+    """Rows of `columns` finite numbers from a `wrdata` file, as an array (rows, columns).
 
-    Returns an array of shape (rows, columns). Raises ValueError if the file is missing, empty,
-    or has a line that is not `columns` numbers.
+    Raises ValueError if the file is missing, empty, or has a line that is not `columns` numbers.
     """
     if not os.path.isfile(path):
-        raise ValueError(f"AC file {path} is missing")
+        raise ValueError(f"{what} {path} is missing")
     rows = []
     with open(path) as fh:
         for n, line in enumerate(fh, 1):
@@ -45,17 +44,22 @@ def read_ac(path, columns=3):
                 continue
             parts = s.split()
             if len(parts) != columns:
-                raise ValueError(f"AC file {path} line {n}: expected {columns} numbers, got {s!r}")
+                raise ValueError(f"{what} {path} line {n}: expected {columns} numbers, got {s!r}")
             try:
                 vals = [float(p) for p in parts]
             except ValueError:
-                raise ValueError(f"AC file {path} line {n}: not numbers: {s!r}") from None
+                raise ValueError(f"{what} {path} line {n}: not numbers: {s!r}") from None
             if not all(math.isfinite(v) for v in vals):
-                raise ValueError(f"AC file {path} line {n}: not finite: {s!r}")
+                raise ValueError(f"{what} {path} line {n}: not finite: {s!r}")
             rows.append(vals)
     if not rows:
-        raise ValueError(f"AC file {path} is empty")
+        raise ValueError(f"{what} {path} is empty")
     return np.array(rows)
+
+
+def read_ac(path, columns=3):
+    """An ngspice `wrdata` file of one complex vector: rows of (x, re, im)."""
+    return read_numbers(path, columns, "AC file")
 
 
 def zc_rows(path):
