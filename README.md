@@ -16,27 +16,38 @@ over -40 to 85 C from 1.62 to 1.98 V.
 
 ## State: first cut, every block in transistors, not signed off
 
-The whole macro oscillates in both ranges at typical on transistors; every row of the
+The whole macro oscillates in both ranges on transistors at every corner; every row of the
 specification has a bench and prints a figure. Rows still missed, and parts not built (the AGC, the
-layouts), stand in `signoff/pending` with their reasons. The datasheet is doc/datasheet.md.
+layouts, the clock-ready logic in the transistor run), stand in `signoff/pending` with their
+reasons. The datasheet is doc/datasheet.md.
 
-| figure | value | run | source |
-|---|---|---|---|
-| sustain_low_tt, sustain_high_tt (envelope, late over early) | 1.053, 1.204 | osc at tt (`make run`) | schematic |
-| idd_low | 91.0 uA | osc at tt | schematic |
-| duty | 46.9 % (45.9 to 54.2 over corners) | osc | schematic |
-| rn_low, rn_high | 304 ohm, 694 ohm | sustain_ac at tt (first-cut xo, commit 6048f2b) | schematic |
-| pull_span | 45 ppm (worst of 8 TRIM_CAP codes) | sustain_ac at tt (first-cut xo) | schematic |
-| sensor_nl | 0.21 C (0.45 C worst of 10 mismatch samples) | sensor_dc at tt | schematic |
-| ferr_trim | 2.99 ppm low range, 4.25 ppm high range | trim at tt (first-cut xo) | schematic |
-| fsupply | 0.11 ppm | supply at tt (first-cut xo) | schematic |
-| model_dev | 17.4 ppm | model at tt (first-cut xo) | model against schematic |
-| pm_sensor, pm_gen | 75 deg, 57 deg at tt | stab_sensor, stab_gen | schematic |
-| start_sq | 1.03 us | start_sq at tt | schematic |
-| logic failures, unknowns | 0, 0 | logic | RTL |
-| flow violations, setup and hold slack | 0, 37.4 ns, 0.107 ns | flow (stock OpenROAD, sky130hd) | routed netlist |
+All figures below come from the CI run of commit 0293364 (`.ci/run` on a clean clone, 1129 s),
+schematic netlists at tt, ss and ff; "worst" is over the three corners unless said.
 
-CI runs every bench at tt, ss and ff; its figures are in the run's `build/signoff/vanxo/spec/table.md`.
+| figure | limit | worst | where | status |
+|---|---|---|---|---|
+| sustain_low_tt, sustain_high_tt (envelope ratio) | >= 1 | 1.054, 1.204 | tt | met |
+| sustain_low, sustain_high | >= 1 | 1.054, 1.191 | tt, ff | met |
+| idd_low | <= 160 uA | 97.9 uA | tt | met |
+| rn_low, rn_high | >= 250, 700 ohm | 278, 777 ohm | ff | met |
+| pull_span (worst of 8 TRIM_CAP codes, both ranges) | >= 80 ppm | 90.5 ppm | ss | met |
+| rn_low_mc, rn_high_mc, pull_span_mc (10 samples) | as above | 270 ohm, 765 ohm, 94.7 ppm | tt | met |
+| sensor_nl, sensor_nl_mc | <= 1.0 C | 0.21 C, 0.40 C | ss, tt sample 7 | met |
+| ferr_trim (both ranges, 1.62 to 1.98 V) | <= 2 ppm | 1.77 ppm | tt | met |
+| ferr_trim_mc (5 samples, each trimmed) | <= 2 ppm | 25.2 ppm | tt sample 1 | missed (signoff/pending) |
+| fsupply | <= 1 ppm | 0.26 ppm | ss | met |
+| pm_sensor, pm_gen | >= 45 deg | 75.3, 49.6 deg | ff | met |
+| start_sq | <= 50 us | 1.13 us | ss | met |
+| model_dev (model against schematic) | <= 0.5 ppm | 2.95 ppm | tt | missed (signoff/pending) |
+| logic failures, unknowns (RTL) | 0 | 0, 0 | | met |
+| flow violations, setup and hold slack (routed) | 0, >= 0 | 0, 37.4 ns, 0.107 ns | | met |
+| duty (stretch) | 45 to 55 % | 46.4 % | tt | met |
+| ferr_trim_1ppm (stretch) | <= 1 ppm | 1.77 ppm | tt | missed |
+| coarse_overlap_low, _high (own rows, R15) | >= 66 ppm | 89.1, 88.4 ppm | ss | met |
+
+Bench times in that run: trim 596 s, osc 543 s, model 527 s, supply 432 s, stab_gen 122 s,
+flow 70 s, sustain_ac 29 s, sensor_dc 10 s, logic 7 s; the run's full table is
+`build/signoff/vanxo/spec/table.md`.
 
 ## Set-up
 

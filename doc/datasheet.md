@@ -54,5 +54,6 @@ on block data at 1.80 V and checks on the whole chain at 1.62, 1.80 and 1.98 V.
 - The oscillator has no amplitude regulation yet: it settles in class C, with XI swinging about
   1.4 Vpp in the low range and past the rails in the high range. Frequency figures come from the
   small-signal sustaining point; the real oscillator's frequency will differ until the AGC is in.
-- The error after trim, the start-up margin in the high range and the pulling span do not meet the
-  specification yet (signoff/pending).
+- The error after trim is 1.77 ppm at typical, but up to 25 ppm in mismatch samples whose sensor
+  offset lies beyond TRIM_T0's range, and the model misses the transistors by 2.95 ppm
+  (signoff/pending).
