@@ -114,7 +114,7 @@ def sustaining(bases, name):
     fine = []
     for j, b in enumerate(bases):
         r = rn1[j * n:(j + 1) * n]
-        i = bracket(r, R1[b["rng"]])
+        i = xtal.bracket(r, R1[b["rng"]])
         if i is None:
             raise ValueError(f"Rn does not cross {R1[b['rng']]} ohm over IREF scales "
                              f"{COARSE[0]:g}..{COARSE[-1]:g} at {describe(b)}")
@@ -131,14 +131,6 @@ def sustaining(bases, name):
         c = xtal.interp_at(ks, cs, k)
         out.append((c, float(xtal.pulled(xtal.F_NOM, c)), k))
     return out
-
-
-def bracket(rns, r1):
-    """Index i of the first grid interval with Rn[i] <= r1 <= Rn[i+1], or None."""
-    for i in range(len(rns) - 1):
-        if rns[i] <= r1 <= rns[i + 1]:
-            return i
-    return None
 
 
 def describe(b):

@@ -139,16 +139,24 @@ def sustain_scale(scales, rns, r1):
         raise ValueError("sustain_scale needs equal grids of at least two points")
     if np.any(np.diff(k) <= 0):
         raise ValueError("scales must increase")
-    for i in range(k.size - 1):
-        if r[i] <= r1 <= r[i + 1]:
-            if r[i + 1] == r[i]:
-                return k[i]
-            if r[i] > 0:
-                t = math.log(r1 / r[i]) / math.log(r[i + 1] / r[i])
-                return float(math.exp(math.log(k[i]) + t * math.log(k[i + 1] / k[i])))
-            t = (r1 - r[i]) / (r[i + 1] - r[i])
-            return float(k[i] + t * (k[i + 1] - k[i]))
-    raise ValueError(f"Rn does not cross {r1} ohm over IREF scales {k[0]:g}..{k[-1]:g}")
+    i = bracket(r, r1)
+    if i is None:
+        raise ValueError(f"Rn does not cross {r1} ohm over IREF scales {k[0]:g}..{k[-1]:g}")
+    if r[i + 1] == r[i]:
+        return k[i]
+    if r[i] > 0:
+        t = math.log(r1 / r[i]) / math.log(r[i + 1] / r[i])
+        return float(math.exp(math.log(k[i]) + t * math.log(k[i + 1] / k[i])))
+    t = (r1 - r[i]) / (r[i + 1] - r[i])
+    return float(k[i] + t * (k[i + 1] - k[i]))
+
+
+def bracket(rns, r1):
+    """Index i of the first grid interval with Rn[i] <= r1 <= Rn[i+1], or None."""
+    for i in range(len(rns) - 1):
+        if rns[i] <= r1 <= rns[i + 1]:
+            return i
+    return None
 
 
 def interp_at(scales, values, k):
