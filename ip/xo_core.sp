@@ -1,13 +1,10 @@
 * xo_core: Colpitts sustaining core
-.subckt xo_core XI XS IREF RANGE VBN VDD VSS
+.subckt xo_core XI XS IREF RANGE VBN VBS VDD VSS
 
 * ---- sustaining device
 * 480/1: 1.5 mS at 67.5 uA, 5.0 mS at 257.5 uA; wider only adds gate capacitance
 XM1 VDD XI XS XS sky130_fd_pr__nfet_01v8 w=480 l=1 nf=48 ad=72 as=72 pd=576 ps=576
-* well junction, about 70 x 14 um
-* Its capacitance only, scaled from 0.19 pF for 600 um^2 (the kit's pw2dn by AC at 1.2 V reverse):
-* that model's DC current is discontinuous in ngspice and gave false operating points.
-CDW XS VDD 0.315p
+* The well junction (XS to VDD, about 0.3 pF) is in ip/xo.sp as a capacitance.
 
 * ---- feedback capacitors
 * CA 16 pF, plus 2 pF of M1's gate: more pulls further but costs rn_low at full load
@@ -36,14 +33,15 @@ XRBC VBN VBC VSS sky130_fd_pr__res_high_po w=0.35 l=400
 XCBC VBC VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * ---- current sink at XS
+* Its gate VBS comes from the amplitude loop's own mirror stage, never from VBN (R24).
 * low range: 13.5 x = 67.5 uA, budget 70 less the spread
-XMS1 NS1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=270 l=1 nf=27 ad=40.5 as=40.5 pd=324 ps=324
+XMS1 NS1 VBS VSS VSS sky130_fd_pr__nfet_01v8 w=270 l=1 nf=27 ad=40.5 as=40.5 pd=324 ps=324
 XMC1 XS VBC NS1 VSS sky130_fd_pr__nfet_01v8_lvt w=270 l=0.5 nf=27 ad=40.5 as=40.5 pd=324 ps=324
 * RANGE leg: 38 x, 257.5 uA in all, at Rn's peak in gm
 XMS2 NS2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=760 l=1 nf=76 ad=114 as=114 pd=912 ps=912
 XMC2 XS VBC NS2 VSS sky130_fd_pr__nfet_01v8_lvt w=760 l=0.5 nf=76 ad=114 as=114 pd=912 ps=912
-* switches: RANGE = 1 passes VBN to G2; RANGE = 0 grounds G2 (minimum-size, DC only).
-XSW1 G2 RANGE VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* switches: RANGE = 1 passes VBS to G2; RANGE = 0 grounds G2 (minimum-size, DC only).
+XSW1 G2 RANGE VBS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW2 G2 RANGEB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * inverter for RANGEB (minimum size; static input, no crowbar current at rest).
 XIP RANGEB RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
