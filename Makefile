@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: run test pytest signoff sustain decay clean
+.PHONY: run test pytest signoff sim crossings clean
 
 # The whole macro oscillating in both ranges at the typical corner.
 run:
@@ -26,6 +26,10 @@ BENCH ?= sustain_ac
 CORNER ?= tt
 sim:
 	signoff sim signoff/vanxo.toml $(BENCH) --corner $(CORNER)
+
+# Each block's shortest bench once at four crossing corners, outside CI: doc/crossings.md
+crossings:
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build

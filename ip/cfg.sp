@@ -48,17 +48,19 @@ XMND NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=14 ad=1.16 as=1.16 pd=8
 * VCTRL base: 5 units, 125 nA out of the summing node (VCTRL 0.225 V at OFS code 0)
 XPB  IBC PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPBC SUM IB_CFG1 IBC VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* T0 DAC reference: 10 nfet units (17.9 nA) from 100 pfet units (0.179 nA each); standard Vt,
+* T0 DAC reference: 10 nfet units (17.9 nA) from 50 pfet units (0.358 nA each); standard Vt,
 * as low-Vt units leak 0.5 nA each at VSG = 0 at ff, 85 C. At 1.79 nA the 1 pS junction
 * conductance (the simulator's gmin) of the nfets on TREF, which moves with VDD, set the PSRR
 XNT  TNC NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascode from TOP holds TNC near NREF's VDS: unequal VDS read VT0 37 mV low
 * L = 4: with L = 1 its DIBL moved TNC 0.1 mV per 20 mV of VDD
 XNTC TREF TOP TNC VSS sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XMPT TREF TREF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m=100 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPT TREF TREF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m=50 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- V-to-I: N1 held at TOP (0.70 V); Rx = 16 Ru from VTS
-* VT0 = 0.70 V - Rx (77 + T0 code) 0.179 nA: 0.645 V down to 0.554 V in 0.71 mV steps
+* VT0 = 0.70 V - Rx (6 + T0 code) 0.358 nA: 0.691 V down to 0.509 V in 1.43 mV steps
+* The range holds the sensor's mismatch offset (VTS -21 to +45 mV at 27 C in five samples) and
+* the crystals' inflection; 0.71 mV steps over 91 mV left two of five samples at the code's end.
 * Cc 10 pF: at full scale the followers make this a unity loop, with the battery on GN
 XA1  TOP N1 GN IB_CFG0 VDD VSS cfg_ota nst=1 cs=71
 XRX16 VTS RX15 VSS sky130_fd_pr__res_high_po_0p35 l=250
@@ -77,8 +79,8 @@ XRX4 RX4 RX3 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRX3 RX3 RX2 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRX2 RX2 RX1 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRX1 RX1 N1 VSS sky130_fd_pr__res_high_po_0p35 l=250
-* T0 DAC: base of 77 units, then 7 bits, summed at T0D and cascoded into N1
-XT0B T0D TREF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m=77 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* T0 DAC: base of 6 units, then 7 bits, summed at T0D and cascoded into N1
+XT0B T0D TREF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT0L0 T0D TREF TRIM_T00 VDD VSS cfg_dacleg_p mu=1
 XT0L1 T0D TREF TRIM_T01 VDD VSS cfg_dacleg_p mu=2
 XT0L2 T0D TREF TRIM_T02 VDD VSS cfg_dacleg_p mu=4

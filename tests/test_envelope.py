@@ -76,3 +76,46 @@ def test_missing_empty_garbled_files_fail(tmp_path):
     g.write_text("0 1 0 2\n0 1 0 2\n")
     with pytest.raises(ValueError, match="does not increase"):
         envelope.read_columns(str(g), 2)
+
+
+def warped(offset_ppm, steps_per_cycle, cycles=200, seed=2):
+    """A sine of a true frequency as trapezoidal steps integrate it: each step h advances the phase
+    by 2 atan(w h / 2), not w h."""
+    rng = np.random.default_rng(seed)
+    w = 2 * math.pi * F * (1 + offset_ppm * 1e-6)
+    steps = rng.uniform(0.8, 1.2, cycles * steps_per_cycle) / (F * steps_per_cycle)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    phase = np.concatenate(([0.0], np.cumsum(2 * np.arctan(w * steps / 2))))
+    return t, 1e-4 * np.sin(phase + 0.3)
+
+
+@pytest.mark.parametrize("offset_ppm", [+40.0, -25.0])
+def test_frequency_corrected_for_warping(offset_ppm):
+    t, y = warped(offset_ppm, 200)
+    raw, corrected = envelope.frequency(t, y, first=20, count=150)
+    true = F * (1 + offset_ppm * 1e-6)
+    # raw reads about 85 ppm low at T/200 on these uneven steps (82 ppm for even ones); corrected
+    # within 0.05 ppm; a correction of the wrong sign would miss by 170 ppm
+    assert (raw / true - 1) * 1e6 == pytest.approx(-85.5, abs=1.0)
+    assert (corrected / true - 1) * 1e6 == pytest.approx(0.0, abs=0.05)
+    # half the step: raw a quarter as far off, corrected the same
+    t, y = warped(offset_ppm, 400)
+    raw2, corrected2 = envelope.frequency(t, y, first=20, count=150)
+    assert (raw2 / true - 1) * 1e6 == pytest.approx(-21.4, abs=0.3)
+    assert (corrected2 / true - 1) * 1e6 == pytest.approx(0.0, abs=0.05)
+
+
+def test_unwarp_of_uniform_steps_is_the_tangent():
+    h = 1 / (F * 200)
+    f_sim = F * (1 - 82e-6)
+    assert envelope.unwarp(f_sim, [h] * 1000) == pytest.approx(math.tan(math.pi * f_sim * h) / (math.pi * h), rel=1e-12)
+    with pytest.raises(ValueError, match="no time steps"):
+        envelope.unwarp(f_sim, [])
+
+
+def test_frequency_window_outside_or_silent_fails():
+    t, y = warped(0.0, 200, cycles=50)
+    with pytest.raises(ValueError, match="outside"):
+        envelope.frequency(t, y, first=10, count=60)
+    with pytest.raises(ValueError, match="no oscillation"):
+        envelope.frequency(t, 0 * y, first=0, count=20)

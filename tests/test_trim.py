@@ -152,3 +152,27 @@ def test_model_parameters_reproduce_the_chain(tmp_path):
         want = xtal.ppm(xtal.pulled(xtal.fs(T, xt), trim.cl_at(c.cl[rng], c.vctrl(codes))))
         got = model_bench.model_curve(str(tmp_path), str(params), rng, 4, codes)
         assert got == pytest.approx(want, abs=1e-3)
+
+
+def test_half_step_from_windows():
+    # windows whose centres sit 20 ppm apart, higher codes lower: half a step is +10 ppm
+    xt = xtal.crystal()
+    f27 = xtal.fs(27.0, xt)
+    centres = [100.0 - 20.0 * c for c in range(8)]
+    windows = [[xtal.load_for(xtal.F_NOM * (1 + (p + d) * 1e-6), f27) for d in (-30.0, 0.0, 30.0)] for p in centres]
+    assert trim.half_step_ppm(xt, windows) == pytest.approx(10.0, abs=0.05)
+    # steps of unequal size: the mean, and the sign follows the order of the codes
+    centres = [100.0 - 10.0 * c - 2.0 * c * c for c in range(8)]
+    windows = [[xtal.load_for(xtal.F_NOM * (1 + p * 1e-6), f27)] for p in centres]
+    assert trim.half_step_ppm(xt, windows) == pytest.approx(0.5 * (10.0 + 2.0 * 7), abs=0.05)
+    assert trim.half_step_ppm(xt, windows[::-1]) == pytest.approx(-0.5 * (10.0 + 2.0 * 7), abs=0.05)
+
+
+def test_half_step_garbled_windows_fail():
+    xt = xtal.crystal()
+    with pytest.raises(ValueError, match="load"):
+        trim.half_step_ppm(xt, [[-1e-12], [5e-12]])
+    with pytest.raises(ValueError, match="load"):
+        trim.half_step_ppm(xt, [[float("nan")], [5e-12]])
+    with pytest.raises(ValueError, match="two windows"):
+        trim.half_step_ppm(xt, [[5e-12]])

@@ -28,21 +28,58 @@ def cycle_amplitudes(t, y, f=F_NOM, start=0.0):
     Each window is exact: y is interpolated at its ends, and integrated by the trapezoidal rule over
     the simulator's own points inside it. Returns (cycle start times, amplitudes).
     """
+    starts, zs = cycle_phasors(t, y, f, start)
+    return starts, np.abs(zs)
+
+
+def cycle_phasors(t, y, f=F_NOM, start=0.0):
+    """Complex amplitude of y in each whole cycle of 1/f from `start` (as cycle_amplitudes)."""
     period = 1.0 / f
     n = int(math.floor((t[-1] - start) / period + 1e-9))
     if n < 1 or start < t[0]:
         raise ValueError("the transient holds no whole cycle after the start time")
-    starts, amps = [], []
     w = 2 * math.pi * f
+    starts, zs = [], []
     for i in range(n):
         a, b = start + i * period, start + (i + 1) * period
         inside = (t > a) & (t < b)
         tt = np.concatenate(([a], t[inside], [b]))
         yy = np.concatenate(([np.interp(a, t, y)], y[inside], [np.interp(b, t, y)]))
-        z = np.trapezoid(yy * np.exp(-1j * w * tt), tt) * 2 / period
+        zs.append(np.trapezoid(yy * np.exp(-1j * w * tt), tt) * 2 / period)
         starts.append(a)
-        amps.append(abs(z))
-    return np.array(starts), np.array(amps)
+    return np.array(starts), np.array(zs)
+
+
+def unwarp(f_sim, steps):
+    """The frequency that trapezoidal steps `steps` read as f_sim: sum 2 atan(w h/2) = w_sim sum h."""
+    steps = np.asarray(steps, dtype=float)
+    if len(steps) == 0 or np.any(steps <= 0):
+        raise ValueError("no time steps to correct the frequency from")
+    target = 2 * math.pi * f_sim * steps.sum()
+    w = 2 * math.pi * f_sim
+    for _ in range(50):
+        g = np.sum(2 * np.arctan(w * steps / 2)) - target
+        dg = np.sum(steps / (1 + (w * steps / 2) ** 2))
+        w -= g / dg
+        if abs(g) < 1e-15 * target:
+            break
+    return w / (2 * math.pi)
+
+
+def frequency(t, y, first, count, f=F_NOM):
+    """Frequency over `count` cycles from cycle `first`: the slope of the per-cycle phase, corrected
+    for trapezoidal warping from the steps taken inside the window. Returns (raw, corrected) in Hz."""
+    starts, zs = cycle_phasors(t, y, f)
+    if first < 0 or count < 2 or first + count > len(zs):
+        raise ValueError(f"cycles {first}..{first + count - 1} are outside the run's {len(zs)} cycles")
+    if np.any(np.abs(zs[first:first + count]) <= 0):
+        raise ValueError("no oscillation in the frequency window")
+    phase = np.unwrap(np.angle(zs[first:first + count]))
+    slope = np.polyfit(starts[first:first + count], phase, 1)[0]
+    raw = f + slope / (2 * math.pi)
+    a, b = starts[first], starts[first + count - 1] + 1.0 / f
+    inside = (t >= a) & (t <= b)
+    return raw, unwarp(raw, np.diff(t[inside]))
 
 
 def window_mean(starts, amps, first, count):

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """trim: frequency error after trim over temperature and supply."""
+import argparse
 import itertools
 import os
 import sys
@@ -126,20 +127,44 @@ def target_vctrl(table, cl_needed):
     return np.array([np.interp(cl_needed[j], table[:, j], grid) for j in range(len(TEMPS))])
 
 
-def run():
-    """Search and verify the codes of both ranges; returns the figures and the data behind them."""
-    xt = xtal.crystal()
-    cl_needed = xtal.load_for(xtal.F_NOM, xtal.fs(TEMPS, xt))
-    say(f"needed load over -40..85 C: {cl_needed.min() * 1e12:.3f} to {cl_needed.max() * 1e12:.3f} pF")
+def half_step_ppm(xt, windows):
+    """Half the mean coarse step at 27 C: the mean over VCTRL of each window, in ppm."""
+    if len(windows) < 2:
+        raise ValueError("a coarse step needs two windows")
+    if not all(np.all(np.isfinite(w)) and np.all(np.asarray(w) > 0) for w in windows):
+        raise ValueError("a coarse window holds a load that is not a positive number")
+    f27 = xtal.fs(27.0, xt)
+    centres = [float(np.mean(xtal.ppm(xtal.pulled(f27, np.array(cls))))) for cls in windows]
+    return 0.5 * float(np.mean(-np.diff(centres)))
 
-    # coarse code: the window at 27 C whose VCTRL for the mean needed load lies nearest mid-span
+
+def run(arcmin=None, between=False):
+    """Search and verify the codes of both ranges; returns the figures and the data behind them.
+
+    arcmin replaces the bench crystal's cut-angle offset; between moves its 25 C frequency by half a
+    coarse step, so that its load falls between two coarse codes (R15).
+    """
+    xt = xtal.crystal()
+    if arcmin is not None:
+        xt["a1"] = -5.08e-6 * arcmin / 60
+        say(f"crystal of {arcmin:g} arcmin")
+
+    # coarse windows: CL at each code over VCTRL, 27 C, low range
     say("coarse windows at 27 C, 1.80 V, 8 codes")
     bases = [dict(rng="low", vdd=1.8, tc=c, vctrl=v, temp=27.0) for c in range(8) for v in VC_WINDOW]
     res = xoac.sustaining(bases, "trim_window")
+    windows = [[r[0] for b, r in zip(bases, res) if b["tc"] == c] for c in range(8)]
+    offset_ppm = half_step_ppm(xt, windows) if between else 0.0
+    if between:
+        xt["fs0"] *= 1 + offset_ppm * 1e-6
+        say(f"crystal moved {offset_ppm:+.2f} ppm at 25 C, half a coarse step")
+    cl_needed = xtal.load_for(xtal.F_NOM, xtal.fs(TEMPS, xt))
+    say(f"needed load over -40..85 C: {cl_needed.min() * 1e12:.3f} to {cl_needed.max() * 1e12:.3f} pF")
+
+    # coarse code: the window whose VCTRL for the mean needed load lies nearest mid-span
     mid_cl = 0.5 * (cl_needed.min() + cl_needed.max())
     pick = []
-    for c in range(8):
-        cls = [r[0] for b, r in zip(bases, res) if b["tc"] == c]
+    for c, cls in enumerate(windows):
         pick.append((abs(np.interp(mid_cl, cls, VC_WINDOW) - 0.7) if cls[0] < mid_cl < cls[-1] else 9, c))
     cap = min(pick)[1]
     say(f"TRIM_CAP {cap}")
@@ -157,7 +182,7 @@ def run():
     chain = Chain(parts, tables, cap)
 
     out = dict(chain=chain, cap=cap, vts=vts[0], xt=xt, codes={}, curves={})
-    figs = {"trim_cap": cap, "cube_fit_mv": chain.cube_fit_mv,
+    figs = {"trim_cap": cap, "cube_fit_mv": chain.cube_fit_mv, "xtal_offset_ppm": offset_ppm,
             "vts_slope_mv_per_k": float(np.polyfit(TEMPS, vts[0], 1)[0]) * 1e3}
     worst = 0.0
     for rng in RANGES:
@@ -192,7 +217,11 @@ def run():
 
 
 def main():
-    for name, v in run()["figs"].items():
+    parser = argparse.ArgumentParser(description="trim: frequency error after trim")
+    parser.add_argument("--arcmin", type=float, help="the crystal's cut-angle offset (bench crystal: 4)")
+    parser.add_argument("--between", action="store_true", help="move the crystal half a coarse step at 25 C")
+    args = parser.parse_args()
+    for name, v in run(args.arcmin, args.between)["figs"].items():
         print(f"{name} = {v:.6g}")
 
 
