@@ -4,10 +4,17 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: run test pytest signoff sim crossings clean
+.PHONY: run test pytest signoff sim crossings layout clean
+
+# Drawn cells: each Magic Tcl script writes build/layout/CELL.gds (never committed)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+layout: $(LAYOUTS)
+build/layout/%.gds: layout/%.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $<
 
 # The whole macro oscillating in both ranges at the typical corner.
-run:
+run: layout
 	signoff sim signoff/vanxo.toml osc --corner tt
 
 # pytest (measurement code, the passive-crystal decay), then signoff run on each configuration.
@@ -16,7 +23,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@cat signoff/pending
 	@for c in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
@@ -24,7 +31,7 @@ signoff:
 # One bench at one corner while designing: make sim BENCH=sustain_ac CORNER=tt
 BENCH ?= sustain_ac
 CORNER ?= tt
-sim:
+sim: layout
 	signoff sim signoff/vanxo.toml $(BENCH) --corner $(CORNER)
 
 # Each block's shortest bench once at four crossing corners, outside CI: doc/crossings.md

@@ -161,3 +161,26 @@ signed bench; input range not rerun with the final Rz; mismatch offset not run).
 - The plan's OTA log amplifier has two integrators in its loop (about 0 deg of margin): the log
   devices are diode-connected instead, which leaves their VDS at their own gate voltage while the
   arrays sit at 0.35 V; the cube's shape error is 1.0, 2.8 and 2.1 % at tt, ss, ff (open).
+
+## xo: the kit's pw2dn junction as a D element (design deck at tt, sustain_ac's AC points)
+Seen (R21): with M1's well junction written as the kit's diode_pw2dn (under signoff's models a D
+element inside a subcircuit), Re Zc at XI read -111 ohm at 5 nA of IREF against +23 ohm with the
+same junction as a 0.315 pF capacitor, and the sustaining-point search found no crossing of 50 ohm
+down to 1e-3 of the bias. A reverse-biased junction adds no negative resistance: the model adds a
+false negative conductance at XS. Fix: the junction stays a capacitance, now in ip/xo.sp (a level,
+not a drawn cell), since an ideal element in xo_core would fail LVS and Magic does not extract it.
+
+## cfg: TRIM_T0 range too narrow for the sensor's offset (trim with 5 mismatch samples, tt)
+Seen: ferr_trim_mc 25.2 ppm, with TRIM_T0 at its end in two of five samples; the sensor's mismatch
+offset moved VTS -21 to +45 mV at 27 C against VT0's 0.554 to 0.645 V. Fix: the T0 unit current
+doubled (0.358 nA from 50 reference units) and the base cut from 77 to 6 units: VT0 0.509 to
+0.691 V in 1.43 mV (0.54 K) steps. Half a step leaves about 0.17 ppm of the crystal's cube
+unmatched, within the code-rounding line of the accuracy budget.
+
+## xo_varcap layout: Magic counts metal4 over metal3 inside each MIM (signoff run signoff/xo_varcap.toml, ff)
+Seen: with the generator's full top-plate contact the extracted swing read 11.14 pF at ff against
+10.72 pF on the schematic, 4 % high. Magic extracts the metal4 strap over the MIM's metal3 bottom
+plate (84 aF/um2) as more XS-to-plate capacitance, though the MIM's own top plate screens it in
+silicon. Fix: the top-plate contact is a strip over 20 % of each plate (ccov 20); the extracted
+swing is now 1.4 % above the schematic's. The drawn block also adds 0.18 pF at XS with the switches
+off, mostly the bottom plates' metal3 to substrate; that is real and stays.
