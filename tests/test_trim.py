@@ -65,7 +65,7 @@ def synthetic_chain():
     """A generator of ideal parts: base 0.7 V, 0.2 V an offset step, a line and its cube."""
     vts = 0.615 + 1.9e-3 * (T - 27)
     x64 = vts - 0.60
-    x0 = vts - 0.64
+    x0 = vts - 0.64  # VT0 at code T0_ALT
     # the base holds a fixed cube of 15 V/V^3 on the line, as the generator's fixed exponential units
     base, base_t0 = 0.7 + 15.0 * (2.0 * x64) ** 3, 0.7 + 15.0 * (2.0 * x0) ** 3
     parts = {"base": base, "ofs": base + 0.2, "lin_pos": base + 2.0 * x64,
@@ -80,12 +80,12 @@ def test_chain_reads_back_its_parts():
     assert c.kappa == pytest.approx(30.0)
     assert c.kappa_zero == pytest.approx(15.0)
     assert c.rest == pytest.approx(0.7)
-    assert c.vctrl((256, 0, 0, 0)) == pytest.approx(c.parts["base_t0"])
+    assert c.vctrl((256, 0, 0, trim.T0_ALT)) == pytest.approx(c.parts["base_t0"])
     assert c.vctrl((256, 0, 0, 64)) == pytest.approx(c.parts["base"])
     assert c.vctrl((384, 0, 0, 64)) == pytest.approx(c.parts["ofs"])
     assert c.vctrl((256, 256, 0, 64)) == pytest.approx(c.parts["lin_pos"])
     assert c.vctrl((256, 512 + 256, 0, 64)) == pytest.approx(c.parts["lin_neg"])
-    assert c.vctrl((256, 256, 0, 0)) == pytest.approx(c.parts["lin_t0"])
+    assert c.vctrl((256, 256, 0, trim.T0_ALT)) == pytest.approx(c.parts["lin_t0"])
 
 
 def test_search_finds_codes_that_null_a_known_drift():
@@ -148,7 +148,7 @@ def test_model_parameters_reproduce_the_chain(tmp_path):
     r = dict(chain=c, xt=xt, vts=vts, cap=4)
     params = tmp_path / "params.txt"
     params.write_text(model_bench.parameters(r, {"low": 300.0, "high": 800.0}))
-    for rng, codes in (("low", (300, 512 + 40, 20, 50)), ("high", (200, 100, 60, 90))):
+    for rng, codes in (("low", (300, 512 + 40, 20, 50)), ("high", (200, 100, 60, 72))):
         want = xtal.ppm(xtal.pulled(xtal.fs(T, xt), trim.cl_at(c.cl[rng], c.vctrl(codes))))
         got = model_bench.model_curve(str(tmp_path), str(params), rng, 4, codes)
         assert got == pytest.approx(want, abs=1e-3)

@@ -29,7 +29,8 @@ def parameters(r, rn):
     p = c.parts
     temps = trim.TEMPS
     g_pos, vt0_64 = line_fit(vts, p["lin_pos"] - p["base"])
-    _, vt0_0 = line_fit(vts, p["lin_t0"] - p["base_t0"])
+    _, vt0_alt = line_fit(vts, p["lin_t0"] - p["base_t0"])
+    vt0_lsb = (vt0_64 - vt0_alt) / (64 - trim.T0_ALT)
     g_neg, _ = line_fit(vts, p["lin_neg"] - p["base"])
     # the chain's cube gains are on the line's cube, line = g_pos (VTS - VT0)
     k3 = c.kappa * g_pos**3 * XU**2 / 64
@@ -46,7 +47,7 @@ def parameters(r, rn):
     lines += [f"xu {XU}", f"k0_zero {-256 * k0:.6g}", f"k0_lsb {k0:.6g}", "k1_zero 0",
               f"k1_lsb {g_pos / 256:.6g}", f"k1n_lsb {-g_neg / 256:.6g}", f"k3_zero {k3_zero:.6g}",
               f"k3_lsb {k3:.6g}",
-              f"vt0_zero {vt0_0:.6g}", f"vt0_lsb {(vt0_64 - vt0_0) / 64:.6g}", "vctrl_min 0", "vctrl_max 1.8",
+              f"vt0_zero {vt0_64 - 64 * vt0_lsb:.6g}", f"vt0_lsb {vt0_lsb:.6g}", "vctrl_min 0", "vctrl_max 1.8",
               f"cl_nv {len(trim.VC_TABLE)}", f"cl_nt {len(temps)}"]
     lines += [f"cl_v[{i}] {v:.6g}" for i, v in enumerate(trim.VC_TABLE)]
     lines += [f"cl_t[{j}] {t:.6g}" for j, t in enumerate(temps)]

@@ -18,14 +18,17 @@ RANGES = ("low", "high")
 VC_WINDOW = [round(0.2 + 0.2 * i, 3) for i in range(6)]
 VC_TABLE = [round(0.2 + 0.1 * i, 3) for i in range(11)]
 # characterisation: base, offset step, line of both signs, cube, line and base at another T0
+# T0_ALT lies 46 mV of VT0 from code 64: from code 0 (91 mV) the cube's fixed units left their
+# square law and the fits read 6.8 mV off
+T0_ALT = 32
 CHARACTERISE = {
     "base": dict(ofs=256, lin=0, cub=0, t0=64),
     "ofs": dict(ofs=384, lin=0, cub=0, t0=64),
     "lin_pos": dict(ofs=256, lin=256, cub=0, t0=64),
     "lin_neg": dict(ofs=256, lin=512 + 256, cub=0, t0=64),
     "cub": dict(ofs=256, lin=0, cub=64, t0=64),
-    "lin_t0": dict(ofs=256, lin=256, cub=0, t0=0),
-    "base_t0": dict(ofs=256, lin=0, cub=0, t0=0),
+    "lin_t0": dict(ofs=256, lin=256, cub=0, t0=T0_ALT),
+    "base_t0": dict(ofs=256, lin=0, cub=0, t0=T0_ALT),
 }
 
 
@@ -41,14 +44,14 @@ class Chain:
         p = parts
         self.lin_pos = p["lin_pos"] - p["base"]
         self.lin_neg = p["lin_neg"] - p["base"]
-        self.lin_per_t0 = ((p["lin_t0"] - p["base_t0"]) - self.lin_pos) / (0 - 64)
+        self.lin_per_t0 = ((p["lin_t0"] - p["base_t0"]) - self.lin_pos) / (T0_ALT - 64)
         cube = p["cub"] - p["base"]
         # the cube's gain per 64 codes against the line's cube (both grow with x = VTS - VT0)
         self.kappa = fit(self.lin_pos**3, cube)
         self.cube_fit_mv = float(np.max(np.abs(cube - self.kappa * self.lin_pos**3))) * 1e3
         # the cube left at code 0 (the exponential array's fixed units), read from the move of the
         # base between two T0 codes; the rest level is the base without it
-        self.kappa_zero = fit(self.line(0)**3 - self.lin_pos**3, p["base_t0"] - p["base"])
+        self.kappa_zero = fit(self.line(T0_ALT)**3 - self.lin_pos**3, p["base_t0"] - p["base"])
         self.rest = p["base"] - self.kappa_zero * self.lin_pos**3
         self.offset = 0.0
 
