@@ -3,13 +3,13 @@
 Xcore XI XS IREF RANGE VBN VBN VDD VSS xo_core
 Xvar XS VCTRL TRIM_CAP0 TRIM_CAP1 TRIM_CAP2 VSS xo_varcap
 Xsq XS CKRAW VDD VSS xo_sq
-* p-well to deep n-well junction of M1, about 70 x 14 um
-* Its capacitance only, 0.315 pF at 1.2 V reverse (the kit's pw2dn by AC). The kit's pw2dn, a D
-* element inside a subcircuit, adds a false negative conductance at XS (Re Zc -111 against +23 ohm
-* at 5 nA bias) and gave false operating points; Magic does not extract the junction.
-CDW XS VDD 0.315p
-* wire estimate: XI route to the pad side of the core, ~100 um of met3.
+* p-well to deep n-well junction of M1, about 70 x 14 um: 0.315 pF at 1.2 V reverse (the kit's
+* pw2dn by AC), of which Magic extracts 0.12 pF from the drawn xo_core as a plain overlap
+* The kit's pw2dn, a D element inside a subcircuit, adds a false negative conductance at XS (Re Zc
+* -111 against +23 ohm at 5 nA bias) and gave false operating points: the rest stays a capacitance.
+CDW XS VDD 0.195p
+* wire estimate: XI route from the drawn core to the pad, ~100 um of met3
 CWXI XI VSS 10f
-* wire estimate: XS net across the core, varcap and squarer, ~300 um of met2/met3.
+* wire estimate: XS route between the drawn core, varcap and squarer, ~300 um of met2/met3
 CWXS XS VSS 30f
 .ends xo
