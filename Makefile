@@ -13,6 +13,14 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $<
 
+# The drawn core as the macro's benches simulate it: Magic's extraction (signoff extract) with its
+# 269 parallel MOS fingers merged into 15 devices, all of its capacitance kept; six times faster.
+layout: build/merged/xo_core.spice
+build/merged/xo_core.spice: build/layout/xo_core.gds tools/merge_fingers.py
+	signoff extract signoff/xo_core.toml xo_core
+	mkdir -p build/merged
+	$(PYTHON) tools/merge_fingers.py build/extracted/xo_core.spice $@
+
 # The whole macro oscillating in both ranges at the typical corner.
 run: layout
 	signoff sim signoff/vanxo.toml osc --corner tt
