@@ -37,8 +37,11 @@ XRS2 STR2 STR1 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRS1 STR1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=250
 
 * ---- pfet legs of Iref, each cascoded from IB_CFG1 (constant VSD over the supply)
-* Iu: 1 unit, 25 nA
-XPU  IUC PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Iu: 2 units, 50 nA
+* The cube goes as 1/Iu^2: at 25 nA its fixed 32 exp units were already more cube than the bench
+* crystal needs, TRIM_CUB sat at 0, and one unit moved -40 C by about 1 ppm (R9).
+XPU1 IUC PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPU2 IUC PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cascodes at L = 8, same W/L: at L = 4 their DIBL let each leg's VSD follow VDD
 XPUC LOGU IB_CFG1 IUC VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * nfet DAC reference: 1 unit, 25 nA into 14 nfet units (1.79 nA each)
@@ -102,11 +105,12 @@ XMPD PDN PDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 ad=1.16 as=1.16 pd=
 XMPL PLC PDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPC LOGN IB_CFG1 PLC VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- log devices: 16 units for I+ and I-, 14 for Iu, diode connected
+* ---- log devices: 16 units for I+ and I-, 28 for Iu, diode connected
 * units in weak inversion: I+- <= 3.1 nA per unit, Iu 1.79 nA per unit
 XLP  LOGP LOGP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLN  LOGN LOGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLU  LOGU LOGU VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Iu's log device 28 units, at the same 1.79 nA per unit as before
+XLU  LOGU LOGU VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=28 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Iu log buffered: the summers' resistors draw current. nst = 4: at nst = 1 they took half
 * of stage 2, and the offset moved 0.7 uV per 20 mV of VDD
 XBU  LOGU LOGUB LOGUB IB_CFG0 VDD VSS cfg_ota nst=4 cs=50
