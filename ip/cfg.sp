@@ -61,9 +61,9 @@ XNTC TREF TOP TNC VSS sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.5
 XMPT TREF TREF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m=50 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- V-to-I: N1 held at TOP (0.70 V); Rx = 16 Ru from VTS
-* VT0 = 0.70 V - Rx (6 + T0 code) 0.358 nA: 0.691 V down to 0.509 V in 1.43 mV steps
-* The range holds the sensor's mismatch offset (VTS -21 to +45 mV at 27 C in five samples) and
-* the crystals' inflection; 0.71 mV steps over 91 mV left two of five samples at the code's end.
+* VT0 = 0.70 V - Rx (1 + T0 code) 0.358 nA: 0.699 V down to 0.516 V in 1.43 mV steps
+* The range holds the sensor's mismatch offset and the crystals' inflection; 0.71 mV steps over
+* 91 mV left two of five samples at the code's end. The bench crystal trims near 0.64 V.
 * Cc 10 pF: at full scale the followers make this a unity loop, with the battery on GN
 XA1  TOP N1 GN IB_CFG0 VDD VSS cfg_ota nst=1 cs=71
 XRX16 VTS RX15 VSS sky130_fd_pr__res_high_po_0p35 l=250
@@ -82,8 +82,9 @@ XRX4 RX4 RX3 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRX3 RX3 RX2 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRX2 RX2 RX1 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRX1 RX1 N1 VSS sky130_fd_pr__res_high_po_0p35 l=250
-* T0 DAC: base of 6 units, then 7 bits, summed at T0D and cascoded into N1
-XT0B T0D TREF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* T0 DAC: one base unit, so that the cascode never runs dry, then 7 bits, summed at T0D and
+* cascoded into N1
+XT0B T0D TREF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT0L0 T0D TREF TRIM_T00 VDD VSS cfg_dacleg_p mu=1
 XT0L1 T0D TREF TRIM_T01 VDD VSS cfg_dacleg_p mu=2
 XT0L2 T0D TREF TRIM_T02 VDD VSS cfg_dacleg_p mu=4
@@ -105,12 +106,12 @@ XMPD PDN PDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 ad=1.16 as=1.16 pd=
 XMPL PLC PDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPC LOGN IB_CFG1 PLC VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- log devices: 16 units for I+ and I-, 28 for Iu, diode connected
-* units in weak inversion: I+- <= 3.1 nA per unit, Iu 1.79 nA per unit
+* ---- log devices: 16 units for I+ and I-, 14 for Iu, diode connected
+* units in weak inversion: I+- <= 3.1 nA per unit, Iu 3.57 nA per unit
 XLP  LOGP LOGP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLN  LOGN LOGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Iu's log device 28 units, at the same 1.79 nA per unit as before
-XLU  LOGU LOGU VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=28 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Iu's log device: 14 units at 3.57 nA each, still weak inversion; the cube follows Iu's density
+XLU  LOGU LOGU VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Iu log buffered: the summers' resistors draw current. nst = 4: at nst = 1 they took half
 * of stage 2, and the offset moved 0.7 uV per 20 mV of VDD
 XBU  LOGU LOGUB LOGUB IB_CFG0 VDD VSS cfg_ota nst=4 cs=50
