@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: run test pytest signoff sim crossings layout clean
+.PHONY: run test pytest signoff sim crossings compare layout clean
 
 # Drawn cells: each Magic Tcl script writes build/layout/CELL.gds (never committed)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -43,8 +43,13 @@ sim: layout
 	signoff sim signoff/vanxo.toml $(BENCH) --corner $(CORNER)
 
 # Each block's shortest bench once at four crossing corners, outside CI: doc/crossings.md
-crossings:
+crossings: layout
 	$(PYTHON) tools/crossings.py
+
+# The transient frequency against the AC figure, 41 runs of 1500 cycles, outside CI (about an hour
+# on four cores): build/records/compare, summed up in doc/design-notes.md
+compare: layout
+	signoff sim benches/records.toml compare --corner tt --samples 0 --out build/records/compare
 
 clean:
 	rm -rf build

@@ -1,0 +1,55 @@
+* xo_agc: amplitude regulation
+.subckt xo_agc XS VBN VBS RANGE VDD VSS
+
+* ---- second mirror stage
+* 1/5 copy of the core's self-cascoded diode (as in bias): 1 uA
+XMN2 N2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4.25 l=1 ad=1.23 as=1.23 pd=9.08 ps=9.08
+XMC2 NP VBN N2 VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 ad=1.23 as=1.23 pd=9.08 ps=9.08
+* pfet mirror: long for its VDS mismatch, wide to leave the copy 0.5 V at ss
+XMP1 NP NP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMP2 VG2 NP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* stage diode: the reference diode at 1/5, so VG2 = VBN at rest
+XMBD NB VG2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.25 l=1 ad=1.23 as=1.23 pd=9.08 ps=9.08
+XMBX VG2 VG2 NB VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 ad=1.23 as=1.23 pd=9.08 ps=9.08
+
+* ---- loop filter
+* RD: VBS = VG2 - RD*IA; with the sink gates and CF the envelope loop's one pole
+XRD1 VG2 RM VSS sky130_fd_pr__res_high_po w=0.35 l=500
+XRD2 RM VBS VSS sky130_fd_pr__res_high_po w=0.35 l=500
+* high range: RD halved, for its larger dRn/dI and sink gates (R25)
+XSWR VG2 RANGE RM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCF VBS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* ---- detector bias
+* IQ about 215 nA: four VBN units; the threshold is five of the same units (narrow devices of
+* unequal width do not keep their ratio)
+XMNQ1 GR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNQ2 GR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNQ3 GR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNQ4 GR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMR GR GR VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* AC ground for the gate bias: a swing on GR would move the reference with the detector
+XCGR GR VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* gate bias resistor, 150 kohm: the gate follows a ramp of XS by RG*CC*dV/dt, which the loop sees
+XRG GR GD VSS sky130_fd_pr__res_high_po w=0.35 l=150
+* coupling capacitor from XS, about 0.35 pF
+XCC XS GD sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+
+* ---- detector
+* pfet in weak inversion: mean current IQ*I0(A/nUT)
+* A pfet, since XS's DC rises as the sink's current falls: through CC a rising gate lowers its
+* current, so that path opposes the loop. An nfet here latched the loop into a relaxation cycle.
+XMD NA GD VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* threshold, 5/4 IQ: XS at about 0.15 Vpp, tt
+XMNT1 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNT2 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNT3 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNT4 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNT5 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* excess over the threshold, mirrored onto VBS
+XMNA NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB VBS NA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* high range: twice the excess, so that RD halved keeps the swing
+XMNB2 NB2 NA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSWB VBS RANGE NB2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends xo_agc

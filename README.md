@@ -66,7 +66,7 @@ off; SIGNOFF OPEN means every failure stands in signoff/pending. CI is `.ci/run`
 - ip/: one subcircuit a file (leaves), and the levels above (xo.sp, ts_ptat.sp, cfg.sp, vanxo.sp)
 - rtl/: the clock-ready logic; flow/: its stock-flow configuration; model/: the real-number model
 - benches/: decks and the bench crystal (xtal.sp); tools/: measurements and command benches
-  (xtal.py, envelope.py, xoac.py, macro.py, sustain_ac.py, trim.py, supply.py, model_bench.py, osc_post.py)
+  (xtal.py, envelope.py, xoac.py, macro.py, sustain_ac.py, trim.py, supply.py, model_bench.py, osc.py, compare.py, crossings.py, merge_fingers.py)
 - signoff/: vanxo.toml, the locked limits' copy vanxo.limits.toml, pending
 - tests/: pytest tests; cases/ holds test inputs written here; faults/ the planted faults
 - doc/: datasheet.md, design-notes.md, design_review.rst, attempts/
