@@ -1,27 +1,31 @@
 * ts_core: PTAT pair, gain divider and reference
 .subckt ts_core VTS VREF VA D2 NO IB VDD VSS
 * feeds from the OTA's IB diode (4/4 at 1 uA)
-* pair feeds: 1/10 of IB each; 40 um^2 each, since their mismatch bends VTS
-XP1 VA IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2 D2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pair feeds: 1/10 of IB each, two 4/20 in series (W/L 0.1; the kit's models end at L = 20)
+* 160 um^2 a feed: their current ratio enters VTS as n UT ln of it, x 8
+XP1A FEED1 IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP1B VA IB FEED1 VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2A FEED2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2B D2 IB FEED2 VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * reference diode feed: 1/4 of IB
 XP3 G3 IB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * sink bias: 1/2 of IB into a 1/4 diode, 1 uA in the sink
 XP4 GS IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSD GS GS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PTAT pair: unit 32/1, N = 8 units, ~0.15 uA each
+* PTAT pair: unit 45/1.4, N = 8 units, ~0.12 uA each
 * W/L 32 keeps the unit deep in weak inversion: at W/L 4 the moderate-inversion error gave
 * 1.5 C of nonlinearity. The OTA makes the gates equal, so S - S1 = UT ln 8 (about 1.1 x).
-XM1 VA VA S1 VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XM2a D2 D2 S VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XM2b D2 D2 S VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XM2c D2 D2 S VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XM2d D2 D2 S VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XM2e D2 D2 S VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XM2f D2 D2 S VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XM2g D2 D2 S VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XM2h D2 D2 S VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* 63 um^2 a unit: XM1 is a single unit and its Vt mismatch enters VTS x 8.
+XM1 VA VA S1 VSS sky130_fd_pr__nfet_01v8 w=45 l=1.4 nf=4 ad=6.525 as=9.7875 pd=46.16 ps=69.24
+XM2a D2 D2 S VSS sky130_fd_pr__nfet_01v8 w=45 l=1.4 nf=4 ad=6.525 as=9.7875 pd=46.16 ps=69.24
+XM2b D2 D2 S VSS sky130_fd_pr__nfet_01v8 w=45 l=1.4 nf=4 ad=6.525 as=9.7875 pd=46.16 ps=69.24
+XM2c D2 D2 S VSS sky130_fd_pr__nfet_01v8 w=45 l=1.4 nf=4 ad=6.525 as=9.7875 pd=46.16 ps=69.24
+XM2d D2 D2 S VSS sky130_fd_pr__nfet_01v8 w=45 l=1.4 nf=4 ad=6.525 as=9.7875 pd=46.16 ps=69.24
+XM2e D2 D2 S VSS sky130_fd_pr__nfet_01v8 w=45 l=1.4 nf=4 ad=6.525 as=9.7875 pd=46.16 ps=69.24
+XM2f D2 D2 S VSS sky130_fd_pr__nfet_01v8 w=45 l=1.4 nf=4 ad=6.525 as=9.7875 pd=46.16 ps=69.24
+XM2g D2 D2 S VSS sky130_fd_pr__nfet_01v8 w=45 l=1.4 nf=4 ad=6.525 as=9.7875 pd=46.16 ps=69.24
+XM2h D2 D2 S VSS sky130_fd_pr__nfet_01v8 w=45 l=1.4 nf=4 ad=6.525 as=9.7875 pd=46.16 ps=69.24
 
 * gain divider: R2 = 9 units, R1 = 1 unit of 125 um (~125 kohm)
 XR2N1 VTS NR2_1 VSS sky130_fd_pr__res_high_po_0p35 l=125

@@ -184,3 +184,40 @@ plate (84 aF/um2) as more XS-to-plate capacitance, though the MIM's own top plat
 silicon. Fix: the top-plate contact is a strip over 20 % of each plate (ccov 20); the extracted
 swing is now 1.4 % above the schematic's. The drawn block also adds 0.18 pF at XS with the switches
 off, mostly the bottom plates' metal3 to substrate; that is real and stays.
+
+## xo_core layout: what extraction adds (signoff sim sustain_ac at tt, drawn core against schematic)
+Seen: rn_low 281 to 265 ohm, pull_span 93.7 to 86.7 ppm at tt with the drawn core (ss 287 to 270,
+ff 282 to 264); rn_high barely moves. Two causes. Magic counts metal4 over metal3 under each MIM as
+wiring on top of the device (about +4.4 %: 0.70 pF on CA, 0.17 pF on CB, 0.86 pF on CBC); without
+that double count tt reads 275 ohm and 87.7 ppm, so most of the loss is real wiring. And Magic
+extracts the isolated p-well over deep n-well as a plain 0.12 pF from XS to VDD, which ip/xo.sp
+also held in its junction estimate. Fix: CDW in ip/xo.sp is cut to the 0.195 pF that Magic does
+not see; the rows hold with the loss.
+
+## xo_core extracted: six times slower (signoff sim sustain_ac at tt)
+Seen: sustain_ac took 168 s with the drawn core against 28 s on the schematic; the extraction has
+one device per 10 um finger, 269 in place of 13. Fix: make layout merges parallel fingers of the
+same nets, model and length into one device of summed W, areas and perimeters
+(tools/merge_fingers.py, tested), keeping every capacitor Magic extracted; signoff/vanxo.toml
+names that netlist as the core's `extracted` one. sustain_ac then took 33 s and gave the same
+figures within 0.1 ppm and 1 ohm.
+
+## cfg: the cube unit too coarse, TRIM_CUB at 0 (trim at tt)
+Seen: the trim search chose TRIM_CUB 0 to 3 of 127 in both ranges, with the fixed 32 exponential
+units already near the whole cube the bench crystal needs; one unit moved -40 C by about 1 ppm, so
+the code could neither fall lower nor step finely (R9). A first fix doubled Iu with its log device,
+which changed nothing: the cube follows Iu's current density, not Iu. Fix: Iu doubled into the
+same 14-unit log device, a quarter of the cube for each exponential unit.
+
+## ts_ptat: VTS offset over mismatch beyond TRIM_T0's range (signoff sim sensor_dc --samples 10 at tt)
+Seen: VTS at 27 C spread -21 to +45 mV about its nominal (standard deviation 18.6 mV, over 10 K of
+apparent temperature), more than TRIM_T0 absorbs, so ferr_trim_mc failed. Cause: every offset in
+the loop reaches VTS 7.9 times. A per-device sensitivity, weighted by the kit's threshold mismatch,
+put 19 mV of an estimated 25 mV in the OTA's low-Vt input pair (20/2; the low-Vt pfet mismatches
+most in the kit, 10.9 mV um) and 13 mV in its nfet mirror load (2/4), whose gm equals the pair's;
+the single PTAT unit and the pair's pfet feeds followed at about 5 mV each. Fix: input pair 110/11
+and load 22/11, still in weak inversion (a strong-inversion load let O1 drift from D1 with
+temperature, 1.7 C of nonlinearity at ff), stage 2 at 132/11, Cc 40 x 40 um against the pair's
+gate capacitance; the PTAT unit 45/1.4 and each feed two 4/20 in series. VTS spreads 7.25 mV over
+the 10 samples; nonlinearity at most 0.18 C, phase margin at least 65 deg, slope +0.8 %, current
+unchanged. Start-up from a supply ramp settles in 23 to 38 us (13 to 19 us before).
