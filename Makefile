@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: run test pytest signoff sim crossings compare layout clean
+.PHONY: run test pytest signoff sim crossings compare agc-settle layout clean
 
 # Drawn cells: each Magic Tcl script writes build/layout/CELL.gds (never committed)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -50,6 +50,10 @@ crossings: layout
 # on four cores): build/records/compare, summed up in doc/design-notes.md
 compare: layout
 	signoff sim benches/records.toml compare --corner tt --samples 0 --out build/records/compare
+
+# The amplitude loop from +-20 % of its regulated state, 20,000 cycles a run, outside CI
+agc-settle: layout
+	signoff sim benches/records.toml agc_settle --corner tt --samples 0 --out build/records/agc_settle
 
 clean:
 	rm -rf build

@@ -37,6 +37,15 @@ def crystal_lines(temp, r1, vburst):
             f"Rm nm3 0 {r1}", f"C0 xi 0 {xt['c0']:.6g}"]
 
 
+def run_ngspice(path, folder, name):
+    """One ngspice run in its own folder; fails on an error or a transient op point."""
+    r = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
+    with open(os.path.join(folder, f"{name}.log"), "w") as fh:
+        fh.write(r.stdout + r.stderr)
+    if r.returncode != 0 or "transient op" in (r.stdout + r.stderr).lower():
+        raise RuntimeError(f"{name}: ngspice failed; see {folder}/{name}.log")
+
+
 def transient(job):
     """One long run of the sustaining circuit: (growth /s, frequency raw and corrected, Hz)."""
     name, folder, temp, vctrl, rng, vdd, vbs_ic, vburst, divide = job
@@ -50,11 +59,7 @@ def transient(job):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as fh:
         fh.write("\n".join(lines) + "\n")
-    r = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
-    with open(os.path.join(folder, f"{name}.log"), "w") as fh:
-        fh.write(r.stdout + r.stderr)
-    if r.returncode != 0 or "transient op" in (r.stdout + r.stderr).lower():
-        raise RuntimeError(f"{name}: ngspice failed; see {folder}/{name}.log")
+    run_ngspice(path, folder, name)
     t, (vm,) = envelope.read_columns(os.path.join(folder, f"{name}.txt"), 1)
     im = vm / osc.R1[rng]
     starts, amps = envelope.cycle_amplitudes(t, im)
