@@ -16,7 +16,8 @@ TEMPS = np.array(macro.TEMPS)
 VDDS = (1.62, 1.80, 1.98)
 RANGES = ("low", "high")
 VC_WINDOW = [round(0.2 + 0.2 * i, 3) for i in range(6)]
-VC_TABLE = [round(0.2 + 0.1 * i, 3) for i in range(11)]
+# 50 mV: at -40 C a fine segment turns on near 0.7 V, and a 0.1 V grid read its S-curve 2 ppm off
+VC_TABLE = [round(0.2 + 0.05 * i, 3) for i in range(21)]
 # characterisation: base, offset step, line of both signs, cube, line and base at another T0
 # T0_ALT lies 46 mV of VT0 from code 64: from code 0 (91 mV) the cube's fixed units left their
 # square law and the fits read 6.8 mV off
