@@ -3,7 +3,8 @@ Design review findings
 
 Each finding of the plan's reviews (R1 to R26) and of the second review of the plan (issue 4, cases
 S1 to S4), with what covers it. Runs are ``signoff sim signoff/vanxo.toml BENCH --corner C``
-(schematic) unless said otherwise; CI runs every bench at tt, ss and ff through ``signoff run``.
+unless said otherwise; CI runs every bench at tt, ss and ff through ``signoff run``. Since issue 6
+the benches simulate xo_core and xo_varcap extracted from their layouts, the rest as schematic.
 
 .. list-table::
    :header-rows: 1
@@ -77,18 +78,24 @@ S1 to S4), with what covers it. Runs are ``signoff sim signoff/vanxo.toml BENCH 
    * - R13
      - fixed bias runs the core in class C; AC frequency figures do not hold
      - high
-     - xo_agc (amplitude regulation) planned; the first cut keeps the fixed bias
-     - not built (signoff/pending xo_agc); seen in design runs: XI 1.4 Vpp steady at low range
+     - ip/xo_agc.sp: a weak-inversion detector on XS sets the sink's own gate VBS; about 0.25 Vpp
+       regulated at XI (osc prints xi_reg_*_mvpp)
+     - osc (env_* grow from half the regulated amplitude), osc_twice (decay_low, decay_high, own
+       rows); make compare, recorded in doc/design-notes.md
    * - R14
      - Rn and span judged at one TRIM_CAP code
      - high
-     - sustain_ac takes the worst over all eight codes, both ranges
-     - sustain_ac (90 to 98 ppm worst over the codes at tt, ss, ff; 48 ppm on the first-cut varcap)
+     - sustain_ac takes the worst over all eight codes, both ranges; the fine switches on and off
+       at the ends of VCTRL (the drawn varcap alone: 0.18 pF at 0.2 V, 12.25 pF of 12.16 pF drawn
+       plus stray at 1.2 V, tt)
+     - sustain_ac (90 to 98 ppm worst over the codes at tt, ss, ff; 48 ppm on the first-cut
+       varcap); signoff/xo_varcap.toml row fine_swing at tt, ss, ff
    * - R15
      - coarse steps too large for a 0-arcmin crystal
      - high
      - step <= fine span - 66 ppm; overlap of neighbouring windows printed
-     - sustain_ac overlap_*_min_ppm; trim rows for 0 and 8 arcmin not built (pending)
+     - sustain_ac overlap_*_min_ppm; own rows trim_0arcmin and trim_8arcmin (tools/trim.py
+       --arcmin, --between: half a coarse step at 25 C)
    * - R16
      - trim at 1.80 V only
      - medium
@@ -97,8 +104,9 @@ S1 to S4), with what covers it. Runs are ``signoff sim signoff/vanxo.toml BENCH 
    * - R17
      - envelope read on v(XI) after a DC-moving pre-charge; raw trapezoidal frequency
      - high
-     - motional-current envelope by per-cycle demodulation, burst pre-charge without DC
-     - tests/test_envelope.py; osc
+     - motional-current envelope by per-cycle demodulation, burst pre-charge without DC; the
+       transient's frequency from the phase slope, corrected for warping from the steps taken
+     - tests/test_envelope.py; osc; make compare
    * - R18
      - sustaining search started at 1 % of IREF
      - medium
@@ -112,33 +120,41 @@ S1 to S4), with what covers it. Runs are ``signoff sim signoff/vanxo.toml BENCH 
    * - R20
      - DAC units sharing one mismatch draw
      - medium
-     - separate instances for units that set a code step (ip/cfg.sp)
+     - each binary leg its own instance, so every code step has its own draw; m only inside a leg,
+       which reads the leg's mismatch at one unit's sigma (pessimistic); Iu's two units separate
      - ferr_trim_mc
    * - R21
      - pw2dn junction as a subcircuit
      - low
-     - its capacitance alone: the kit's subcircuit gave false operating points in ngspice
-     - every deck with xo_core; doc/design-notes.md
+     - not taken as a D element: under signoff's models the kit's pw2dn is a D element inside a
+       subcircuit, and it adds a false negative conductance at XS (Re Zc -111 against +23 ohm at
+       5 nA bias). The junction stays a capacitance in ip/xo.sp, less the 0.12 pF that Magic
+       extracts from the drawn well
+     - sustain_ac; doc/design-notes.md
    * - R22
      - osc could not test the AGC
      - high
-     - waits for the AGC
-     - not built (pending xo_agc, osc_companion)
+     - osc starts VBS at its regulated value (the reference diode's voltage at the sustaining
+       scale of IREF) and pre-charges at half (osc) and twice (osc_twice) the regulated motional
+       current, found by driving the loop alone at XS
+     - osc, osc_twice at every corner; make agc-settle
    * - R23
      - AC method's gap to the real oscillator moves with temperature
      - high
-     - waits for the AGC's regulated swing
-     - not built (pending xo_agc)
+     - regulated swing at most 0.3 Vpp; the gap measured at -40, 27, 85 C, both VCTRL ends, both
+       ranges, and 1.62 and 1.98 V
+     - make compare (tools/compare.py), recorded in doc/design-notes.md
    * - R24
      - an AGC on the mirror diode moves every bias
      - high
-     - the AGC is to act on a second mirror stage only
-     - not built (pending xo_agc)
+     - the AGC mirrors VBN into its own stage and drives only the sink's gate VBS; VBN sees one
+       more gate
+     - osc prints vbs_end_*; VBN at rest and oscillating in the AGC's design runs (design notes)
    * - R25
      - AGC filter window empty
      - medium
-     - waits for the AGC
-     - not built (pending xo_agc)
+     - the filter is RD into the sink's gates and CF; RANGE halves RD in the high range
+     - make agc-settle; osc and osc_twice
    * - R26
      - fine span and coarse steps do not close at 100 ppm
      - medium
