@@ -15,6 +15,9 @@ import xtal  # noqa: E402
 TEMPS = np.array(macro.TEMPS)
 VDDS = (1.62, 1.80, 1.98)
 RANGES = ("low", "high")
+# verified passes: with mismatch the first pass read up to 37 ppm against 2 predicted, and three
+# passes left 7 ppm
+PASSES = 5
 VC_WINDOW = [round(0.2 + 0.2 * i, 3) for i in range(6)]
 # 50 mV: at -40 C a fine segment turns on near 0.7 V, and a 0.1 V grid read its S-curve 2 ppm off
 VC_TABLE = [round(0.2 + 0.05 * i, 3) for i in range(21)]
@@ -196,10 +199,10 @@ def run(arcmin=None, between=False):
         say(f"{rng} range: codes ofs {codes[0]} lin {codes[1]} cub {codes[2]} t0 {codes[3]}, predicted {predicted:.3f} ppm")
         # each verified set of codes corrects the search model's base; the best at 1.80 V is kept
         tried = []
-        for attempt in (1, 2, 3):
+        for attempt in range(1, PASSES + 1):
             errs = verify(chain, rng, codes, xt, f"trim_verify_{rng}_{attempt}")
             tried.append((errs[1.80], attempt, codes, errs))
-            if attempt == 3:
+            if attempt == PASSES:
                 break
             chain.offset = errs["vctrl_1.8"] - chain.vctrl(codes) + chain.offset
             predicted, codes = search(chain, rng, xt, target, around=codes)
