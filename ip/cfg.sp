@@ -6,6 +6,10 @@
 + TRIM_T00 TRIM_T01 TRIM_T02 TRIM_T03 TRIM_T04 TRIM_T05 TRIM_T06
 + IB_CFG0 IB_CFG1 VDD VSS
 
+* Arrays of m units carry mult = m: the kit's mismatch goes as 1/sqrt(l w mult), so an array's
+* random mismatch averages over its units as in a common-centroid layout; m alone gave each array
+* one unit's draw.
+
 * ---- bias
 * OTA tails and loads: 1 uA diode (the bias block sinks it)
 XMB0 IB_CFG0 IB_CFG0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -19,7 +23,7 @@ XAR  VREF REFTAP GR IB_CFG0 VDD VSS cfg_ota nst=1 cs=50
 * nfet follower drives the string, so the loop is a unity buffer
 XMRF PREF GR TOP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * reference diode: 8 pfet units at 25 nA each
-XMPR PREF PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR PREF PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * string: 14 unit resistors (res_high_po 0.35 x 250 um, ~250 kohm)
 XRS14 TOP STR13 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRS13 STR13 REFTAP VSS sky130_fd_pr__res_high_po_0p35 l=250
@@ -47,18 +51,18 @@ XPUC LOGU IB_CFG1 IUC VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd
 * nfet DAC reference: 1 unit, 25 nA into 14 nfet units (1.79 nA each)
 XPN  INC PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPNC NREF IB_CFG1 INC VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMND NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMND NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * VCTRL base: 5 units, 125 nA out of the summing node (VCTRL 0.225 V at OFS code 0)
-XPB  IBC PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB  IBC PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPBC SUM IB_CFG1 IBC VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * T0 DAC reference: 10 nfet units (17.9 nA) from 50 pfet units (0.358 nA each); standard Vt,
 * as low-Vt units leak 0.5 nA each at VSG = 0 at ff, 85 C. At 1.79 nA the 1 pS junction
 * conductance (the simulator's gmin) of the nfets on TREF, which moves with VDD, set the PSRR
-XNT  TNC NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNT  TNC NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascode from TOP holds TNC near NREF's VDS: unequal VDS read VT0 37 mV low
 * L = 4: with L = 1 its DIBL moved TNC 0.1 mV per 20 mV of VDD
 XNTC TREF TOP TNC VSS sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XMPT TREF TREF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m=50 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPT TREF TREF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m=50 mult=50 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- V-to-I: N1 held at TOP (0.70 V); Rx = 16 Ru from VTS
 * VT0 = 0.70 V - Rx (1 + T0 code) 0.358 nA: 0.699 V down to 0.516 V in 1.43 mV steps
@@ -102,16 +106,16 @@ XMBN GN GN BX VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 
 XMBP GP GP BX VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XNB  GP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * I- turned: low-Vt pfet diode and a cascoded leg into the I- log device
-XMPD PDN PDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPL PLC PDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD PDN PDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPL PLC PDN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPC LOGN IB_CFG1 PLC VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- log devices: 16 units for I+ and I-, 14 for Iu, diode connected
 * units in weak inversion: I+- <= 3.1 nA per unit, Iu 3.57 nA per unit
-XLP  LOGP LOGP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLN  LOGN LOGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLP  LOGP LOGP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLN  LOGN LOGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Iu's log device: 14 units at 3.57 nA each, still weak inversion; the cube follows Iu's density
-XLU  LOGU LOGU VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLU  LOGU LOGU VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Iu log buffered: the summers' resistors draw current. nst = 4: at nst = 1 they took half
 * of stage 2, and the offset moved 0.7 uV per 20 mV of VDD
 XBU  LOGU LOGUB LOGUB IB_CFG0 VDD VSS cfg_ota nst=4 cs=50
@@ -133,8 +137,8 @@ XRSN5 SNM4 SNM5 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRSN6 SNM5 EXPN VSS sky130_fd_pr__res_high_po_0p35 l=250
 
 * ---- exp arrays: K3 in (32 + CUB code) units; I+ side into SUM, I- side into SUMQ (turned)
-XEPB SUM  EXPP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XENB SUMQ EXPN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XEPB SUM  EXPP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=32 mult=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XENB SUMQ EXPN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=32 mult=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XEP0 SUM  EXPP TRIM_CUB0 VDD VSS cfg_dacleg_n mu=1
 XEP1 SUM  EXPP TRIM_CUB1 VDD VSS cfg_dacleg_n mu=2
 XEP2 SUM  EXPP TRIM_CUB2 VDD VSS cfg_dacleg_n mu=4
