@@ -2,22 +2,26 @@
 .subckt xo_agc XS VBN VBS RANGE VDD VSS
 
 * ---- second mirror stage
-* 1/5 copy of the core's self-cascoded diode (as in bias): 1 uA
-XMN2 N2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4.25 l=1 ad=1.23 as=1.23 pd=9.08 ps=9.08
-XMC2 NP VBN N2 VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 ad=1.23 as=1.23 pd=9.08 ps=9.08
-* pfet mirror: long for its VDS mismatch, wide to leave the copy 0.5 V at ss
-XMP1 NP NP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMP2 VG2 NP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* stage diode: the reference diode at 1/5, so VG2 = VBN at rest
-XMBD NB VG2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.25 l=1 ad=1.23 as=1.23 pd=9.08 ps=9.08
-XMBX VG2 VG2 NB VSS sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 ad=1.23 as=1.23 pd=9.08 ps=9.08
+* The copy and the stage diode are one size, so VG2 = VBN whatever their length: long devices
+* for matching (the 1/5 copies of the reference diode at L = 1 cost 20 ohm of rn_low_mc).
+* copy of VBN, about 1 uA, self-cascoded like the reference
+XMN2 N2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMC2 NP VBN N2 VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* pfet mirror: long for its VDS mismatch and matching
+XMP1 NP NP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMP2 VG2 NP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* stage diode, the copy's twin
+XMBD NB VG2 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMBX VG2 VG2 NB VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * ---- loop filter
-* RD: VBS = VG2 - RD*IA; with the sink gates and CF the envelope loop's one pole
+* VBS is the filter node: VBS = VG2 - RD*IA, one pole of RD with the sink's gates and CF
+* (tau_f 2.7 us low, 3.5 us high at tt); benches .ic it to start regulated (R22)
 XRD1 VG2 RM VSS sky130_fd_pr__res_high_po w=0.35 l=500
 XRD2 RM VBS VSS sky130_fd_pr__res_high_po w=0.35 l=500
 * high range: RD halved, for its larger dRn/dI and sink gates (R25)
 XSWR VG2 RANGE RM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CF, about 0.8 pF: tau_f above 30 cycles in the low range
 XCF VBS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ---- detector bias
@@ -40,7 +44,7 @@ XCC XS GD sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 * A pfet, since XS's DC rises as the sink's current falls: through CC a rising gate lowers its
 * current, so that path opposes the loop. An nfet here latched the loop into a relaxation cycle.
 XMD NA GD VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* threshold, 5/4 IQ: XS at about 0.15 Vpp, tt
+* threshold, 5/4 IQ: XS regulated at about 0.14 Vpp, tt
 XMNT1 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNT2 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNT3 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -221,3 +221,28 @@ temperature, 1.7 C of nonlinearity at ff), stage 2 at 132/11, Cc 40 x 40 um agai
 gate capacitance; the PTAT unit 45/1.4 and each feed two 4/20 in series. VTS spreads 7.25 mV over
 the 10 samples; nonlinearity at most 0.18 C, phase margin at least 65 deg, slope +0.8 %, current
 unchanged. Start-up from a supply ramp settles in 23 to 38 us (13 to 19 us before).
+
+## xo_agc: first cut (design decks of the sustaining circuit with the bench crystal, tt, ss, ff)
+The loop regulates and settles in both ranges at every corner: XI 0.23 Vpp at tt, 0.17 at ss,
+0.28 at ff (VCTRL 0.7 V), XI and XS inside the rails, the sink just saturated, VBN the same at
+rest and oscillating within 0.01 mV, the AGC's own current 2.3 to 2.4 uA. Failures on the way:
+- An nfet detector latched the loop into a relaxation cycle: XS's DC level, which rises as the sink
+  current falls, reached its gate through the coupling capacitor as positive feedback (a loop gain
+  of about 16). Fix: a pfet detector, whose gate path opposes the loop; RG 150 kohm.
+- A pfet detector at L = 1 gave half the expected response (its slope 18 /V, n about 2) and DIBL put
+  its rest current 8 % above its diode's. Fix: L = 2 and a threshold of five unit devices against
+  four, since narrow devices of unequal width kept a ratio of 1.1 where 1.5 was drawn.
+- The detector's reference diode carried the AC through its 300 kohm node and rectified it back.
+  Fix: 2 pF from that node to VDD.
+- The second stage cost 20 ohm of rn_low_mc with 1/5 copies at L = 1. Fix: a long twin copy and
+  diode (7/4) and a 24/4 pfet mirror.
+- The high range ran 12 % larger with RD halved. Fix: the excess mirrored twice as strong there.
+Open: at ff with the heaviest load (VCTRL 1.2 V, TRIM_CAP 7) XI passes 0.3 Vpp (0.319 and still
+rising): the loop holds XS, and XS/XI runs 0.52 to 0.78 over VCTRL and code; detecting M1's gate
+swing XI - XS would remove that term. The set point scales with temperature (about x0.8 at -40 C,
+x1.2 at 85 C), as a weak-inversion detector's does.
+
+## xo_sq at the regulated swing (crossings and the AGC's design decks, ss, -40 C, 1.62 V)
+Seen: CLK_OUT stuck high at ss, -40 C (duty 100 % in make crossings). Driven alone, the squarer did
+not toggle below 0.24 Vpp at XS at ss, while the loop holds XS near 0.12 Vpp there: its one gain
+inverter gives about 3.4, and the skewed Schmitt's thresholds sit 0.4 V above the bias point.
