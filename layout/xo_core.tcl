@@ -200,7 +200,9 @@ set m1_dnw_bottom [expr {$b - 0.4}]
 
 puts "xo_core: CA and CB"
 # ---- feedback capacitors: CA in two halves mirrored about M1, CB below M1
-set ca [generate sky130_fd_pr__cap_mim_m3_1 w 63.2 l 63.2]
+# Top-plate contact on a fifth of each plate: Magic counts metal4 over metal3 inside a MIM as
+# wiring on top of the device (4 % of CA), though the MIM's own top plate screens it in silicon.
+set ca [generate sky130_fd_pr__cap_mim_m3_1 w 63.2 l 63.2 ccov 20]
 lassign [bbox $ca metal3] cx1 cy1 cx2 cy2
 lassign [bbox $ca mimcapcontact] tx1 ty1 tx2 ty2
 set ca_in [expr {[lindex $vdd_col_r 1] + 1.3}]
@@ -216,7 +218,7 @@ set xs_y2 -0.8
 rect metal3 [expr {-($ca_in + 0.5)}] $xs_y1 [expr {$ca_in + 0.5}] $xs_y2
 rect via2 [expr {[sx $m1 1] - 0.1}] [expr {$xs_y1 + 0.3}] [expr {[sx $m1 [expr {$n - 2}]] + 0.1}] [expr {$xs_y2 - 0.3}]
 
-set cb [generate sky130_fd_pr__cap_mim_m3_1 w 43.3 l 43.3]
+set cb [generate sky130_fd_pr__cap_mim_m3_1 w 43.3 l 43.3 ccov 20]
 lassign [bbox $cb metal3] bx1 by1 bx2 by2
 lassign [bbox $cb mimcapcontact] btx1 bty1 btx2 bty2
 set ycb [expr {$m1_dnw_bottom - 2.5 - $by2}]

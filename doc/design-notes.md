@@ -246,3 +246,21 @@ x1.2 at 85 C), as a weak-inversion detector's does.
 Seen: CLK_OUT stuck high at ss, -40 C (duty 100 % in make crossings). Driven alone, the squarer did
 not toggle below 0.24 Vpp at XS at ss, while the loop holds XS near 0.12 Vpp there: its one gain
 inverter gives about 3.4, and the skewed Schmitt's thresholds sit 0.4 V above the bias point.
+Cause: at ss, -40 C the self-biased L = 0.5 inverters run at about 0.05 uA, so their gain at
+12.8 MHz is set by gm/C; the same inverters draw 9 uA each at ff, so more stages alone break the
+15 uA budget there. Fix: two DC-coupled L = 0.25 gain inverters and their replica, each with
+250 kohm in both sources and a MIM bypass on the gain stages (about 1.5 uA a stage at ff); a
+small MIM couples them to a long slicer biased from a second replica, whose trip lies 80 to 116 mV
+below its bias, so CKRAW rests high whatever the gain stages' offsets. The squarer alone toggles
+from 0.03 Vpp at tt, ss and ff at both supply ends, duty 50.6 to 53.6 % from 0.05 to 0.6 Vpp,
+at most 6.5 uA, 14 to 18.5 fF on XS; start_sq 1.05 to 1.21 us. Open: the first stage's offset
+against its replica stops toggling below about 0.12 Vpp at ss in about half of 8 mismatch samples
+and spreads the duty 42 to 60 %; the slicer's rest margin is about 3 sigma of its input noise (a
+.noise run), so CKRAW may chatter at rest. An offset-free first stage and hysteresis in the slicer
+are the next steps.
+
+## xo_core layout: the MIM contact (signoff run signoff/xo_core.toml)
+Seen: rn_low_mc 247.5 ohm in the worst of 10 samples with the drawn core, against 250; of the
+18 ohm that extraction took from rn_low, about 12 came from Magic counting metal4 over metal3 inside
+CA and CB as wiring on top of the MIM. Fix: the top-plate contact on a fifth of each plate
+(ccov 20), as in xo_varcap; DRC and LVS still clean.
