@@ -51,7 +51,8 @@ crossings: layout
 compare: layout
 	signoff sim benches/records.toml compare --corner tt --samples 0 --out build/records/compare
 
-# The amplitude loop from +-20 % of its regulated state, 20,000 cycles a run, outside CI
+# The amplitude loop from +-20 % of its regulated state, 6,000 cycles a run (the loop rings at
+# about 900 cycles at ss and settles by 2,000), outside CI
 agc-settle: layout
 	signoff sim benches/records.toml agc_settle --corner tt --samples 0 --out build/records/agc_settle
 

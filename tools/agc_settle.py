@@ -56,8 +56,8 @@ def settled(amps, window):
 
 def main():
     parser = argparse.ArgumentParser(description="agc_settle: the amplitude loop from +-20 % of its regulated state")
-    parser.add_argument("--cycles", type=int, default=20000)
-    parser.add_argument("--window", type=int, default=2000)
+    parser.add_argument("--cycles", type=int, default=6000)
+    parser.add_argument("--window", type=int, default=1000)
     args = parser.parse_args()
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     base = os.environ["SIGNOFF_DIR"]
