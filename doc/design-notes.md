@@ -264,3 +264,11 @@ Seen: rn_low_mc 247.5 ohm in the worst of 10 samples with the drawn core, agains
 18 ohm that extraction took from rn_low, about 12 came from Magic counting metal4 over metal3 inside
 CA and CB as wiring on top of the MIM. Fix: the top-plate contact on a fifth of each plate
 (ccov 20), as in xo_varcap; DRC and LVS still clean.
+
+## xo_agc: the loop settling (make agc-settle at commit 3c90ff0, tt, drawn core extracted)
+Four runs of 6,000 cycles of the sustaining circuit with the bench crystal, VCTRL 0.7 V, VBS started
+at its regulated value and the motional current pre-charged at 0.8 and 1.2 of the regulated one.
+Both starts end on the same amplitude: 115.72 and 115.75 uA in the low range, 110.59 and 110.65 uA
+in the high range. Over the last 1,000 cycles the envelope moves at most 0.044 % peak to peak, and
+its mean differs from the 1,000 cycles before by at most 0.067 %: no sustained envelope oscillation.
+The AGC's design decks at ss showed damped ringing of about 900 cycles' period, settled by cycle 2,000.
