@@ -15,15 +15,17 @@ def test_steady_state_between_a_growing_and_a_decaying_run():
     # f = 12.8 MHz + 0.5 Hz per 1/s of growth: zero growth reads 12.8 MHz, whichever run comes first
     grow = (200.0, 0.0, 12.8e6 + 100.0, 0.0)
     decay = (-50.0, 0.0, 12.8e6 - 25.0, 0.0)
-    assert compare.steady([grow, decay]) == pytest.approx(12.8e6, abs=1e-6)
-    assert compare.steady([decay, grow]) == pytest.approx(12.8e6, abs=1e-6)
+    assert compare.steady([grow, decay]) == (pytest.approx(12.8e6, abs=1e-6), True)
+    assert compare.steady([decay, grow]) == (pytest.approx(12.8e6, abs=1e-6), True)
     # unequal distances: not the mean of the two (12.8 MHz + 37.5 Hz)
-    assert abs(compare.steady([grow, decay]) - (12.8e6 + 37.5)) > 30
+    assert abs(compare.steady([grow, decay])[0] - (12.8e6 + 37.5)) > 30
 
 
-def test_steady_state_not_bracketed_fails():
-    with pytest.raises(RuntimeError, match="bracket"):
-        compare.steady([(10.0, 0.0, 1.0, 0.0), (20.0, 0.0, 2.0, 0.0)])
+def test_steady_state_not_bracketed_is_extrapolated_and_said():
+    f, bracketed = compare.steady([(-100.0, 0.0, 12.8e6 - 50.0, 0.0), (-300.0, 0.0, 12.8e6 - 150.0, 0.0)])
+    assert f == pytest.approx(12.8e6, abs=1e-6) and not bracketed
+    with pytest.raises(RuntimeError, match="equal growth"):
+        compare.steady([(10.0, 0.0, 1.0, 0.0), (10.0, 0.0, 2.0, 0.0)])
 
 
 def test_settled_reads_drift_and_ripple():

@@ -18,6 +18,8 @@ import xtal  # noqa: E402
 CYCLES, FIRST = 1500, 300
 # steady state bracketed: pre-charges below and above the regulated motional current
 BRACKET = (0.8, 1.25)
+# --reuse: read the transients a previous run wrote instead of simulating them again
+REUSE = False
 CASES = ([(t, v, r, 1.80) for t in (-40.0, 27.0, 85.0) for v in (0.2, 1.2) for r in ("low", "high")]
          + [(27.0, v, r, s) for s in (1.62, 1.98) for v in (0.2, 1.2) for r in ("low", "high")])
 
@@ -59,7 +61,8 @@ def transient(job):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as fh:
         fh.write("\n".join(lines) + "\n")
-    run_ngspice(path, folder, name)
+    if not (REUSE and os.path.isfile(os.path.join(folder, f"{name}.txt"))):
+        run_ngspice(path, folder, name)
     t, (vm,) = envelope.read_columns(os.path.join(folder, f"{name}.txt"), 1)
     im = vm / osc.R1[rng]
     starts, amps = envelope.cycle_amplitudes(t, im)
@@ -70,17 +73,23 @@ def transient(job):
 
 
 def steady(runs):
-    """Frequency at zero growth, interpolated between a growing and a decaying run."""
+    """Frequency at zero growth on the line through two runs: (frequency, bracketed).
+
+    Bracketed when one run grows and the other decays; otherwise the line is extrapolated, and the
+    caller must say so."""
     (g1, _, f1, _), (g2, _, f2, _) = runs
-    if g1 * g2 > 0:
-        raise RuntimeError(f"the pre-charges do not bracket the steady state (growth {g1:.3g} and {g2:.3g} /s)")
-    return f1 - g1 * (f2 - f1) / (g2 - g1)
+    if g1 == g2:
+        raise RuntimeError(f"two runs of equal growth ({g1:.3g} /s) give no line to zero growth")
+    return f1 - g1 * (f2 - f1) / (g2 - g1), g1 * g2 <= 0
 
 
 def main():
     parser = argparse.ArgumentParser(description="compare: transient against AC frequency")
     parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--reuse", action="store_true", help="read the transients of a previous run")
     args = parser.parse_args()
+    global REUSE
+    REUSE = args.reuse
     base = os.environ["SIGNOFF_DIR"]
     xt = xtal.crystal()
     jobs, meta = [], []
@@ -111,16 +120,19 @@ def main():
     rows = []
     for m in meta:
         runs = [results[f"{m['tag']}_{s:g}"] for s in BRACKET]
-        f_tr = steady(runs)
+        f_tr, m["bracketed"] = steady(runs)
+        m["growth"] = [r[0] for r in runs]
         m["gap_ppm"] = (f_tr / m["f_ac"] - 1) * 1e6
         m["f_tr_ppm"] = xtal.ppm(f_tr)
         m["f_ac_ppm"] = xtal.ppm(m["f_ac"])
         rows.append(m)
         print(f"{m['tag']} = {m['gap_ppm']:.4f}")
         say(f"{m['tag']}: {m['rng']} {m['temp']:g} C VCTRL {m['vctrl']} {m['vdd']} V: AC {m['f_ac_ppm']:.3f} ppm, "
-            f"transient {m['f_tr_ppm']:.3f} ppm, gap {m['gap_ppm']:+.3f} ppm, XI {m['xi_mvpp']:.0f} mVpp")
-    half = steady([results[f"c00_{s:g}_half"] for s in BRACKET])
-    full = steady([results[f"c00_{s:g}"] for s in BRACKET])
+            f"transient {m['f_tr_ppm']:.3f} ppm, gap {m['gap_ppm']:+.3f} ppm, XI {m['xi_mvpp']:.0f} mVpp, growth "
+            f"{m['growth'][0]:.3g} and {m['growth'][1]:.3g} /s, "
+            f"{'bracketed' if m['bracketed'] else 'extrapolated to zero growth'}")
+    half, _ = steady([results[f"c00_{s:g}_half"] for s in BRACKET])
+    full, _ = steady([results[f"c00_{s:g}"] for s in BRACKET])
     figs = {"half_step_ppm": (half / full - 1) * 1e6}
     for rng in ("low", "high"):
         for v in (0.2, 1.2):
@@ -131,6 +143,7 @@ def main():
     figs["spread_ppm"] = max(v for k, v in figs.items() if k.startswith("spread_"))
     figs["supply_span_ppm"] = max(v for k, v in figs.items() if k.startswith("supply_"))
     figs["gap_max_ppm"] = max(abs(m["gap_ppm"]) for m in rows)
+    figs["extrapolated_cases"] = sum(1 for m in rows if not m["bracketed"])
     for name, v in figs.items():
         print(f"{name} = {v:.6g}")
 

@@ -7,47 +7,59 @@ is made by log and exponential amplifiers of weak-inversion nfet_01v8 devices. T
 over -40 to 85 C from 1.62 to 1.98 V.
 
 ```
- IREF ─► xo_core (Colpitts M1, body at XS; nfet mirror with RANGE leg) ◄─► XI ── crystal ── VSS
-                 XS ─► xo_sq (AC-coupled self-biased inverter + skewed Schmitt) ─► CKRAW ─► buffer ─► CLK_OUT
+ IREF ─► xo_core (Colpitts M1, body at XS; nfet mirror, cascoded sink with RANGE leg) ◄─► XI ── crystal ── VSS
+            VBN ─► xo_agc (weak-inversion detector on XS, own mirror stage) ─VBS─► the sink's gate only
+                 XS ─► xo_sq (replica-biased gain inverters, offset slicer) ─► CKRAW ─► buffer ─► CLK_OUT
                  XS ─► xo_varcap (staggered fine segments on VCTRL + 3-bit coarse bank TRIM_CAP)
  VBN ─► bias ─► ts_ptat ─VTS, VREF─► cfg (V-to-I, class-AB split, log/exp cubers, DACs) ─VCTRL─► xo_varcap
  CKRAW ─► clkready (rtl/clkready.sv, in the model and the flow) ─► CLK_OUT, READY
 ```
 
-## State: first cut, every block in transistors, not signed off
+## State: every block in transistors at every corner, the core drawn; not signed off
 
-The whole macro oscillates in both ranges on transistors at every corner; every row of the
-specification has a bench and prints a figure. Rows still missed, and parts not built (the AGC, the
-layouts, the clock-ready logic in the transistor run), stand in `signoff/pending` with their
-reasons. The datasheet is doc/datasheet.md.
+The oscillator runs with amplitude regulation (xo_agc) at tt, ss and ff. xo_core and xo_varcap are
+drawn in Magic (layout/*.tcl, built by `make layout`), each with zero DRC errors and an LVS match in
+its own configuration (signoff/xo_core.toml, signoff/xo_varcap.toml), and every bench of
+signoff/vanxo.toml simulates them extracted: the core as Magic's netlist with its parallel fingers
+merged (tools/merge_fingers.py, all capacitance kept), the rest of the macro as schematic. Rows
+still missed and parts not built stand in `signoff/pending` with their reasons. The datasheet is
+doc/datasheet.md; design failures and their fixes are in doc/design-notes.md; the review findings
+in doc/design_review.rst.
 
-All figures below come from the CI run of commit 0293364 (`.ci/run` on a clean clone, 1129 s),
-schematic netlists at tt, ss and ff; "worst" is over the three corners unless said.
+Figures below come from a CI run on a clean clone of commit b159db4 (`.ci/run`, the probe run
+before this landing); "netlist" says what was simulated: "extracted" is the drawn core and varcap
+extracted with the rest schematic. Later commits changed the squarer, the core's MIM contacts and
+the AGC's second stage: where a figure was rerun after them, the run is named.
 
-| figure | limit | worst | where | status |
-|---|---|---|---|---|
-| sustain_low_tt, sustain_high_tt (envelope ratio) | >= 1 | 1.054, 1.204 | tt | met |
-| sustain_low, sustain_high | >= 1 | 1.054, 1.191 | tt, ff | met |
-| idd_low | <= 160 uA | 97.9 uA | tt | met |
-| rn_low, rn_high | >= 250, 700 ohm | 278, 777 ohm | ff | met |
-| pull_span (worst of 8 TRIM_CAP codes, both ranges) | >= 80 ppm | 90.5 ppm | ss | met |
-| rn_low_mc, rn_high_mc, pull_span_mc (10 samples) | as above | 270 ohm, 765 ohm, 94.7 ppm | tt | met |
-| sensor_nl, sensor_nl_mc | <= 1.0 C | 0.21 C, 0.40 C | ss, tt sample 7 | met |
-| ferr_trim (both ranges, 1.62 to 1.98 V) | <= 2 ppm | 1.77 ppm | tt | met |
-| ferr_trim_mc (5 samples, each trimmed) | <= 2 ppm | 25.2 ppm | tt sample 1 | missed (signoff/pending) |
-| fsupply | <= 1 ppm | 0.26 ppm | ss | met |
-| pm_sensor, pm_gen | >= 45 deg | 75.3, 49.6 deg | ff | met |
-| start_sq | <= 50 us | 1.13 us | ss | met |
-| model_dev (model against schematic) | <= 0.5 ppm | 2.95 ppm | tt | missed (signoff/pending) |
-| logic failures, unknowns (RTL) | 0 | 0, 0 | | met |
-| flow violations, setup and hold slack (routed) | 0, >= 0 | 0, 37.4 ns, 0.107 ns | | met |
-| duty (stretch) | 45 to 55 % | 46.4 % | tt | met |
-| ferr_trim_1ppm (stretch) | <= 1 ppm | 1.77 ppm | tt | missed |
-| coarse_overlap_low, _high (own rows, R15) | >= 66 ppm | 89.1, 88.4 ppm | ss | met |
+| figure | limit | worst | where | run, netlist | status |
+|---|---|---|---|---|---|
+| sustain_low, sustain_high (envelope ratio from half the regulated amplitude) | >= 1 | 1.078, 1.169 | ff | probe CI, extracted | met |
+| decay_low, decay_high (own rows, from twice) | <= 1 | 0.966, 0.936 | ff | probe CI, extracted | met |
+| idd_low | <= 160 uA | 101.6 uA | tt | probe CI, extracted | met |
+| rn_low, rn_high | >= 250, 700 ohm | 261, 778 ohm | ff | probe CI, extracted | met |
+| rn_low_mc (10 samples) | >= 250 ohm | 255.3 ohm | tt sample 2 | `signoff sim ... sustain_ac --samples 10` at commit 469ca9a (squarer and MIM contacts in), extracted | met |
+| rn_high_mc, pull_span_mc | >= 700 ohm, 80 ppm | 757.9 ohm, 86.2 ppm | tt | probe CI, extracted | met |
+| pull_span (8 TRIM_CAP codes, both ranges) | >= 80 ppm | 83.6 ppm | ss | probe CI, extracted | met |
+| sensor_nl, sensor_nl_mc | <= 1.0 C | 0.14 C, 0.14 C | ff, tt sample 5 | probe CI, schematic | met |
+| ferr_trim (both ranges, 1.62 to 1.98 V) | <= 2 ppm | 0.86 ppm | tt | probe CI, extracted core, schematic compensation | met |
+| ferr_trim_mc (5 samples, each trimmed) | <= 2 ppm | 3.56 ppm | tt sample 1 | probe CI, extracted | missed (3 attempts, signoff/pending) |
+| ferr_trim_1ppm (stretch) | <= 1 ppm | 0.86 ppm | tt | probe CI, extracted | met |
+| trim_0arcmin, trim_8arcmin (own rows, R15) | <= 2 ppm | 1.94, 1.69 ppm | tt | probe CI, extracted | met |
+| fsupply | <= 1 ppm | 0.34 ppm | ff | probe CI, extracted | met |
+| pm_sensor, pm_gen | >= 45 deg | 65.0, 52.6 deg | ff | probe CI, schematic | met |
+| start_sq | <= 50 us | 1.13 us | ss | probe CI, schematic | met |
+| model_dev (model against transistors) | <= 0.5 ppm | 0.84 ppm | tt | probe CI, extracted | missed (signoff/pending) |
+| logic failures, unknowns (RTL) | 0 | 0, 0 | | probe CI | met |
+| flow violations, setup and hold slack (routed) | 0, >= 0 | 0, 37.4 ns, 0.107 ns | | probe CI | met |
+| duty (stretch) | 45 to 55 % | 100 % (no clock) | ss | probe CI, old squarer | missed; the squarer was then redesigned |
+| coarse_overlap_low, _high (own rows, R15) | >= 66 ppm | about 85 ppm | tt | probe CI, extracted | met |
+| xo_core: core_low, core_high | <= 70, 400 uA | 67.5, 257.3 uA | ss | signoff/xo_core.toml, extracted | met |
+| xo_varcap: fine_swing | >= 10 pF | 10.73 pF | ff | signoff/xo_varcap.toml, extracted | met |
 
-Bench times in that run: trim 596 s, osc 543 s, model 527 s, supply 432 s, stab_gen 122 s,
-flow 70 s, sustain_ac 29 s, sensor_dc 10 s, logic 7 s; the run's full table is
-`build/signoff/vanxo/spec/table.md`.
+Moved by extraction (sustain_ac at tt, schematic against drawn): rn_low 281 to 263 ohm before the
+MIM contacts were cut to a fifth of each plate, 270 ohm after; pull_span 94 to 86 ppm; the code-000
+fine span 169 to 164 ppm. Records outside CI: `make crossings` (doc/crossings.md), `make compare`
+and `make agc-settle` (doc/design-notes.md).
 
 ## Set-up
 
@@ -57,7 +69,7 @@ Two commands, on a machine with the tools below:
     make test    # pytest, then signoff run on each configuration in signoff/
 
 Tools the project needs: ngspice 45, python3 with numpy and pytest, Icarus Verilog 13, Yosys,
-OpenROAD with the stock flow in $FLOW_HOME, KLayout, the SKY130 kit under $PDK_ROOT, and `signoff`
+OpenROAD with the stock flow in $FLOW_HOME, KLayout, Magic and netgen, the SKY130 kit under $PDK_ROOT, and `signoff`
 (see `signoff help`), the project's sign-off command. Only a last line of SIGNOFF PASS is signed
 off; SIGNOFF OPEN means every failure stands in signoff/pending. CI is `.ci/run`.
 
@@ -67,6 +79,8 @@ off; SIGNOFF OPEN means every failure stands in signoff/pending. CI is `.ci/run`
 - rtl/: the clock-ready logic; flow/: its stock-flow configuration; model/: the real-number model
 - benches/: decks and the bench crystal (xtal.sp); tools/: measurements and command benches
   (xtal.py, envelope.py, xoac.py, macro.py, sustain_ac.py, trim.py, supply.py, model_bench.py, osc.py, compare.py, crossings.py, merge_fingers.py)
-- signoff/: vanxo.toml, the locked limits' copy vanxo.limits.toml, pending
+- layout/: one Magic Tcl script a drawn cell (xo_core, xo_varcap)
+- signoff/: vanxo.toml, the locked limits' copy vanxo.limits.toml, xo_core.toml and xo_varcap.toml (the
+  drawn cells alone), pending; benches/records.toml holds the crossing corners and the long records
 - tests/: pytest tests; cases/ holds test inputs written here; faults/ the planted faults
-- doc/: datasheet.md, design-notes.md, design_review.rst, attempts/
+- doc/: datasheet.md, design-notes.md, design_review.rst, crossings.md, attempts/, the layouts' PNGs

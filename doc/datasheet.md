@@ -1,4 +1,4 @@
-# vanxo datasheet (first cut)
+# vanxo datasheet
 
 vanxo gives your microcontroller a temperature-compensated 12.8 MHz clock from a plain crystal. A
 single-NMOS Colpitts core sustains the crystal; a PTAT sensor reads the die temperature; a generator
@@ -18,7 +18,7 @@ coefficients once, per part and range, on static pins.
 | TRIM_OFS[8:0] | in, static | offset; a higher code raises VCTRL and lowers the frequency |
 | TRIM_LIN[9:0] | in, static | linear term: TRIM_LIN[9] the sign (1 negative), [8:0] the magnitude |
 | TRIM_CUB[6:0] | in, static | cubic term's gain |
-| TRIM_T0[6:0] | in, static | the temperature of the cubic's centre, about 8 to 42 C |
+| TRIM_T0[6:0] | in, static | the cubic's centre: VT0 0.699 V (code 0) down to 0.516 V in 1.43 mV steps, about 0.75 K each |
 | RDY_SEL[3:0] | in, static | clock-ready count: 2^(RDY_SEL+4) cycles |
 | RST_N | in | asynchronous reset of the clock-ready logic, active low |
 | CLK_OUT, READY | out | the gated clock into up to 20 fF; READY high once CLK_OUT runs |
@@ -43,17 +43,39 @@ A2 = -0.45e-9 /K^2 and A1 = -5.08e-6 /K per degree of cut-angle offset (Gerber a
 Frequency Control, vol. 2, 1985); the bench crystal is cut 4 arcmin off. It reads 12.800 MHz into
 CL_spec = 8.795 pF, the load at mid-span at typical.
 
+## Amplitude regulation
+
+The oscillator starts with the full core current (about 67.5 uA low range, 257.5 uA high range);
+as it grows, a weak-inversion detector on XS lowers the current of the core's sink through its own
+mirror stage, so the bias of the sensor and the generator never moves with the oscillation. In
+steady state XI swings about 0.16 Vpp at ss, -40 C, 0.21 to 0.23 Vpp at tt and 0.31 Vpp at ff, 85 C
+(the osc bench at mid-codes, probe CI run of commit b159db4). The amplitude loop settles from
++-20 % of its regulated state without ringing on (make agc-settle, doc/design-notes.md).
+
+## Layout
+
+xo_core and xo_varcap are drawn in Magic from the kit's device generators (layout/xo_core.tcl,
+layout/xo_varcap.tcl): M1 in an isolated p-well over deep n-well with its body tied to XS, the
+mirror and sink interdigitated with dummies, CA in two mirrored halves with CB on the axis, and the
+varcap's MIMs and switches mirrored about its centre. The core measures 214 x 209 um, the varcap
+258 x 107 um.
+
+![xo_core](xo_core.png)
+![xo_varcap](xo_varcap.png)
+
 ## Results
 
-The README's table lists every figure with the run that made it. All figures so far come from
-schematic simulations (no layout is drawn yet) and from the trim bench's codes, which it searches
-on block data at 1.80 V and checks on the whole chain at 1.62, 1.80 and 1.98 V.
+The README's table lists every figure with the run that made it and whether it was simulated on
+the schematic or with the drawn cells extracted. The trim bench searches the codes on block data at
+1.80 V and checks them on the whole chain at 1.62, 1.80 and 1.98 V.
 
-## Limits of this cut
+## Limits of this version
 
-- The oscillator has no amplitude regulation yet: it settles in class C, with XI swinging about
-  1.4 Vpp in the low range and past the rails in the high range. Frequency figures come from the
-  small-signal sustaining point; the real oscillator's frequency will differ until the AGC is in.
-- The error after trim is 1.77 ppm at typical, but up to 25 ppm in mismatch samples whose sensor
-  offset lies beyond TRIM_T0's range, and the model misses the transistors by 2.95 ppm
-  (signoff/pending).
+- The error after trim is 0.86 ppm at typical on the bench crystal (1.94 and 1.69 ppm on crystals
+  of 0 and 8 arcmin), but up to 3.56 ppm in mismatch samples (signoff/pending), and the model
+  misses the transistors by 0.84 ppm.
+- The regulated swing passes 0.3 Vpp at ff, 85 C; the squarer's first stage is not offset-free, so
+  at ss with mismatch it may need more than the regulated swing to toggle (signoff/pending).
+- Rn misses at two crossing corners (ff, 85 C at 1.62 V, and ff with res and cap high;
+  doc/crossings.md).
+- The clock-ready logic acts in the model and the flow, not yet in the transistor run.
