@@ -141,8 +141,10 @@ the benches simulate xo_core and xo_varcap extracted from their layouts, the res
    * - R23
      - AC method's gap to the real oscillator moves with temperature
      - high
-     - regulated swing at most 0.3 Vpp; the gap measured at -40, 27, 85 C, both VCTRL ends, both
-       ranges, and 1.62 and 1.98 V
+     - the gap measured at -40, 27, 85 C, both VCTRL ends, both ranges, and 1.62 and 1.98 V: 1 to
+       3 ppm (4 and 127 ppm without regulation), but its spread over temperature (0.4 to 5.6 ppm)
+       and the supply span (0.5 ppm) miss; the swing has not come down yet (signoff/pending
+       compare_gap, agc_swing)
      - make compare (tools/compare.py), recorded in doc/design-notes.md
    * - R24
      - an AGC on the mirror diode moves every bias

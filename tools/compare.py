@@ -18,8 +18,8 @@ import xtal  # noqa: E402
 CYCLES, FIRST = 1500, 300
 # steady state bracketed: pre-charges below and above the regulated motional current
 BRACKET = (0.8, 1.25)
-# --reuse: read the transients a previous run wrote instead of simulating them again
-REUSE = False
+# --reuse DIR: read the transients a previous run wrote (DIR/cNN/NAME.txt) instead of simulating them
+REUSE = None
 CASES = ([(t, v, r, 1.80) for t in (-40.0, 27.0, 85.0) for v in (0.2, 1.2) for r in ("low", "high")]
          + [(27.0, v, r, s) for s in (1.62, 1.98) for v in (0.2, 1.2) for r in ("low", "high")])
 
@@ -61,9 +61,14 @@ def transient(job):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as fh:
         fh.write("\n".join(lines) + "\n")
-    if not (REUSE and os.path.isfile(os.path.join(folder, f"{name}.txt"))):
+    data = os.path.join(folder, f"{name}.txt")
+    if REUSE:
+        data = os.path.join(REUSE, os.path.basename(folder), f"{name}.txt")
+        if not os.path.isfile(data):
+            raise RuntimeError(f"{name}: no transient {data} to reuse")
+    else:
         run_ngspice(path, folder, name)
-    t, (vm,) = envelope.read_columns(os.path.join(folder, f"{name}.txt"), 1)
+    t, (vm,) = envelope.read_columns(data, 1)
     im = vm / osc.R1[rng]
     starts, amps = envelope.cycle_amplitudes(t, im)
     sel = slice(FIRST, CYCLES - 1)
@@ -86,7 +91,7 @@ def steady(runs):
 def main():
     parser = argparse.ArgumentParser(description="compare: transient against AC frequency")
     parser.add_argument("--workers", type=int, default=4)
-    parser.add_argument("--reuse", action="store_true", help="read the transients of a previous run")
+    parser.add_argument("--reuse", help="a previous run's folder whose transients are read again")
     args = parser.parse_args()
     global REUSE
     REUSE = args.reuse

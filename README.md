@@ -26,35 +26,38 @@ still missed and parts not built stand in `signoff/pending` with their reasons. 
 doc/datasheet.md; design failures and their fixes are in doc/design-notes.md; the review findings
 in doc/design_review.rst.
 
-Figures below come from a CI run on a clean clone of commit b159db4 (`.ci/run`, the probe run
-before this landing); "netlist" says what was simulated: "extracted" is the drawn core and varcap
-extracted with the rest schematic. Later commits changed the squarer, the core's MIM contacts and
-the AGC's second stage: where a figure was rerun after them, the run is named.
+Figures below come from the CI run on a clean clone of commit ec33d66 (`.ci/run`, empty HOME),
+except where another run is named. That run failed on one own row, trim_0arcmin (2.09 ppm against
+2, low range); it is now listed in signoff/pending. "Extracted" is the drawn core and varcap
+extracted, with the rest of the macro as schematic.
 
 | figure | limit | worst | where | run, netlist | status |
 |---|---|---|---|---|---|
-| sustain_low, sustain_high (envelope ratio from half the regulated amplitude) | >= 1 | 1.078, 1.169 | ff | probe CI, extracted | met |
-| decay_low, decay_high (own rows, from twice) | <= 1 | 0.966, 0.936 | ff | probe CI, extracted | met |
-| idd_low | <= 160 uA | 101.6 uA | tt | probe CI, extracted | met |
-| rn_low, rn_high | >= 250, 700 ohm | 261, 778 ohm | ff | probe CI, extracted | met |
-| rn_low_mc (10 samples) | >= 250 ohm | 255.3 ohm | tt sample 2 | `signoff sim ... sustain_ac --samples 10` at commit 469ca9a (squarer and MIM contacts in), extracted | met |
-| rn_high_mc, pull_span_mc | >= 700 ohm, 80 ppm | 757.9 ohm, 86.2 ppm | tt | probe CI, extracted | met |
-| pull_span (8 TRIM_CAP codes, both ranges) | >= 80 ppm | 83.6 ppm | ss | probe CI, extracted | met |
-| sensor_nl, sensor_nl_mc | <= 1.0 C | 0.14 C, 0.14 C | ff, tt sample 5 | probe CI, schematic | met |
-| ferr_trim (both ranges, 1.62 to 1.98 V) | <= 2 ppm | 0.86 ppm | tt | probe CI, extracted core, schematic compensation | met |
-| ferr_trim_mc (5 samples, each trimmed) | <= 2 ppm | 3.56 ppm | tt sample 1 | probe CI, extracted | missed (3 attempts, signoff/pending) |
-| ferr_trim_1ppm (stretch) | <= 1 ppm | 0.86 ppm | tt | probe CI, extracted | met |
-| trim_0arcmin, trim_8arcmin (own rows, R15) | <= 2 ppm | 1.94, 1.69 ppm | tt | probe CI, extracted | met |
-| fsupply | <= 1 ppm | 0.34 ppm | ff | probe CI, extracted | met |
-| pm_sensor, pm_gen | >= 45 deg | 65.0, 52.6 deg | ff | probe CI, schematic | met |
-| start_sq | <= 50 us | 1.13 us | ss | probe CI, schematic | met |
-| model_dev (model against transistors) | <= 0.5 ppm | 0.84 ppm | tt | probe CI, extracted | missed (signoff/pending) |
-| logic failures, unknowns (RTL) | 0 | 0, 0 | | probe CI | met |
-| flow violations, setup and hold slack (routed) | 0, >= 0 | 0, 37.4 ns, 0.107 ns | | probe CI | met |
-| duty (stretch) | 45 to 55 % | 100 % (no clock) | ss | probe CI, old squarer | missed; the squarer was then redesigned |
-| coarse_overlap_low, _high (own rows, R15) | >= 66 ppm | about 85 ppm | tt | probe CI, extracted | met |
+| sustain_low, sustain_high (envelope ratio from half the regulated amplitude) | >= 1 | 1.081, 1.170 | ff | CI ec33d66, extracted | met |
+| decay_low, decay_high (own rows, from twice) | <= 1 | 0.966, 0.936 | ff | CI ec33d66, extracted | met |
+| idd_low | <= 160 uA | 98.9 uA | tt | CI ec33d66, extracted | met |
+| rn_low, rn_high | >= 250, 700 ohm | 268, 782 ohm | ff | CI ec33d66, extracted | met |
+| rn_low_mc, rn_high_mc, pull_span_mc (10 samples) | >= 250, 700 ohm, 80 ppm | 255.3 ohm, 762.4 ohm, 87.0 ppm | tt samples 2, 2, 6 | CI ec33d66, extracted | met |
+| pull_span (8 TRIM_CAP codes, both ranges) | >= 80 ppm | 84.3 ppm | ss | CI ec33d66, extracted | met |
+| sensor_nl, sensor_nl_mc | <= 1.0 C | 0.14 C, 0.14 C | ff, tt sample 5 | CI ec33d66, schematic | met |
+| ferr_trim (both ranges, 1.62 to 1.98 V) | <= 2 ppm | 0.73 ppm | tt | CI ec33d66, extracted core, schematic compensation | met |
+| ferr_trim_mc (5 samples, each trimmed) | <= 2 ppm | 2.56 ppm | tt sample 1 | CI ec33d66, extracted | missed (3 attempts, signoff/pending) |
+| ferr_trim_1ppm (stretch) | <= 1 ppm | 0.73 ppm | tt | CI ec33d66, extracted | met |
+| trim_0arcmin (own row, R15) | <= 2 ppm | 2.09 ppm | tt | CI ec33d66, extracted | missed (signoff/pending) |
+| trim_8arcmin (own row, R15) | <= 2 ppm | about 1.6 ppm (low range; the run's high range not read here) | tt | CI ec33d66, extracted | see the run's table |
+| fsupply | <= 1 ppm | 0.39 ppm | | CI ec33d66, extracted | met |
+| pm_sensor, pm_gen | >= 45 deg | 65.0, 52.6 deg | ff | CI ec33d66, schematic | met |
+| start_sq | <= 50 us | 1.21 us | ss | CI ec33d66, schematic | met |
+| duty (stretch) | 45 to 55 % | 53.8 % | ss | CI ec33d66, extracted | met |
+| model_dev (model against transistors) | <= 0.5 ppm | 0.84 ppm | tt | probe CI run of commit b159db4, extracted | missed (signoff/pending) |
+| logic failures, unknowns (RTL) | 0 | 0, 0 | | CI ec33d66 | met |
+| flow violations, setup and hold slack (routed) | 0, >= 0 | 0, 37.4 ns, 0.107 ns | | CI ec33d66 | met |
+| coarse_overlap_low, _high (own rows, R15) | >= 66 ppm | about 85 ppm | tt | probe CI b159db4, extracted | met |
 | xo_core: core_low, core_high | <= 70, 400 uA | 67.5, 257.3 uA | ss | signoff/xo_core.toml, extracted | met |
 | xo_varcap: fine_swing | >= 10 pF | 10.73 pF | ff | signoff/xo_varcap.toml, extracted | met |
+
+Regulated XI swing (osc): 158 mVpp at ss, 212 to 231 at tt, 312 to 322 at ff (above the plan's 0.3 Vpp,
+signoff/pending agc_swing).
 
 Moved by extraction (sustain_ac at tt, schematic against drawn): rn_low 281 to 263 ohm before the
 MIM contacts were cut to a fifth of each plate, 270 ohm after; pull_span 94 to 86 ppm; the code-000

@@ -48,8 +48,8 @@ CL_spec = 8.795 pF, the load at mid-span at typical.
 The oscillator starts with the full core current (about 67.5 uA low range, 257.5 uA high range);
 as it grows, a weak-inversion detector on XS lowers the current of the core's sink through its own
 mirror stage, so the bias of the sensor and the generator never moves with the oscillation. In
-steady state XI swings about 0.16 Vpp at ss, -40 C, 0.21 to 0.23 Vpp at tt and 0.31 Vpp at ff, 85 C
-(the osc bench at mid-codes, probe CI run of commit b159db4). The amplitude loop settles from
+steady state XI swings about 0.16 Vpp at ss, -40 C, 0.21 to 0.23 Vpp at tt and 0.31 to 0.32 Vpp at
+ff, 85 C (the osc bench at mid-codes, CI run of commit ec33d66). The amplitude loop settles from
 +-20 % of its regulated state without ringing on (make agc-settle, doc/design-notes.md).
 
 ## Layout
@@ -71,9 +71,9 @@ the schematic or with the drawn cells extracted. The trim bench searches the cod
 
 ## Limits of this version
 
-- The error after trim is 0.86 ppm at typical on the bench crystal (1.94 and 1.69 ppm on crystals
-  of 0 and 8 arcmin), but up to 3.56 ppm in mismatch samples (signoff/pending), and the model
-  misses the transistors by 0.84 ppm.
+- The error after trim is 0.73 ppm at typical on the bench crystal (CI run of commit ec33d66) and
+  2.09 ppm on a crystal of 0 arcmin that sits half a coarse step off, but up to 2.56 ppm in
+  mismatch samples (signoff/pending), and the model misses the transistors by 0.84 ppm.
 - The regulated swing passes 0.3 Vpp at ff, 85 C; the squarer's first stage is not offset-free, so
   at ss with mismatch it may need more than the regulated swing to toggle (signoff/pending).
 - Rn misses at two crossing corners (ff, 85 C at 1.62 V, and ff with res and cap high;

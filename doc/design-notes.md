@@ -272,3 +272,33 @@ Both starts end on the same amplitude: 115.72 and 115.75 uA in the low range, 11
 in the high range. Over the last 1,000 cycles the envelope moves at most 0.044 % peak to peak, and
 its mean differs from the 1,000 cycles before by at most 0.067 %: no sustained envelope oscillation.
 The AGC's design decks at ss showed damped ringing of about 900 cycles' period, settled by cycle 2,000.
+
+## Transient frequency against the AC sustaining point (make compare, R13, R23)
+Run: `make compare` at commit 8f8b785 (the AGC's first cut, the first squarer, the drawn core and
+varcap extracted), tt process: 20 cases, each two 1,500-cycle transients of the sustaining circuit
+with the bench crystal, pre-charged at 0.8 and 1.25 of the regulated motional current with VBS
+started at its regulated value, the frequency read over cycles 300 to 1,499 from the phase slope and
+corrected for warping from the steps taken, and interpolated to zero envelope growth. The run
+stopped at its summary because the four -40 C cases did not bracket (both runs decayed); the same
+transient files were read again by `tools/compare.py --reuse`, which extrapolates such cases to
+zero growth and says so.
+
+| case | gap, low range (ppm) | gap, high range (ppm) | XI (mVpp) |
+|---|---|---|---|
+| -40 C, VCTRL 0.2 V (extrapolated) | -1.83 | -1.19 | 214 to 216 |
+| -40 C, VCTRL 1.2 V (extrapolated) | -2.57 | -0.20 | 294 to 309 |
+| 27 C, VCTRL 0.2 V | +2.62 | +1.49 | 209 to 210 |
+| 27 C, VCTRL 1.2 V | +3.03 | +1.49 | 283 to 293 |
+| 85 C, VCTRL 0.2 V | +2.80 | +1.21 | 213 to 218 |
+| 85 C, VCTRL 1.2 V | +2.11 | +1.06 | 287 to 304 |
+| 27 C, 1.62 V, VCTRL 0.2 / 1.2 V | +2.62 / +3.17 | +1.49 / +1.58 | 212 to 303 |
+| 27 C, 1.98 V, VCTRL 0.2 / 1.2 V | +2.65 / +2.59 | +1.49 / +1.32 | 203 to 273 |
+
+Without regulation the two differed by 4 ppm (low) and 127 ppm (high); with it the gap is 1 to
+3 ppm, the transient above the AC figure. Halving the step moved the first case by 0.02 ppm, so the
+warping correction holds. Not met: the gap's spread over temperature is 0.4 to 0.9 ppm between 27
+and 85 C and up to 5.6 ppm with the extrapolated -40 C cases, against 0.1 ppm; the transient's
+supply span is 0.12 to 0.50 ppm against 0.3 ppm. R23's remedy, a smaller regulated swing, is not
+taken yet: the loop regulates XS, and the swing at XI runs 0.2 to 0.31 Vpp. The -40 C cases need
+pre-charges further apart (both decayed because VBS starts about 4 mV below the regulated value the
+large-signal current asks for).
