@@ -27,8 +27,8 @@ doc/datasheet.md; design failures and their fixes are in doc/design-notes.md; th
 in doc/design_review.rst.
 
 Figures below come from the CI run on a clean clone of commit ec33d66 (`.ci/run`, empty HOME),
-except where another run is named. That run failed on one own row, trim_0arcmin (2.09 ppm against
-2, low range); it is now listed in signoff/pending. "Extracted" is the drawn core and varcap
+except where another run is named. That run failed on one own row, trim_0arcmin (2.25 ppm against
+2, high range); it is now listed in signoff/pending. "Extracted" is the drawn core and varcap
 extracted, with the rest of the macro as schematic.
 
 | figure | limit | worst | where | run, netlist | status |
@@ -43,8 +43,8 @@ extracted, with the rest of the macro as schematic.
 | ferr_trim (both ranges, 1.62 to 1.98 V) | <= 2 ppm | 0.73 ppm | tt | CI ec33d66, extracted core, schematic compensation | met |
 | ferr_trim_mc (5 samples, each trimmed) | <= 2 ppm | 2.56 ppm | tt sample 1 | CI ec33d66, extracted | missed (3 attempts, signoff/pending) |
 | ferr_trim_1ppm (stretch) | <= 1 ppm | 0.73 ppm | tt | CI ec33d66, extracted | met |
-| trim_0arcmin (own row, R15) | <= 2 ppm | 2.09 ppm | tt | CI ec33d66, extracted | missed (signoff/pending) |
-| trim_8arcmin (own row, R15) | <= 2 ppm | about 1.6 ppm (low range; the run's high range not read here) | tt | CI ec33d66, extracted | see the run's table |
+| trim_0arcmin (own row, R15) | <= 2 ppm | 2.25 ppm (high range) | tt | CI ec33d66, extracted | missed (signoff/pending) |
+| trim_8arcmin (own row, R15) | <= 2 ppm | 1.87 ppm (high range, pass 2 of 5; the run was still going when this was written) | tt | CI ec33d66, extracted | met so far |
 | fsupply | <= 1 ppm | 0.39 ppm | | CI ec33d66, extracted | met |
 | pm_sensor, pm_gen | >= 45 deg | 65.0, 52.6 deg | ff | CI ec33d66, schematic | met |
 | start_sq | <= 50 us | 1.21 us | ss | CI ec33d66, schematic | met |
