@@ -44,12 +44,12 @@ extracted, with the rest of the macro as schematic.
 | ferr_trim_mc (5 samples, each trimmed) | <= 2 ppm | 2.56 ppm | tt sample 1 | CI ec33d66, extracted | missed (3 attempts, signoff/pending) |
 | ferr_trim_1ppm (stretch) | <= 1 ppm | 0.73 ppm | tt | CI ec33d66, extracted | met |
 | trim_0arcmin (own row, R15) | <= 2 ppm | 2.25 ppm (high range) | tt | CI ec33d66, extracted | missed (signoff/pending) |
-| trim_8arcmin (own row, R15) | <= 2 ppm | 1.87 ppm (high range, pass 2 of 5; the run was still going when this was written) | tt | CI ec33d66, extracted | met so far |
+| trim_8arcmin (own row, R15) | <= 2 ppm | 1.87 ppm | tt | CI ec33d66, extracted | met |
 | fsupply | <= 1 ppm | 0.39 ppm | | CI ec33d66, extracted | met |
 | pm_sensor, pm_gen | >= 45 deg | 65.0, 52.6 deg | ff | CI ec33d66, schematic | met |
 | start_sq | <= 50 us | 1.21 us | ss | CI ec33d66, schematic | met |
 | duty (stretch) | 45 to 55 % | 53.8 % | ss | CI ec33d66, extracted | met |
-| model_dev (model against transistors) | <= 0.5 ppm | 0.84 ppm | tt | probe CI run of commit b159db4, extracted | missed (signoff/pending) |
+| model_dev (model against transistors) | <= 0.5 ppm | 0.76 ppm | tt | CI ec33d66, extracted | missed (signoff/pending) |
 | logic failures, unknowns (RTL) | 0 | 0, 0 | | CI ec33d66 | met |
 | flow violations, setup and hold slack (routed) | 0, >= 0 | 0, 37.4 ns, 0.107 ns | | CI ec33d66 | met |
 | coarse_overlap_low, _high (own rows, R15) | >= 66 ppm | about 85 ppm | tt | probe CI b159db4, extracted | met |

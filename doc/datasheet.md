@@ -73,7 +73,7 @@ the schematic or with the drawn cells extracted. The trim bench searches the cod
 
 - The error after trim is 0.73 ppm at typical on the bench crystal (CI run of commit ec33d66) and
   2.25 ppm on a crystal of 0 arcmin that sits half a coarse step off, but up to 2.56 ppm in
-  mismatch samples (signoff/pending), and the model misses the transistors by 0.84 ppm.
+  mismatch samples (signoff/pending), and the model misses the transistors by 0.76 ppm.
 - The regulated swing passes 0.3 Vpp at ff, 85 C; the squarer's first stage is not offset-free, so
   at ss with mismatch it may need more than the regulated swing to toggle (signoff/pending).
 - Rn misses at two crossing corners (ff, 85 C at 1.62 V, and ff with res and cap high;
