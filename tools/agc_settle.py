@@ -34,10 +34,7 @@ def run(job):
         f".ic v(x1.{osc.AGC_NODE})={vbs_ic:.6g}", ".options method=trap", ".control", "set num_threads=1",
         "save v(nm3)", f"tran {step:.6g} {cycles / 12.8e6:.6g} 0 {step:.6g}", f"wrdata {name}.txt v(nm3)",
         ".endc", ".end"]
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as fh:
-        fh.write("\n".join(lines) + "\n")
-    compare.run_ngspice(path, folder, name)
+    osc.simulate(name, "\n".join(lines) + "\n", folder)
     t, (vm,) = envelope.read_columns(os.path.join(folder, f"{name}.txt"), 1)
     _, amps = envelope.cycle_amplitudes(t, vm / osc.R1[rng])
     os.remove(os.path.join(folder, f"{name}.txt"))

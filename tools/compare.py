@@ -4,7 +4,6 @@ import argparse
 import math
 import multiprocessing
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -39,15 +38,6 @@ def crystal_lines(temp, r1, vburst):
             f"Rm nm3 0 {r1}", f"C0 xi 0 {xt['c0']:.6g}"]
 
 
-def run_ngspice(path, folder, name):
-    """One ngspice run in its own folder; fails on an error or a transient op point."""
-    r = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
-    with open(os.path.join(folder, f"{name}.log"), "w") as fh:
-        fh.write(r.stdout + r.stderr)
-    if r.returncode != 0 or "transient op" in (r.stdout + r.stderr).lower():
-        raise RuntimeError(f"{name}: ngspice failed; see {folder}/{name}.log")
-
-
 def transient(job):
     """One long run of the sustaining circuit: (growth /s, frequency raw and corrected, Hz)."""
     name, folder, temp, vctrl, rng, vdd, vbs_ic, vburst, divide = job
@@ -58,16 +48,13 @@ def transient(job):
         f".ic v(x1.{osc.AGC_NODE})={vbs_ic:.6g}", ".options method=trap", ".control", "set num_threads=1",
         f"option temp={temp:.6g}", "save v(nm3)",
         f"tran {step:.6g} {CYCLES / 12.8e6:.6g} 0 {step:.6g}", f"wrdata {name}.txt v(nm3)", ".endc", ".end"]
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as fh:
-        fh.write("\n".join(lines) + "\n")
     data = os.path.join(folder, f"{name}.txt")
     if REUSE:
         data = os.path.join(REUSE, os.path.basename(folder), f"{name}.txt")
         if not os.path.isfile(data):
             raise RuntimeError(f"{name}: no transient {data} to reuse")
     else:
-        run_ngspice(path, folder, name)
+        osc.simulate(name, "\n".join(lines) + "\n", folder)
     t, (vm,) = envelope.read_columns(data, 1)
     im = vm / osc.R1[rng]
     starts, amps = envelope.cycle_amplitudes(t, im)

@@ -30,9 +30,10 @@ def say(text):
     print(f"osc: {text}", flush=True)
 
 
-def simulate(name, text):
-    """Run one generated deck in $SIGNOFF_DIR; fails on an ngspice error or a transient op point."""
-    d = os.environ["SIGNOFF_DIR"]
+def simulate(name, text, folder=None):
+    """Run one generated deck in folder ($SIGNOFF_DIR by default); fails on an ngspice error or a
+    transient op point."""
+    d = folder or os.environ["SIGNOFF_DIR"]
     path = os.path.join(d, f"{name}.sp")
     with open(path, "w") as fh:
         fh.write(text)
