@@ -68,8 +68,11 @@ the benches simulate xo_core and xo_varcap extracted from their layouts, the res
    * - R11
      - the squarer rests mid-rail before the crystal starts
      - medium
-     - a skewed Schmitt whose thresholds lie above the rest level: CKRAW rests high
-     - start_sq (prints ckraw_rest_v); osc duty
+     - a comparator of XS against its own mean with about 4 mV of hysteresis each way, more than
+       twice its input noise's 3 sigma: with the crystal still CKRAW holds a rail (which one is the
+       offset's sign), never mid-rail; it toggles from 20 mVpp nominally, every sample by 80 mVpp
+     - start_sq (prints ckraw_rest_v); own row sq_cycles_mc (sq_sense, 10 samples at tt, ss,
+       ff); osc duty; duty spread with mismatch pending (squarer_mismatch)
    * - R12
      - clock-ready reset contradicts itself
      - high
@@ -167,7 +170,7 @@ the benches simulate xo_core and xo_varcap extracted from their layouts, the res
      - high
      - the same as R13: the AGC; the clipping is seen in design runs (XI -0.4 to 2.8 V at a high
        pre-charge)
-     - not built (signoff/pending xo_agc)
+     - osc and osc_twice at every corner (the regulated XI swing printed as xi_reg_*_mvpp)
    * - S2
      - Rn and span rows name no TRIM_CAP code
      - high

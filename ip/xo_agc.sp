@@ -25,12 +25,15 @@ XSWR VG2 RANGE RM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XCF VBS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ---- detector bias
-* IQ about 215 nA: four VBN units; the threshold is five of the same units (narrow devices of
+* IQ about 380 nA: seven VBN units; the threshold is eight of the same units (narrow devices of
 * unequal width do not keep their ratio)
 XMNQ1 GR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNQ2 GR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNQ3 GR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNQ4 GR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNQ5 GR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNQ6 GR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNQ7 GR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMR GR GR VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * AC ground for the gate bias: a swing on GR would move the reference with the detector
 XCGR GR VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -44,14 +47,18 @@ XCC XS GD sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 * A pfet, since XS's DC rises as the sink's current falls: through CC a rising gate lowers its
 * current, so that path opposes the loop. An nfet here latched the loop into a relaxation cycle.
 XMD NA GD VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* threshold, 5/4 IQ: XS regulated at about 0.14 Vpp, tt
+* threshold, 8/7 IQ: I0(A/nUT) = 8/7 at A about 0.74 nUT, so XS's swing grows as T
 XMNT1 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNT2 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNT3 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNT4 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNT5 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNT6 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNT7 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNT8 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * excess over the threshold, mirrored onto VBS
-XMNA NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1.75/1: 32/7 of the excess, the loop gain that 4 units and 8/1 gave
+XMNA NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=1 ad=0.51 as=0.51 pd=4.08 ps=4.08
 XMNB VBS NA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * high range: twice the excess, so that RD halved keeps the swing
 XMNB2 NB2 NA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

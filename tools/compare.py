@@ -15,8 +15,9 @@ import xoac  # noqa: E402
 import xtal  # noqa: E402
 
 CYCLES, FIRST = 1500, 300
-# steady state bracketed: pre-charges below and above the regulated motional current
-BRACKET = (0.8, 1.25)
+# steady state bracketed: pre-charges below and above the regulated motional current; at -40 C
+# both runs at 0.8 decayed (VBS starts a few mV from where the large signal settles)
+BRACKET = (0.6, 1.3)
 # --reuse DIR: read the transients a previous run wrote (DIR/cNN/NAME.txt) instead of simulating them
 REUSE = None
 CASES = ([(t, v, r, 1.80) for t in (-40.0, 27.0, 85.0) for v in (0.2, 1.2) for r in ("low", "high")]

@@ -259,6 +259,43 @@ and spreads the duty 42 to 60 %; the slicer's rest margin is about 3 sigma of it
 .noise run), so CKRAW may chatter at rest. An offset-free first stage and hysteresis in the slicer
 are the next steps.
 
+## xo_sq with mismatch (design decks of xo_sq alone, 8 samples at tt, ss, ff)
+Seen: with the replica-biased gain inverters, half of 8 mismatch samples at ss stopped toggling
+below about 0.12 Vpp at XS (one needed 0.4 Vpp), while the loop holds XS near 0.1 Vpp at ss, -40 C.
+Cause: gain inverter A's trip point against its replica's (about 13 mV sigma for these small
+devices), times the DC gain of A and B, set B's rest near a rail, where it has no gain. Self-biasing
+each inverter through a resistor made it worse (needed 0.4 to 0.6 Vpp even without mismatch): the
+kit's res_high_po carries about 44 fF at each end of a 700 kohm bar, which loads an output whose own
+load is a 2 fF gate, and at ss, -40 C these inverters have no gain to spare (gm/omega C about 1).
+Fix: a comparator in place of the inverters. XS against its own mean XR (390 kohm and 0.5 pF,
+0.2 us) on an lvt pfet pair of 16/1 with a tail of 4 uA from VBN, a mirror load of 4/2, and a
+second stage of 3/0.75 against 4 uA whose W/L tracks the load's, so it trips near the middle of
+the first stage's swing; a current of about 60 nA switched into one side or the other gives about
+4 mV of hysteresis each way, more than twice the 3-sigma input noise, so CKRAW holds one rail with
+the crystal still. Its current comes from the bias, not from the self-biased trip of an inverter,
+so the gain is the same at every corner. In the decks it toggles from 20 mVpp nominally (duty 48 to
+53 % from 30 mVpp up) and each of 8 samples from 20 to 80 mVpp at tt, ss and ff; it draws 5 to
+9 uA (the second stage's 4 uA flows only while CKRAW is high) and puts 31 to 37 fF on XS
+(at most 50); start_sq 1.3 to 1.5 us (XR settling within 2 mV). With 2 pF at XR (0.78 us) osc gave a
+duty of 60.7 % at ss: in osc's late window XS's level still climbs about 4 mV/us as the loop
+settles, and XR lagged 3.7 mV behind XS's mean (read from the saved XS and XR of that run); 0.5 pF
+cuts the lag to under 1 mV. The own row sq_cycles_mc holds
+the toggling at 80 mVpp in 10 samples at tt, ss and ff (bench sq_sense). Open: at 80 mVpp the duty
+of CLK_OUT spreads 36 to 61 % over the samples (sigma 6 to 7 %, from an input offset of about
+5 mV sigma); nominally it is 48 to 52 %, and osc gives 46.4 to 52.4 % at tt, ss and ff. The second
+stage's device was chosen from four (3/0.75, 3/0.6, 3/0.5, 4/0.6; duty spread over the corners
+4.0, 3.8, 3.5 and 4.2 %); its twin of the load (4/2 at 2 uA) held the corners within 0.6 % but at
+62.5 to 63 %, the second stage's slow rise at 2 uA.
+
+## xo_agc: the swing at ff (AGC probe design runs, osc)
+Seen: XI 0.31 to 0.32 Vpp at ff at mid-codes and 0.35 Vpp at VCTRL 1.2 V, TRIM_CAP 7 in the loop's
+probe (the amplitude loop driven alone by a sine at XS at each sustaining point), against 0.3.
+Cause: the detector holds XS at I0(A/nUT) = 5/4, about 0.97 nUT, and UT grows 1.54 times from
+-40 to 85 C, while XS/XI falls to 0.46 with the heaviest load. Fix: the threshold at 8/7 of IQ
+(seven units against eight, IQ about 380 nA), A about 0.74 nUT, with the mirror onto VBS cut from
+8/1 to 32/7 so that the loop gain stays. The probe gives XI 183 to 283 mVpp at ff (XS 119 to
+144 mVpp) and 131 to 202 mVpp at ss (XS 85 to 103 mVpp), which the comparator squarer meets.
+
 ## xo_core layout: the MIM contact (signoff run signoff/xo_core.toml)
 Seen: rn_low_mc 247.5 ohm in the worst of 10 samples with the drawn core, against 250; of the
 18 ohm that extraction took from rn_low, about 12 came from Magic counting metal4 over metal3 inside
