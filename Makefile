@@ -51,10 +51,10 @@ crossings: layout
 compare: layout
 	signoff sim benches/records.toml compare --corner tt --samples 0 --out build/records/compare
 
-# The amplitude loop from +-20 % of its regulated state, 6,000 cycles a run (the loop rings at
-# about 900 cycles at ss and settles by 2,000), outside CI
+# The amplitude loop from +-20 % of its regulated state, 6,000 cycles a run, at tt, ss and ff, outside
+# CI (four runs at a time, about 25 minutes a corner)
 agc-settle: layout
-	signoff sim benches/records.toml agc_settle --corner tt --samples 0 --out build/records/agc_settle
+	signoff sim benches/records.toml agc_settle --corner tt,ss,ff -j 1 --samples 0 --out build/records/agc_settle
 
 clean:
 	rm -rf build

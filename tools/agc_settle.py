@@ -68,7 +68,8 @@ def main():
         im_reg = a_xs / point["h_mag"] / abs(zp)
         say(f"{rng} range: regulated motional current {im_reg * 1e6:.1f} uA")
         for share in STARTS:
-            jobs.append((f"settle_{rng}_{share:g}", os.path.join(base, f"{rng}_{share:g}"), temp, rng, vdd,
+            # names without a point: signoff reads "name = number" with a plain name
+            jobs.append((f"settle_{rng}_{round(share * 100)}", os.path.join(base, f"{rng}_{share:g}"), temp, rng, vdd,
                          point["vbs_reg"], osc.burst_for(share * im_reg, temp), args.cycles))
     say(f"{len(jobs)} runs of {args.cycles} cycles")
     with multiprocessing.Pool(len(jobs)) as pool:

@@ -130,9 +130,10 @@ def main():
     for rng in ("low", "high"):
         for v in (0.2, 1.2):
             gaps = [m["gap_ppm"] for m in rows if m["rng"] == rng and m["vctrl"] == v and m["vdd"] == 1.80]
-            figs[f"spread_{rng}_{v}_ppm"] = max(gaps) - min(gaps)
+            # VCTRL in tenths of a volt: signoff reads "name = number" with a plain name
+            figs[f"spread_{rng}_{round(v * 10):02d}_ppm"] = max(gaps) - min(gaps)
             trs = [m["f_tr_ppm"] for m in rows if m["rng"] == rng and m["vctrl"] == v and m["temp"] == 27.0]
-            figs[f"supply_{rng}_{v}_ppm"] = max(trs) - min(trs)
+            figs[f"supply_{rng}_{round(v * 10):02d}_ppm"] = max(trs) - min(trs)
     figs["spread_ppm"] = max(v for k, v in figs.items() if k.startswith("spread_"))
     figs["supply_span_ppm"] = max(v for k, v in figs.items() if k.startswith("supply_"))
     figs["gap_max_ppm"] = max(abs(m["gap_ppm"]) for m in rows)
