@@ -176,3 +176,72 @@ def test_half_step_garbled_windows_fail():
         trim.half_step_ppm(xt, [[float("nan")], [5e-12]])
     with pytest.raises(ValueError, match="two windows"):
         trim.half_step_ppm(xt, [[5e-12]])
+
+
+def test_correct_reads_a_verified_pass_into_the_model():
+    c = synthetic_chain()
+    xt = xtal.crystal()
+    codes = (300, 512 + 40, 20, 50)
+    v = c.vctrl(codes) + 0.01 + 0.001 * np.arange(len(T))
+    model = xtal.ppm(xtal.pulled(xtal.fs(T, xt), trim.cl_at(c.cl["low"], v)))
+    # measured curves: the model's at the measured VCTRL, then 0.5 ppm up at 1.62 V and 0.3 down at 1.98 V
+    curves = {1.62: model + 0.5, 1.80: model.copy(), 1.98: model - 0.3}
+    c.correct("low", codes, xt, {"vctrl_1.8": v, "curves": curves})
+    assert c.vctrl(codes) == pytest.approx(v, abs=1e-12)
+    worst = max(float(np.max(np.abs(curves[s]))) for s in trim.VDDS)
+    assert trim.error_ppm(c, "low", codes, xt) == pytest.approx(worst, abs=1e-9)
+    # a second pass at the same codes changes nothing (the VCTRL offset is not counted twice)
+    c.correct("low", codes, xt, {"vctrl_1.8": v, "curves": curves})
+    assert trim.error_ppm(c, "low", codes, xt) == pytest.approx(worst, abs=1e-9)
+
+
+def test_search_never_returns_a_verified_code():
+    c = synthetic_chain()
+    xt = xtal.crystal()
+    target = np.full(len(T), 0.7)
+    _, codes = trim.search(c, "low", xt, target)
+    near = (codes[0] + 1,) + codes[1:]
+    error, other = trim.search(c, "low", xt, target, around=codes, exclude={codes, near})
+    assert other not in (codes, near)
+    assert np.isfinite(error)
+
+
+def test_keep_takes_the_least_error_at_the_worst_supply():
+    a = (1.9, 1, (1, 0, 0, 0), {})
+    b = (2.2, 2, (2, 0, 0, 0), {})
+    assert trim.keep([a, b])[2] == (1, 0, 0, 0)
+    assert trim.keep([b, a])[2] == (1, 0, 0, 0)
+    with pytest.raises(ValueError, match="no verified pass"):
+        trim.keep([])
+
+
+def windows_for(centres):
+    """27 C windows over VC_WINDOW: the plane table's loads, each code moved by its centre in pF."""
+    v = np.array(trim.VC_WINDOW)
+    return [list(5e-12 + 3e-12 * v + d) for d in centres]
+
+
+def test_moved_table_known_shift():
+    table = plane(3e-12)
+    windows = windows_for([0.0, 0.4e-12, 0.9e-12])
+    moved = trim.moved_table(table, windows, 1, 2)
+    assert moved == pytest.approx(table + 0.5e-12, rel=1e-12)
+    assert trim.moved_table(table, windows, 2, 0) == pytest.approx(table - 0.9e-12, rel=1e-12)
+
+
+def test_rank_coarse_takes_only_windows_that_hold_the_load():
+    c = synthetic_chain()
+    c.cl["high"] = plane(3e-12)
+    xt = xtal.crystal()
+    # windows span 5.6..8.6 pF moved by the centre: a need of 6.2..7.4 pF fits codes 0 and 1 only
+    windows = windows_for([0.0, 0.5e-12, 1.5e-12])
+    need = np.linspace(6.2e-12, 7.4e-12, len(T))
+    ranking = trim.rank_coarse(c, windows, 0, need, xt)
+    assert sorted(code for _, code in ranking) == [0, 1]
+    # each code's error is that of a search on its moved table
+    for e, code in ranking:
+        table = trim.moved_table(c.cl["low"], windows, 0, code)
+        moved = trim.Chain(c.parts, {"low": table, "high": table}, code)
+        assert e == pytest.approx(trim.search(moved, "low", xt, trim.target_vctrl(table, need))[0])
+    with pytest.raises(ValueError, match="no coarse window"):
+        trim.rank_coarse(c, windows, 0, np.linspace(4e-12, 9e-12, len(T)), xt)

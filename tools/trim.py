@@ -58,6 +58,19 @@ class Chain:
         self.kappa_zero = fit(self.line(T0_ALT)**3 - self.lin_pos**3, p["base_t0"] - p["base"])
         self.rest = p["base"] - self.kappa_zero * self.lin_pos**3
         self.offset = 0.0
+        # measured minus predicted ppm at each supply, read from the last verified pass
+        self.ppm_offsets = [0.0]
+
+    def correct(self, rng, codes, xt, measured):
+        """Read a verified pass into the model: VCTRL at 1.80 V, then ppm at each supply.
+
+        After this the model gives the measured curves at these codes; its neighbours move by the
+        model's own differences.
+        """
+        self.offset = measured["vctrl_1.8"] - self.vctrl(codes) + self.offset
+        v = np.clip(self.vctrl(codes), 0.2, 1.2)
+        predicted = xtal.ppm(xtal.pulled(xtal.fs(TEMPS, xt), cl_at(self.cl[rng], v)))
+        self.ppm_offsets = [measured["curves"][vdd] - predicted for vdd in VDDS]
 
     def line(self, t0):
         return self.lin_pos + (t0 - 64) * self.lin_per_t0
@@ -89,14 +102,19 @@ def cl_at(table, v):
 
 
 def error_ppm(chain, rng, codes, xt):
+    """Predicted error: the worst over temperature and over the supplies' measured offsets."""
     v = chain.vctrl(codes)
     outside = np.maximum(0, np.maximum(0.2 - v, v - 1.2))
-    f = xtal.pulled(xtal.fs(TEMPS, xt), cl_at(chain.cl[rng], np.clip(v, 0.2, 1.2)))
-    return float(np.max(np.abs(xtal.ppm(f)))) + 1e4 * float(np.max(outside))
+    e = xtal.ppm(xtal.pulled(xtal.fs(TEMPS, xt), cl_at(chain.cl[rng], np.clip(v, 0.2, 1.2))))
+    worst = max(float(np.max(np.abs(e + d))) for d in chain.ppm_offsets)
+    return worst + 1e4 * float(np.max(outside))
 
 
-def search(chain, rng, xt, target_v, around=None):
-    """Codes (ofs, lin, cub, t0) of least predicted error; a least-squares start, then a local search."""
+def search(chain, rng, xt, target_v, around=None, exclude=()):
+    """Codes (ofs, lin, cub, t0) of least predicted error; a least-squares start, then a local search.
+
+    Codes in exclude (those already verified) are never returned, so that each pass measures new ones.
+    """
     starts = []
     t0s = range(128) if around is None else range(max(0, around[3] - 4), min(127, around[3] + 4) + 1)
     dofs = chain.parts["ofs"] - chain.parts["base"]
@@ -115,16 +133,20 @@ def search(chain, rng, xt, target_v, around=None):
     if around is not None:
         starts.append((error_ppm(chain, rng, around, xt), around))
     starts.sort()
-    best = starts[0]
+    best = min((start for start in starts if start[1] not in exclude), default=(float("inf"), None))
     for _, (ofs, lin, cub, t0) in starts[:6]:
         for do, dl, dc, dt in itertools.product((-2, -1, 0, 1, 2), (-2, -1, 0, 1, 2), (-1, 0, 1), (-1, 0, 1)):
             mag = (lin & 511) + dl
             if not (0 <= ofs + do <= 511 and 0 <= mag <= 511 and 0 <= cub + dc <= 127 and 0 <= t0 + dt <= 127):
                 continue
             codes = (ofs + do, mag + (lin & 512), cub + dc, t0 + dt)
+            if codes in exclude:
+                continue
             e = error_ppm(chain, rng, codes, xt)
             if e < best[0]:
                 best = (e, codes)
+    if best[1] is None:
+        raise ValueError("the trim search found no codes that were not verified already")
     return best
 
 
@@ -143,6 +165,46 @@ def half_step_ppm(xt, windows):
     f27 = xtal.fs(27.0, xt)
     centres = [float(np.mean(xtal.ppm(xtal.pulled(f27, np.array(cls))))) for cls in windows]
     return 0.5 * float(np.mean(-np.diff(centres)))
+
+
+def moved_table(table, windows, base, code):
+    """A CL table of another coarse code: the base code's, moved by their windows' difference at 27 C."""
+    shift = np.interp(VC_TABLE, VC_WINDOW, np.asarray(windows[code]) - np.asarray(windows[base]))
+    return table + shift[:, None]
+
+
+def rank_coarse(chain, windows, base, cl_needed, xt):
+    """(predicted error, code) for each coarse code whose 27 C window holds the needed load.
+
+    The error is the worst of the two ranges after a search on the base code's tables moved to that code.
+    """
+    ranking = []
+    for code, cls in enumerate(windows):
+        if not cls[0] < cl_needed.min() < cl_needed.max() < cls[-1]:
+            continue
+        tables = {rng: moved_table(chain.cl[rng], windows, base, code) for rng in RANGES}
+        moved = Chain(chain.parts, tables, code)
+        ranking.append((max(search(moved, rng, xt, target_vctrl(tables[rng], cl_needed))[0] for rng in RANGES),
+                        code))
+    if not ranking:
+        raise ValueError("no coarse window holds the needed load over -40..85 C")
+    return ranking
+
+
+def keep(tried):
+    """The verified pass of least error at its worst supply: (error, pass, codes, errors)."""
+    if not tried:
+        raise ValueError("no verified pass to keep")
+    return min(tried, key=lambda t: (t[0], t[1]))
+
+
+def cl_tables(cap):
+    """CL over VCTRL and temperature at 1.80 V for one coarse code, both ranges."""
+    say(f"sustaining circuit at TRIM_CAP {cap}: CL over VCTRL and temperature, both ranges")
+    bases = [dict(rng=r, vdd=1.8, tc=cap, vctrl=v, temp=float(t)) for r in RANGES for v in VC_TABLE for t in TEMPS]
+    res = xoac.sustaining(bases, f"trim_table_{cap}")
+    return {r: np.array([x[0] for b, x in zip(bases, res) if b["rng"] == r]).reshape(len(VC_TABLE), len(TEMPS))
+            for r in RANGES}
 
 
 def run(arcmin=None, between=False):
@@ -168,25 +230,32 @@ def run(arcmin=None, between=False):
     cl_needed = xtal.load_for(xtal.F_NOM, xtal.fs(TEMPS, xt))
     say(f"needed load over -40..85 C: {cl_needed.min() * 1e12:.3f} to {cl_needed.max() * 1e12:.3f} pF")
 
-    # coarse code: the window whose VCTRL for the mean needed load lies nearest mid-span
+    # first coarse code: the window whose VCTRL for the mean needed load lies nearest mid-span
     mid_cl = 0.5 * (cl_needed.min() + cl_needed.max())
     pick = []
     for c, cls in enumerate(windows):
         pick.append((abs(np.interp(mid_cl, cls, VC_WINDOW) - 0.7) if cls[0] < mid_cl < cls[-1] else 9, c))
-    cap = min(pick)[1]
-    say(f"TRIM_CAP {cap}")
+    first = min(pick)[1]
+    say(f"TRIM_CAP {first} first")
+    tables = cl_tables(first)
 
-    say("sustaining circuit: CL over VCTRL and temperature, both ranges")
-    bases = [dict(rng=r, vdd=1.8, tc=cap, vctrl=v, temp=float(t)) for r in RANGES for v in VC_TABLE for t in TEMPS]
-    res = xoac.sustaining(bases, "trim_table")
-    tables = {r: np.array([x[0] for b, x in zip(bases, res) if b["rng"] == r]).reshape(len(VC_TABLE), len(TEMPS))
-              for r in RANGES}
-
+    # the generator does not see TRIM_CAP at DC: its parts serve every coarse code
     say("whole macro at DC, 1.80 V: the generator's parts over temperature")
-    settings = [dict(vdd=1.8, rng="low", cap=cap, **c) for c in CHARACTERISE.values()]
+    settings = [dict(vdd=1.8, rng="low", cap=first, **c) for c in CHARACTERISE.values()]
     vc, vts = macro.vctrl(settings, "trim_parts")
     parts = dict(zip(CHARACTERISE, vc))
-    chain = Chain(parts, tables, cap)
+    chain = Chain(parts, tables, first)
+
+    # coarse code of least predicted error: a 54 ppm drift trims best where the varactor is steepest,
+    # not where the mean load sits mid-span
+    ranking = rank_coarse(chain, windows, first, cl_needed, xt)
+    for e, c in sorted(ranking, key=lambda r: r[1]):
+        say(f"TRIM_CAP {c}: predicted {e:.3f} ppm (table moved by the 27 C windows)")
+    cap = min(ranking)[1]
+    say(f"TRIM_CAP {cap}")
+    if cap != first:
+        chain = Chain(parts, cl_tables(cap), cap)
+    tables = chain.cl
 
     out = dict(chain=chain, cap=cap, vts=vts[0], xt=xt, codes={}, curves={})
     figs = {"trim_cap": cap, "cube_fit_mv": chain.cube_fit_mv, "xtal_offset_ppm": offset_ppm,
@@ -194,21 +263,22 @@ def run(arcmin=None, between=False):
     worst = 0.0
     for rng in RANGES:
         target = target_vctrl(tables[rng], cl_needed)
-        chain.offset = 0.0
+        chain.offset, chain.ppm_offsets = 0.0, [0.0]
         predicted, codes = search(chain, rng, xt, target)
         say(f"{rng} range: codes ofs {codes[0]} lin {codes[1]} cub {codes[2]} t0 {codes[3]}, predicted {predicted:.3f} ppm")
-        # each verified set of codes corrects the search model's base; the best at 1.80 V is kept
+        # each pass reads the best verified codes into the model and measures new codes beside them
         tried = []
         for attempt in range(1, PASSES + 1):
             errs = verify(chain, rng, codes, xt, f"trim_verify_{rng}_{attempt}")
-            tried.append((errs[1.80], attempt, codes, errs))
+            tried.append((max(errs[v] for v in VDDS), attempt, codes, errs))
             if attempt == PASSES:
                 break
-            chain.offset = errs["vctrl_1.8"] - chain.vctrl(codes) + chain.offset
-            predicted, codes = search(chain, rng, xt, target, around=codes)
-            say(f"{rng} range, corrected: codes ofs {codes[0]} lin {codes[1]} cub {codes[2]} t0 {codes[3]}, "
-                f"predicted {predicted:.3f} ppm")
-        _, attempt, codes, errs = min(tried, key=lambda t: t[0])
+            _, _, best, best_errs = keep(tried)
+            chain.correct(rng, best, xt, best_errs)
+            predicted, codes = search(chain, rng, xt, target, around=best, exclude={t[2] for t in tried})
+            say(f"{rng} range, corrected at pass {keep(tried)[1]}: codes ofs {codes[0]} lin {codes[1]} "
+                f"cub {codes[2]} t0 {codes[3]}, predicted {predicted:.3f} ppm")
+        _, attempt, codes, errs = keep(tried)
         say(f"{rng} range: the codes of pass {attempt} are kept")
         for vdd in VDDS:
             figs[f"err_{rng}_{vdd:.2f}_ppm"] = errs[vdd]
@@ -244,6 +314,7 @@ def verify(chain, rng, codes, xt, name):
     cl = np.array([r[0] for r in res]).reshape(len(VDDS), len(TEMPS))
     err = xtal.ppm(xtal.pulled(xtal.fs(TEMPS, xt), cl))
     out = {v: float(np.max(np.abs(err[i]))) for i, v in enumerate(VDDS)}
+    out["curves"] = {v: err[i] for i, v in enumerate(VDDS)}
     out["curve"] = err[VDDS.index(1.80)]
     out["vctrl_1.8"] = vc[VDDS.index(1.80)]
     say(f"{rng} range: error {', '.join(f'{out[v]:.3f} ppm at {v} V' for v in VDDS)}")
