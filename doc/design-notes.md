@@ -302,3 +302,16 @@ supply span is 0.12 to 0.50 ppm against 0.3 ppm. R23's remedy, a smaller regulat
 taken yet: the loop regulates XS, and the swing at XI runs 0.2 to 0.31 Vpp. The -40 C cases need
 pre-charges further apart (both decayed because VBS starts about 4 mV below the regulated value the
 large-signal current asks for).
+
+## trim: a 0-arcmin crystal between coarse codes trimmed on the varactor's bend (trim_0arcmin at tt)
+Seen: trim_0arcmin 2.25 ppm (high range) and 2.09 ppm (low) against 2, CI run of ec33d66 and again on
+fbba167; passes 2 to 5 of the search measured the same codes. Cause: TRIM_CAP 4, picked with the mean
+load at mid-span (VCTRL 0.7 V), put the 85 C load at 0.79 to 0.85 V, where the varactor's slope has
+fallen to a fifth of its -40 C value; line and cube cannot follow that bend (the search's own model
+reads 2.2 ppm at best, and more cube did not help it). The model also corrected VCTRL alone and saw
+only 1.80 V, so its fixed point stood 0.25 ppm from the measurement. Fix (tools/trim.py, 8db1dcb):
+the coarse code of least predicted error over the windows that hold the load (code 7 here); each
+pass corrects the model in ppm at each supply and measures new codes; the pass kept is the best at
+its worst supply. Run: `signoff sim signoff/vanxo.toml trim_0arcmin --corner tt` on 8db1dcb, drawn
+core and varcap extracted: 1.32 ppm (low), 1.26 ppm (high); trim_8arcmin 1.12 ppm, ferr_trim
+0.69 ppm on the same commit (doc/attempts/trim_0arcmin-1.md).
