@@ -158,8 +158,9 @@ the benches simulate xo_core and xo_varcap extracted from their layouts, the res
    * - R25
      - AGC filter window empty
      - medium
-     - the filter is RD into the sink's gates and CF; RANGE halves RD in the high range
-     - make agc-settle; osc and osc_twice
+     - the filter is RD into the sink's gates and CF; RANGE halves RD in the high range; with the
+       threshold at 8/7 the loop is overdamped at tt, ss and ff
+     - make agc-settle at tt, ss and ff (doc/design-notes.md); osc and osc_twice
    * - R26
      - fine span and coarse steps do not close at 100 ppm
      - medium

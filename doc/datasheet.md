@@ -47,10 +47,21 @@ CL_spec = 8.795 pF, the load at mid-span at typical.
 
 The oscillator starts with the full core current (about 67.5 uA low range, 257.5 uA high range);
 as it grows, a weak-inversion detector on XS lowers the current of the core's sink through its own
-mirror stage, so the bias of the sensor and the generator never moves with the oscillation. In
-steady state XI swings about 0.16 Vpp at ss, -40 C, 0.21 to 0.23 Vpp at tt and 0.31 to 0.32 Vpp at
-ff, 85 C (the osc bench at mid-codes, CI run of commit ec33d66). The amplitude loop settles from
-+-20 % of its regulated state without ringing on (make agc-settle, doc/design-notes.md).
+mirror stage, so the bias of the sensor and the generator never moves with the oscillation. The
+detector holds XS's swing in proportion to absolute temperature. In steady state XI swings
+0.13 to 0.14 Vpp at ss, -40 C, 0.18 to 0.19 Vpp at tt and 0.25 Vpp at ff, 85 C at mid-codes, and at
+most 0.28 Vpp with the heaviest load (TRIM_CAP 7, VCTRL 1.2 V); XS swings at least 85 mVpp (osc at
+each corner, commit fe15284). The amplitude loop settles from +-20 % of its regulated state without
+ringing (make agc-settle, doc/design-notes.md).
+
+## Clock squarer
+
+CKRAW comes from a comparator of XS against its own mean (a 0.2 us RC), biased from the core's
+mirror, with about 4 mV of hysteresis each way: while the crystal is still, CKRAW holds one rail,
+never mid-rail. It toggles from about 20 mVpp on XS nominally and, with mismatch, in every sample
+from 80 mVpp (own row sq_cycles_mc); it draws 5 to 9 uA and puts 31 to 38 fF on XS. The duty of
+CLK_OUT is 46.4 to 52.4 % at the regulated swing over tt, ss and ff (osc), but it spreads 36 to 59 %
+over mismatch samples at 80 mVpp (signoff/pending squarer_mismatch).
 
 ## Layout
 
@@ -71,11 +82,11 @@ the schematic or with the drawn cells extracted. The trim bench searches the cod
 
 ## Limits of this version
 
-- The error after trim is 0.73 ppm at typical on the bench crystal (CI run of commit ec33d66) and
-  2.25 ppm on a crystal of 0 arcmin that sits half a coarse step off, but up to 2.56 ppm in
-  mismatch samples (signoff/pending), and the model misses the transistors by 0.76 ppm.
-- The regulated swing passes 0.3 Vpp at ff, 85 C; the squarer's first stage is not offset-free, so
-  at ss with mismatch it may need more than the regulated swing to toggle (signoff/pending).
+- The error after trim is met at typical on the bench crystal and on crystals of 0 and 8 arcmin
+  that sit half a coarse step off, but it reaches 2.56 ppm in mismatch samples (signoff/pending),
+  and the model misses the transistors by 0.76 ppm.
+- With mismatch the duty of CLK_OUT at the smallest regulated swing spreads beyond 45 to 55 %
+  (signoff/pending squarer_mismatch).
 - Rn misses at two crossing corners (ff, 85 C at 1.62 V, and ff with res and cap high;
   doc/crossings.md).
 - The clock-ready logic acts in the model and the flow, not yet in the transistor run.

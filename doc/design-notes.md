@@ -310,6 +310,26 @@ in the high range. Over the last 1,000 cycles the envelope moves at most 0.044 %
 its mean differs from the 1,000 cycles before by at most 0.067 %: no sustained envelope oscillation.
 The AGC's design decks at ss showed damped ringing of about 900 cycles' period, settled by cycle 2,000.
 
+## xo_agc: the loop settling with the threshold at 8/7 (make agc-settle, commit fe15284)
+Runs: `make agc-settle` at tt (its figures read from the command log: the names then held a point,
+which signoff does not read as a figure, mended in commit 8739b21), and the same bench at ss and ff
+(`signoff sim benches/records.toml agc_settle --corner ss,ff`); drawn core and varcap extracted.
+Each corner, four runs of 6,000 cycles from 0.8 and 1.2 of the regulated motional current.
+
+| corner | range | end from 0.8, 1.2 (uA) | apart | last 1,000 cycles, peak to peak | change from the 1,000 before |
+|---|---|---|---|---|---|
+| tt | low | 92.67, 92.77 | 0.1 % | 0.09 %, 0.04 % | 0.12 %, 0.09 % |
+| tt | high | 90.71, 90.81 | 0.1 % | 0.07 %, 0.05 % | 0.13 %, 0.09 % |
+| ss | low | 69.62, 69.63 | 0.01 % | 0.04 %, 0.03 % | 0.03 %, 0.02 % |
+| ss | high | 67.71, 67.73 | 0.02 % | 0.03 %, 0.03 % | 0.04 %, 0.03 % |
+| ff | low | 107.16, 107.50 | 0.3 % | 0.17 %, 0.13 % | 0.27 %, 0.20 % |
+| ff | high | 106.60, 106.79 | 0.2 % | 0.09 %, 0.10 % | 0.19 %, 0.12 % |
+
+Both starts approach one amplitude from either side without overshoot at every corner: the loop is
+overdamped. It is slower than with the threshold at 5/4 (settled by cycle 2,000 at tt then): the
+detector's gain at 0.74 nUT is, from the slope of I0, about 0.76 of what it was at 0.97 nUT, and at ff the approach still
+moves about 0.2 % a thousand cycles at cycle 6,000.
+
 ## Transient frequency against the AC sustaining point (make compare, R13, R23)
 Run: `make compare` at commit 8f8b785 (the AGC's first cut, the first squarer, the drawn core and
 varcap extracted), tt process: 20 cases, each two 1,500-cycle transients of the sustaining circuit
