@@ -51,3 +51,22 @@ Result: met, 1.32 ppm against 2 (was 2.25). Under the same change, in runs on th
 | ferr_trim | `signoff sim signoff/vanxo.toml trim --corner tt --samples 0` | 0.73 | 0.69 (low 0.45) | 4 (unchanged) | 30.5 |
 
 TRIM_CUB still sits near its top for this crystal (124 of 127 in the high range).
+
+ferr_trim_mc (a locked row, missed) on the same commit: `signoff sim signoff/vanxo.toml trim --corner tt
+--samples 5 -j 3 --out build/signoff/a1_mc`, 67.8 min for the typical run and five samples. The
+typical run gave 0.69 ppm again, the same figure as the run above.
+
+| run | err_ppm (low, high) | TRIM_CAP (first pick, kept) | attempt 3's run (b159db4) |
+|---|---|---|---|
+| sample 1 | 0.77, 1.47 | 3, 7 | 3.56 |
+| sample 2 | 1.99, 2.06 | 4, 0 | 1.36 |
+| sample 3 | 0.57, 1.04 | 4, 4 | 2.01 |
+| sample 4 | 0.39, 0.45 | 4, 6 | 2.60 |
+| sample 5 | 0.58, 0.63 | 4, 6 | 0.84 |
+
+ferr_trim_mc is still missed, but its worst sample is now 2.06 ppm against 2.56 in the CI run of
+ec33d66. Sample 2 is worse than before. There the moved tables predicted 0.641 ppm at code 0 against
+0.696 at the first pick, a gain within the approximation's error. The first pass missed by 12 to
+15 ppm, and five passes left 2.06 ppm, still falling. Samples 4 and 5 moved for 0.22 and 0.008 ppm.
+Next: leave the first pick only for a predicted gain well above the approximation's error, and
+correct the model's cube gain from the passes, not only its level.
