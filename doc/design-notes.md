@@ -314,4 +314,5 @@ the coarse code of least predicted error over the windows that hold the load (co
 pass corrects the model in ppm at each supply and measures new codes; the pass kept is the best at
 its worst supply. Run: `signoff sim signoff/vanxo.toml trim_0arcmin --corner tt` on 8db1dcb, drawn
 core and varcap extracted: 1.32 ppm (low), 1.26 ppm (high); trim_8arcmin 1.12 ppm, ferr_trim
-0.69 ppm on the same commit (doc/attempts/trim_0arcmin-1.md).
+0.69 ppm and ferr_trim_mc 2.06 ppm worst of 5 samples (2.56 before) on the same commit
+(doc/attempts/trim_0arcmin-1.md).
