@@ -144,11 +144,12 @@ the benches simulate xo_core and xo_varcap extracted from their layouts, the res
    * - R23
      - AC method's gap to the real oscillator moves with temperature
      - high
-     - the gap measured at -40, 27, 85 C, both VCTRL ends, both ranges, and 1.62 and 1.98 V: 1 to
-       3 ppm (4 and 127 ppm without regulation), but its spread over temperature (0.4 to 5.6 ppm)
-       and the supply span (0.5 ppm) miss; the swing has not come down yet (signoff/pending
-       compare_gap, agc_swing)
-     - make compare (tools/compare.py), recorded in doc/design-notes.md
+     - the gap measured at -40, 27, 85 C, both VCTRL ends, both ranges, and 1.62 and 1.98 V, all
+       bracketed: 1.5 to 4.6 ppm (4 and 127 ppm without regulation); the supply span, 0.19 ppm, is
+       met; the spread over temperature, 0.22 to 2.54 ppm, is not, and the swing's 15 % cut did
+       not narrow it (signoff/pending compare_gap)
+     - make compare (tools/compare.py), both runs recorded in doc/design-notes.md; own rows
+       agc_swing and sq_swing (osc)
    * - R24
      - an AGC on the mirror diode moves every bias
      - high

@@ -360,6 +360,28 @@ taken yet: the loop regulates XS, and the swing at XI runs 0.2 to 0.31 Vpp. The 
 pre-charges further apart (both decayed because VBS starts about 4 mV below the regulated value the
 large-signal current asks for).
 
+
+Second run: `make compare` at commit fe15284 (the comparator squarer, the AGC at 8/7, pre-charges at
+0.6 and 1.3 of the regulated motional current); the same 20 cases, all 20 bracketed, 73 minutes on
+four workers beside other runs.
+
+| case | gap, low range (ppm) | gap, high range (ppm) | XI (mVpp) |
+|---|---|---|---|
+| -40 C, VCTRL 0.2 V | +3.89 | +3.45 | 170 |
+| -40 C, VCTRL 1.2 V | +4.58 | +4.06 | 231 to 242 |
+| 27 C, VCTRL 0.2 V | +3.87 | +2.18 | 171 to 172 |
+| 27 C, VCTRL 1.2 V | +3.48 | +1.85 | 230 to 239 |
+| 85 C, VCTRL 0.2 V | +4.08 | +2.17 | 185 to 186 |
+| 85 C, VCTRL 1.2 V | +2.50 | +1.51 | 241 to 250 |
+| 27 C, 1.62 V, VCTRL 0.2 / 1.2 V | +4.04 / +3.63 | +2.24 / +1.91 | 177 to 247 |
+| 27 C, 1.98 V, VCTRL 0.2 / 1.2 V | +3.70 / +3.31 | +2.13 / +1.84 | 165 to 231 |
+
+The transient's supply span is now 0.19 ppm (met, against 0.3; 0.50 before), and halving the step
+moved the first case by 0.0002 ppm. The gap's spread over temperature is 0.22 ppm (low range,
+VCTRL 0.2 V) to 2.54 ppm (high range, VCTRL 1.2 V), against 0.1: not met. The -40 C cases, which
+the first run could only extrapolate (and read 1.8 to 2.6 ppm below the AC figure), now bracket
+and lie 3.4 to 4.6 ppm above it. The gap itself grew by about 1 ppm at 27 C although the swing came
+down by about 15 %, so the regulated swing alone does not set it; its cause is not found yet.
 ## trim: a 0-arcmin crystal between coarse codes trimmed on the varactor's bend (trim_0arcmin at tt)
 Seen: trim_0arcmin 2.25 ppm (high range) and 2.09 ppm (low) against 2, CI run of ec33d66 and again on
 fbba167; passes 2 to 5 of the search measured the same codes. Cause: TRIM_CAP 4, picked with the mean
