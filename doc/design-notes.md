@@ -362,7 +362,7 @@ large-signal current asks for).
 
 
 Second run: `make compare` at commit fe15284 (the comparator squarer, the AGC at 8/7, pre-charges at
-0.6 and 1.3 of the regulated motional current); the same 20 cases, all 20 bracketed, 73 minutes on
+0.6 and 1.3 of the regulated motional current); the same 20 cases, all 20 bracketed, 83 minutes on
 four workers beside other runs.
 
 | case | gap, low range (ppm) | gap, high range (ppm) | XI (mVpp) |
