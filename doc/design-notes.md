@@ -287,6 +287,17 @@ stage's device was chosen from four (3/0.75, 3/0.6, 3/0.5, 4/0.6; duty spread ov
 4.0, 3.8, 3.5 and 4.2 %); its twin of the load (4/2 at 2 uA) held the corners within 0.6 % but at
 62.5 to 63 %, the second stage's slow rise at 2 uA.
 
+## xo_sq: headroom above the regulated swing (CI run of commit 7c69324, osc_twice)
+Seen: osc_twice, pre-charged at twice the regulated amplitude, still decays at every corner
+(decay_low and decay_high met), but its CLK_OUT duty read 0 % at ss and 37.8 % at tt (54.7 % at
+ff). Cause: above the set point the loop drives VBS to about 0.05 V and the sink's current near
+zero, so XS's level climbs toward XI less a threshold; the comparator's lvt pfet pair sits at XS
+plus its gate-source voltage, and at 1.62 V, -40 C its tail runs out of drain voltage. The old
+AC-coupled inverters did not care about XS's level. Not mended yet: both comparator inputs
+AC-coupled to one fixed bias would free the pair from XS's level (signoff/pending
+squarer_headroom). The duty row is read in osc, which approaches the set point from below, as a
+start-up does with an overdamped loop.
+
 ## xo_agc: the swing at ff (AGC probe design runs, osc)
 Seen: XI 0.31 to 0.32 Vpp at ff at mid-codes and 0.35 Vpp at VCTRL 1.2 V, TRIM_CAP 7 in the loop's
 probe (the amplitude loop driven alone by a sine at XS at each sustaining point), against 0.3.
