@@ -26,43 +26,48 @@ still missed and parts not built stand in `signoff/pending` with their reasons. 
 doc/datasheet.md; design failures and their fixes are in doc/design-notes.md; the review findings
 in doc/design_review.rst.
 
-Figures below come from the CI run on a clean clone of commit ec33d66 (`.ci/run`, empty HOME),
-except where another run is named. That run failed on one own row, trim_0arcmin (2.25 ppm against
-2, high range); it is now listed in signoff/pending. "Extracted" is the drawn core and varcap
-extracted, with the rest of the macro as schematic.
+Figures below come from the CI run on a clean clone of commit 7c69324 (`.ci/run`, empty HOME),
+except where another run is named. That run met every locked and own row but model_dev (pending,
+issue 7); it ended SIGNOFF FAIL only because ferr_trim_mc, then still on the pending list, was met
+(the row is removed since). "Extracted" is the drawn core and varcap extracted, with the rest of
+the macro as schematic.
 
 | figure | limit | worst | where | run, netlist | status |
 |---|---|---|---|---|---|
-| sustain_low, sustain_high (envelope ratio from half the regulated amplitude) | >= 1 | 1.081, 1.170 | ff | CI ec33d66, extracted | met |
-| decay_low, decay_high (own rows, from twice) | <= 1 | 0.966, 0.936 | ff | CI ec33d66, extracted | met |
-| idd_low | <= 160 uA | 98.9 uA | tt | CI ec33d66, extracted | met |
-| rn_low, rn_high | >= 250, 700 ohm | 268, 782 ohm | ff | CI ec33d66, extracted | met |
-| rn_low_mc, rn_high_mc, pull_span_mc (10 samples) | >= 250, 700 ohm, 80 ppm | 255.3 ohm, 762.4 ohm, 87.0 ppm | tt samples 2, 2, 6 | CI ec33d66, extracted | met |
-| pull_span (8 TRIM_CAP codes, both ranges) | >= 80 ppm | 84.3 ppm | ss | CI ec33d66, extracted | met |
-| sensor_nl, sensor_nl_mc | <= 1.0 C | 0.14 C, 0.14 C | ff, tt sample 5 | CI ec33d66, schematic | met |
-| ferr_trim (both ranges, 1.62 to 1.98 V) | <= 2 ppm | 0.73 ppm | tt | CI ec33d66, extracted core, schematic compensation | met |
-| ferr_trim_mc (5 samples, each trimmed) | <= 2 ppm | 2.56 ppm | tt sample 1 | CI ec33d66, extracted | missed (3 attempts, signoff/pending) |
-| ferr_trim_1ppm (stretch) | <= 1 ppm | 0.73 ppm | tt | CI ec33d66, extracted | met |
-| trim_0arcmin (own row, R15) | <= 2 ppm | 2.25 ppm (high range) | tt | CI ec33d66, extracted | missed (signoff/pending) |
-| trim_8arcmin (own row, R15) | <= 2 ppm | 1.87 ppm | tt | CI ec33d66, extracted | met |
-| fsupply | <= 1 ppm | 0.39 ppm | | CI ec33d66, extracted | met |
-| pm_sensor, pm_gen | >= 45 deg | 65.0, 52.6 deg | ff | CI ec33d66, schematic | met |
-| start_sq | <= 50 us | 1.21 us | ss | CI ec33d66, schematic | met |
-| duty (stretch) | 45 to 55 % | 53.8 % | ss | CI ec33d66, extracted | met |
-| model_dev (model against transistors) | <= 0.5 ppm | 0.76 ppm | tt | CI ec33d66, extracted | missed (signoff/pending) |
-| logic failures, unknowns (RTL) | 0 | 0, 0 | | CI ec33d66 | met |
-| flow violations, setup and hold slack (routed) | 0, >= 0 | 0, 37.4 ns, 0.107 ns | | CI ec33d66 | met |
-| coarse_overlap_low, _high (own rows, R15) | >= 66 ppm | about 85 ppm | tt | probe CI b159db4, extracted | met |
-| xo_core: core_low, core_high | <= 70, 400 uA | 67.5, 257.3 uA | ss | signoff/xo_core.toml, extracted | met |
-| xo_varcap: fine_swing | >= 10 pF | 10.73 pF | ff | signoff/xo_varcap.toml, extracted | met |
+| sustain_low, sustain_high (envelope ratio from half the regulated amplitude) | >= 1 | 1.081, 1.152 | ff | CI 7c69324, extracted | met |
+| decay_low, decay_high (own rows, from twice) | <= 1 | 0.966, 0.936 | ff | CI 7c69324, extracted | met |
+| idd_low | <= 160 uA | 104.6 uA | tt | CI 7c69324, extracted | met |
+| rn_low, rn_high | >= 250, 700 ohm | 267, 781 ohm | ff | CI 7c69324, extracted | met |
+| rn_low_mc, rn_high_mc, pull_span_mc (10 samples) | >= 250, 700 ohm, 80 ppm | 261.0 ohm, 779.7 ohm, 86.8 ppm | tt samples 2, 1, 6 | CI 7c69324, extracted | met |
+| pull_span (8 TRIM_CAP codes, both ranges) | >= 80 ppm | 84.1 ppm | ss | CI 7c69324, extracted | met |
+| sensor_nl, sensor_nl_mc | <= 1.0 C | 0.14 C, 0.14 C | ff, tt sample 5 | CI 7c69324, schematic | met |
+| ferr_trim (both ranges, 1.62 to 1.98 V) | <= 2 ppm | 0.56 ppm | tt | CI 7c69324, extracted core, schematic compensation | met |
+| ferr_trim_mc (5 samples, each trimmed) | <= 2 ppm | 1.52 ppm | tt sample 1 | CI 7c69324, extracted | met |
+| ferr_trim_1ppm (stretch) | <= 1 ppm | 0.56 ppm | tt | CI 7c69324, extracted | met |
+| trim_0arcmin, trim_8arcmin (own rows, R15) | <= 2 ppm | 1.30, 1.21 ppm | tt | CI 7c69324, extracted | met |
+| fsupply | <= 1 ppm | 0.46 ppm | ff | CI 7c69324, extracted | met |
+| pm_sensor, pm_gen | >= 45 deg | 65.0, 52.6 deg | ff | CI 7c69324, schematic | met |
+| start_sq | <= 50 us | 1.52 us | ss | CI 7c69324, schematic | met |
+| duty (stretch) | 45 to 55 % | 46.4 % (52.4 % at ss) | ff | CI 7c69324, extracted | met |
+| sq_cycles_mc (own row: CKRAW edges in 16 cycles at 80 mVpp, 10 samples at tt, ss, ff) | >= 16 | 16 | every sample | CI 7c69324, schematic | met |
+| agc_swing (own row: regulated XI, mid-codes and the load's extremes) | <= 300 mVpp | 283 mVpp | ff | CI 7c69324, extracted | met |
+| sq_swing (own row: least regulated XS) | >= 80 mVpp | 89.7 mVpp | ss | CI 7c69324, extracted | met |
+| model_dev (model against transistors) | <= 0.5 ppm | 0.65 ppm | tt | CI 7c69324, extracted | missed (signoff/pending) |
+| logic failures, unknowns (RTL) | 0 | 0, 0 | | CI 7c69324 | met |
+| flow violations, setup and hold slack (routed) | 0, >= 0 | 0, 37.4 ns, 0.107 ns | | CI 7c69324 | met |
+| coarse_overlap_low, _high (own rows, R15) | >= 66 ppm | 82.2, 82.2 ppm | ss | CI 7c69324, extracted | met |
+| xo_core: core_low, core_high | <= 70, 400 uA | 67.5, 257.3 uA | ss | signoff/xo_core.toml, CI ec33d66, extracted | met |
+| xo_varcap: fine_swing | >= 10 pF | 10.73 pF | ff | signoff/xo_varcap.toml, CI ec33d66, extracted | met |
 
-Regulated XI swing (osc): 158 mVpp at ss, 212 to 231 at tt, 312 to 322 at ff (above the plan's 0.3 Vpp,
-signoff/pending agc_swing).
+Regulated XI swing (osc, CI 7c69324): 131 to 138 mVpp at ss, 185 at tt, 253 at ff at mid-codes, at
+most 283 mVpp with the heaviest load. The make stopped after vanxo.toml in that run, so the two
+drawn cells' own configurations are from CI ec33d66; their layouts and schematics have not changed.
 
 Moved by extraction (sustain_ac at tt, schematic against drawn): rn_low 281 to 263 ohm before the
 MIM contacts were cut to a fifth of each plate, 270 ohm after; pull_span 94 to 86 ppm; the code-000
-fine span 169 to 164 ppm. Records outside CI: `make crossings` (doc/crossings.md), `make compare`
-and `make agc-settle` (doc/design-notes.md).
+fine span 169 to 164 ppm. Records outside CI: `make crossings` (doc/crossings.md, commit 8f8b785,
+before the comparator squarer and the AGC at 8/7), `make compare` and `make agc-settle`
+(doc/design-notes.md, commit fe15284).
 
 ## Set-up
 
@@ -81,7 +86,7 @@ off; SIGNOFF OPEN means every failure stands in signoff/pending. CI is `.ci/run`
 - ip/: one subcircuit a file (leaves), and the levels above (xo.sp, ts_ptat.sp, cfg.sp, vanxo.sp)
 - rtl/: the clock-ready logic; flow/: its stock-flow configuration; model/: the real-number model
 - benches/: decks and the bench crystal (xtal.sp); tools/: measurements and command benches
-  (xtal.py, envelope.py, xoac.py, macro.py, sustain_ac.py, trim.py, supply.py, model_bench.py, osc.py, compare.py, crossings.py, merge_fingers.py)
+  (xtal.py, envelope.py, xoac.py, macro.py, sustain_ac.py, trim.py, supply.py, model_bench.py, osc.py, compare.py, agc_settle.py, crossings.py, merge_fingers.py)
 - layout/: one Magic Tcl script a drawn cell (xo_core, xo_varcap)
 - signoff/: vanxo.toml, the locked limits' copy vanxo.limits.toml, xo_core.toml and xo_varcap.toml (the
   drawn cells alone), pending; benches/records.toml holds the crossing corners and the long records

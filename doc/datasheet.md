@@ -50,8 +50,8 @@ as it grows, a weak-inversion detector on XS lowers the current of the core's si
 mirror stage, so the bias of the sensor and the generator never moves with the oscillation. The
 detector holds XS's swing in proportion to absolute temperature. In steady state XI swings
 0.13 to 0.14 Vpp at ss, -40 C, 0.18 to 0.19 Vpp at tt and 0.25 Vpp at ff, 85 C at mid-codes, and at
-most 0.28 Vpp with the heaviest load (TRIM_CAP 7, VCTRL 1.2 V); XS swings at least 85 mVpp (osc at
-each corner, commit fe15284). The amplitude loop settles from +-20 % of its regulated state without
+most 0.28 Vpp with the heaviest load (TRIM_CAP 7, VCTRL 1.2 V); XS swings at least 90 mVpp (osc at
+each corner, CI run of commit 7c69324). The amplitude loop settles from +-20 % of its regulated state without
 ringing (make agc-settle, doc/design-notes.md).
 
 ## Clock squarer
@@ -60,8 +60,10 @@ CKRAW comes from a comparator of XS against its own mean (a 0.2 us RC), biased f
 mirror, with about 4 mV of hysteresis each way: while the crystal is still, CKRAW holds one rail,
 never mid-rail. It toggles from about 20 mVpp on XS nominally and, with mismatch, in every sample
 from 80 mVpp (own row sq_cycles_mc); it draws 5 to 9 uA and puts 31 to 38 fF on XS. The duty of
-CLK_OUT is 46.4 to 52.4 % at the regulated swing over tt, ss and ff (osc), but it spreads 36 to 59 %
-over mismatch samples at 80 mVpp (signoff/pending squarer_mismatch).
+CLK_OUT is 46.4 to 52.4 % at the regulated swing over tt, ss and ff (osc, CI run of commit 7c69324),
+but it spreads 36 to 59 % over mismatch samples at 80 mVpp (signoff/pending squarer_mismatch). Far
+above the regulated swing, as after a disturbance, the loop cuts the core's sink, XS's level rises
+and at ss the comparator stops (signoff/pending squarer_headroom).
 
 ## Layout
 
@@ -82,11 +84,11 @@ the schematic or with the drawn cells extracted. The trim bench searches the cod
 
 ## Limits of this version
 
-- The error after trim is met at typical on the bench crystal and on crystals of 0 and 8 arcmin
-  that sit half a coarse step off, but it reaches 2.56 ppm in mismatch samples (signoff/pending),
-  and the model misses the transistors by 0.76 ppm.
-- With mismatch the duty of CLK_OUT at the smallest regulated swing spreads beyond 45 to 55 %
-  (signoff/pending squarer_mismatch).
+- The error after trim is 0.56 ppm at typical on the bench crystal, 1.30 and 1.21 ppm on crystals
+  of 0 and 8 arcmin that sit half a coarse step off, and at most 1.52 ppm over 5 mismatch samples
+  (CI run of commit 7c69324); the model misses the transistors by 0.65 ppm (signoff/pending).
+- With mismatch the duty of CLK_OUT at the smallest regulated swing spreads beyond 45 to 55 %,
+  and at twice the regulated swing the squarer stops at ss (signoff/pending).
 - Rn misses at two crossing corners (ff, 85 C at 1.62 V, and ff with res and cap high;
   doc/crossings.md).
 - The clock-ready logic acts in the model and the flow, not yet in the transistor run.
