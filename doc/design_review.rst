@@ -96,9 +96,11 @@ the benches simulate xo_core and xo_varcap extracted from their layouts, the res
    * - R15
      - coarse steps too large for a 0-arcmin crystal
      - high
-     - step <= fine span - 66 ppm; overlap of neighbouring windows printed
+     - step <= fine span - 66 ppm; overlap of neighbouring windows printed; the trim search keeps
+       the coarse code of least predicted error, where the varactor is steep over the drift
+       (doc/attempts/trim_0arcmin-1): 1.30 and 1.21 ppm in the CI run of commit 7c69324
      - sustain_ac overlap_*_min_ppm; own rows trim_0arcmin and trim_8arcmin (tools/trim.py
-       --arcmin, --between: half a coarse step at 25 C)
+       --arcmin, --between: half a coarse step at 25 C); tests/test_trim.py
    * - R16
      - trim at 1.80 V only
      - medium
