@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: run test pytest signoff sim crossings compare agc-settle layout clean
+.PHONY: run test pytest signoff sim crossings compare agc-settle model-records load-curves plots layout-png layout clean
 
 # Drawn cells: each Magic Tcl script writes build/layout/CELL.gds (never committed)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -55,6 +55,22 @@ compare: layout
 # CI (four runs at a time, about 25 minutes a corner)
 agc-settle: layout
 	signoff sim benches/records.toml agc_settle --corner tt,ss,ff -j 1 --samples 0 --out build/records/agc_settle
+
+# The model bench at tt, ss and ff (about an hour on three cores), then the model's start-up,
+# RDY_SEL and code-space records from its parameter files, outside CI: doc/model-records.md
+model-records: layout
+	$(PYTHON) tools/model_records.py
+
+# Rn and CL of the sustaining circuit against VCTRL at tt, for the plots (about two minutes)
+load-curves: layout
+	signoff sim benches/records.toml load_curves --corner tt --samples 0 --out build/records/load_curves
+
+# The datasheet's plots from those two records (needs matplotlib), and the drawn cells' pictures
+plots: layout-png
+	$(PYTHON) tools/plots.py
+
+layout-png: layout
+	"$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module}" tools/layout_png.py
 
 clean:
 	rm -rf build
