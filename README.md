@@ -67,7 +67,8 @@ Moved by extraction (sustain_ac at tt, schematic against drawn): rn_low 281 to 2
 MIM contacts were cut to a fifth of each plate, 270 ohm after; pull_span 94 to 86 ppm; the code-000
 fine span 169 to 164 ppm. Records outside CI: `make crossings` (doc/crossings.md, commit 8f8b785,
 before the comparator squarer and the AGC at 8/7), `make compare` and `make agc-settle`
-(doc/design-notes.md, commit fe15284).
+(doc/design-notes.md, commit fe15284), `make model-records` (doc/model-records.md: the model's
+start-up, RDY_SEL and code steps at tt, ss and ff), `make load-curves` and `make plots`.
 
 ## Set-up
 
@@ -78,7 +79,8 @@ Two commands, on a machine with the tools below:
 
 Tools the project needs: ngspice 45, python3 with numpy and pytest, Icarus Verilog 13, Yosys,
 OpenROAD with the stock flow in $FLOW_HOME, KLayout, Magic and netgen, the SKY130 kit under $PDK_ROOT, and `signoff`
-(see `signoff help`), the project's sign-off command. Only a last line of SIGNOFF PASS is signed
+(see `signoff help`), the project's sign-off command. `make plots` alone also needs matplotlib
+(`python3 -m pip install matplotlib`) and KLayout's Python in $PYTHON_EXE; CI makes no plots. Only a last line of SIGNOFF PASS is signed
 off; SIGNOFF OPEN means every failure stands in signoff/pending. CI is `.ci/run`.
 
 ## Layout of the repository
@@ -86,9 +88,11 @@ off; SIGNOFF OPEN means every failure stands in signoff/pending. CI is `.ci/run`
 - ip/: one subcircuit a file (leaves), and the levels above (xo.sp, ts_ptat.sp, cfg.sp, vanxo.sp)
 - rtl/: the clock-ready logic; flow/: its stock-flow configuration; model/: the real-number model
 - benches/: decks and the bench crystal (xtal.sp); tools/: measurements and command benches
-  (xtal.py, envelope.py, xoac.py, macro.py, sustain_ac.py, trim.py, supply.py, model_bench.py, osc.py, compare.py, agc_settle.py, crossings.py, merge_fingers.py)
+  (xtal.py, envelope.py, xoac.py, macro.py, sustain_ac.py, trim.py, supply.py, model_bench.py, osc.py, compare.py, agc_settle.py, crossings.py, merge_fingers.py,
+  model_records.py, load_curves.py, plots.py, layout_png.py)
 - layout/: one Magic Tcl script a drawn cell (xo_core, xo_varcap)
 - signoff/: vanxo.toml, the locked limits' copy vanxo.limits.toml, xo_core.toml and xo_varcap.toml (the
   drawn cells alone), pending; benches/records.toml holds the crossing corners and the long records
 - tests/: pytest tests; cases/ holds test inputs written here; faults/ the planted faults
-- doc/: datasheet.md, design-notes.md, design_review.rst, crossings.md, attempts/, the layouts' PNGs
+- doc/: datasheet.md, design-notes.md, design_review.rst, crossings.md, model-records.md, attempts/, the
+  plots and the layouts' PNGs (`make plots`)
