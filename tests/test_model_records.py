@@ -17,12 +17,15 @@ LOG = """trim: TRIM_CAP 4 first
 trim: TRIM_CAP 3: predicted 0.500 ppm (table moved by the 27 C windows)
 trim: TRIM_CAP 3
 trim: low range: codes ofs 300 lin 612 cub 40 t0 70, predicted 0.300 ppm
+trim: low range: error 0.900 ppm at 1.62 V, 0.800 ppm at 1.8 V, 0.700 ppm at 1.98 V
 trim: low range, corrected at pass 1: codes ofs 301 lin 100 cub 41 t0 71, predicted 0.200 ppm
+trim: low range: error 0.400 ppm at 1.62 V, 0.600 ppm at 1.8 V, 0.500 ppm at 1.98 V
 trim: low range: the codes of pass 2 are kept
 trim: low range at 1.80 V, -40.00 C: +0.5000 ppm
 trim: low range at 1.80 V,  27.00 C: +0.1000 ppm
 trim: low range at 1.80 V,  85.00 C: -0.2500 ppm
 trim: high range: codes ofs 200 lin 5 cub 60 t0 50, predicted 0.300 ppm
+trim: high range: error 0.300 ppm at 1.62 V, 0.200 ppm at 1.8 V, 0.100 ppm at 1.98 V
 trim: high range: the codes of pass 1 are kept
 trim: high range at 1.80 V, -40.00 C: +0.1000 ppm
 trim: high range at 1.80 V,  85.00 C: +0.2000 ppm
@@ -47,6 +50,8 @@ def test_bench_log_codes_curves_and_figures():
     assert r["transistors"]["low"].tolist() == [[-40.0, 0.5], [27.0, 0.1], [85.0, -0.25]]
     assert r["model"]["high"][:, 1].tolist() == [0.3, 0.2]
     assert r["dev"] == {"dev_low_ppm": 0.1, "dev_high_ppm": 0.2, "dev_ppm": 0.2}
+    # the kept pass's worst supply: pass 2 of the low range at 1.80 V, not pass 1's 0.9 at 1.62 V
+    assert r["error"] == {"low": 0.6, "high": 0.3}
 
 
 @pytest.mark.parametrize("broken, message", [
@@ -69,6 +74,10 @@ def test_bench_log_garbled_fails():
         mr.read_bench_log(LOG.replace("pass 2 are", "pass 3 are"))
     with pytest.raises(ValueError, match="not a number"):
         mr.read_bench_log(LOG.replace("dev_ppm = 0.2", "dev_ppm = 0.2.1"))
+    with pytest.raises(ValueError, match="not a number"):
+        mr.read_bench_log(LOG.replace("error 0.400 ppm", "error 0.4O0 ppm"))
+    with pytest.raises(ValueError, match="no error of pass 2"):
+        mr.read_bench_log(LOG.replace("error 0.400 ppm at 1.62 V", "error at 1.62 V"))
 
 
 def growth(tau, start=1e-6, threshold=0.05, regulated=0.15, approach=0.0, t_end_taus=30, step_ns=100):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """model_records: start-up and the code space of the real-number model."""
 import argparse
+import concurrent.futures
 import datetime
 import json
 import os
@@ -63,6 +64,11 @@ def read_bench_log(text):
         if not (0 <= ofs <= 511 and 0 <= lin <= 1023 and 0 <= cub <= 127 and 0 <= t0 <= 127):
             raise ValueError(f"the {rng} range's codes lie outside their pins: {passes[k - 1]}")
         out["codes"][rng] = (ofs, -(lin & 511) if lin >> 9 else lin, cub, t0)
+        errors = re.findall(rf"^trim: {rng} range: error (\S+) ppm at 1.62 V, (\S+) ppm at 1.8 V, (\S+) ppm at "
+                            rf"1.98 V$", text, re.M)
+        if len(errors) < k:
+            raise ValueError(f"the {rng} range's log has no error of pass {k}")
+        out.setdefault("error", {})[rng] = max(to_float(e, "error") for e in errors[k - 1])
         curve = re.findall(rf"^trim: {rng} range at 1.80 V, +(\S+) C: (\S+) ppm$", text, re.M)
         out["transistors"][rng] = to_array(curve, f"the {rng} range's curve after trim")
         model = re.findall(rf"^model: {rng} range, +(\S+) C: model (\S+) ppm, transistors (\S+) ppm$", text, re.M)
@@ -337,28 +343,34 @@ def write_doc(path, commit, run_commit, found, failed, starts, sweeps, params_no
     if failed:
         lines += ["## Corners that did not run", ""] + [f"- {c}: {e}" for c, e in failed.items()] + [""]
     lines += ["## Trim codes and the model's agreement", "",
-              "| corner | range | TRIM_CAP | TRIM_OFS | TRIM_LIN | TRIM_CUB | TRIM_T0 | model against transistors |",
-              "|---|---|---|---|---|---|---|---|"]
+              "Error after trim: the transistors' worst over -40..85 C and 1.62, 1.80, 1.98 V at the kept codes "
+              "(trim search of the model bench, xo_core and xo_varcap extracted, the rest schematic). Model "
+              "against transistors: the largest difference of f(T) at 1.80 V.", "",
+              "| corner | range | TRIM_CAP | TRIM_OFS | TRIM_LIN | TRIM_CUB | TRIM_T0 | error after trim | "
+              "model against transistors |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for corner, (res, _) in found.items():
         for rng in RANGES:
             o, l, c, t = res["codes"][rng]
             dev = res["dev"].get(f"dev_{rng}_ppm")
-            lines.append(f"| {corner} | {rng} | {res['cap']} | {o} | {l} | {c} | {t} | {fmt(dev, 2)} ppm |")
+            lines.append(f"| {corner} | {rng} | {res['cap']} | {o} | {l} | {c} | {t} | {res['error'][rng]:.2f} ppm | "
+                         f"{fmt(dev, 2)} ppm |")
     lines += ["", "## Start-up", "",
               "From power-up at 27 C, RST_N released at once, codes as trimmed. tau = 2 L1/(Rn - R1) with Rn "
-              "at the nominal bias, 27 C, VCTRL 0.7 V. The squarer's threshold is the envelope when CKRAW first "
+              "at the nominal bias, 27 C, VCTRL 0.7 V and the trimmed TRIM_CAP, at each corner's process and "
+              "1.80 V, from the model bench's AC run of the sustaining circuit. The squarer's threshold is the envelope when CKRAW first "
               f"toggles; settled is the later of the envelope within {BAND * 100:g} % of its regulated "
               f"amplitude and {SETTLE_TAUS} tau past the threshold. Cycles are the crystal's from power-up; "
               "the count is CKRAW's, which starts at the threshold. READY is the clock-ready logic's own rise "
               "in the same run at that RDY_SEL (and one lower).", "", params_note, "",
-              "| corner | range | tau | threshold at | cycles | settled at | cycles | CKRAW cycles to settle | "
-              "least RDY_SEL | READY at | READY one lower |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              f"| corner | range | tau | threshold at | cycles | within {BAND * 100:g} % at | settled at | cycles | "
+              "CKRAW cycles to settle | least RDY_SEL | READY at | READY one lower |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner, by_range in starts.items():
         for rng, s in by_range.items():
             lines.append(
                 f"| {corner} | {rng} | {s['tau_s'] * 1e6:.1f} us | {s['t_sq_s'] * 1e3:.3f} ms | {s['cycles_sq']:.0f} | "
-                f"{s['t_settle_s'] * 1e3:.3f} ms | {s['cycles_settle']:.0f} | {s['ckraw_settle']:.0f} | "
+                f"{s['t_band_s'] * 1e3:.3f} ms | {s['t_settle_s'] * 1e3:.3f} ms | {s['cycles_settle']:.0f} | {s['ckraw_settle']:.0f} | "
                 f"{s['rdy_sel']} | {fmt(s['ready_s'] and s['ready_s'] * 1e3)} ms | "
                 f"{fmt(s['ready_lower_s'] and s['ready_lower_s'] * 1e3)} ms |")
     if starts:
@@ -371,7 +383,10 @@ def write_doc(path, commit, run_commit, found, failed, starts, sweeps, params_no
                   f"f_ppm() at 27 C and at {TEMPS} temperatures over -40..85 C. Only neighbouring codes whose "
                   f"VCTRL lies inside {SPAN[0]} to {SPAN[1]} V count; the codes column gives that part at 27 C. "
                   "Against the trend: steps whose sign differs from the code's overall direction at that "
-                  "temperature.", "",
+                  "temperature. TRIM_T0 moves the centre of the line and the cube together: VCTRL's slope in "
+                  "VT0 is -(K1 + 3 K3 x^2 / Xu^2), which changes sign where the two terms cancel when the line "
+                  "and the cube have opposite signs, so its steps against the trend come from the function "
+                  "itself.", "",
                   "| code | codes inside the span (27 C) | span of f, 27 C | LSB mean, 27 C | LSB largest, 27 C | "
                   "span, worst over T | LSB mean over T | LSB largest over T (at) | steps against the trend |",
                   "|---|---|---|---|---|---|---|---|---|"]
@@ -415,19 +430,24 @@ def main():
         summary[corner] = dict(codes=res["codes"], cap=res["cap"], start=starts[corner])
     res, params = found["tt"]
     text = open(params).read()
+    caps = {rng: cap_codes(text, rng) for rng in RANGES}
     for rng in RANGES:
-        caps = cap_codes(text, rng)
-        if res["cap"] not in caps:
+        if res["cap"] not in caps[rng]:
             raise RuntimeError(f"tt's parameter file has no load table of the trimmed TRIM_CAP {res['cap']}")
-        say(f"tt {rng}: sweeping every code ({len(caps)} TRIM_CAP codes in the parameter file)")
-        out = simulate(vvp[rng], params, res["codes"][rng], res["cap"], "+mode=sweep", f"+temps={TEMPS}",
-                       f"+capmask={sum(1 << c for c in caps)}")
-        sweep = read_sweep(out)
-        table = {code: code_table(sweep, code) for code in CODES if code in sweep}
-        missing = {} if len(caps) == 8 else {
-            "cap": f"codes {', '.join(map(str, caps))} only: the parameter file holds no load table of the others"}
-        if "cap" in table and len(caps) < 2:
-            del table["cap"]
+        say(f"tt {rng}: sweeping every code ({len(caps[rng])} TRIM_CAP codes in the parameter file; "
+            "about ten minutes)")
+    # the two ranges at once, one Icarus run each
+    with concurrent.futures.ThreadPoolExecutor(len(RANGES)) as pool:
+        outs = dict(zip(RANGES, pool.map(
+            lambda rng: simulate(vvp[rng], params, res["codes"][rng], res["cap"], "+mode=sweep", f"+temps={TEMPS}",
+                                 f"+capmask={sum(1 << c for c in caps[rng])}"), RANGES)))
+    for rng in RANGES:
+        sweep = read_sweep(outs[rng])
+        # TRIM_CAP has steps only between neighbouring codes whose load tables the file holds
+        neighbours = any(b - a == 1 for a, b in zip(caps[rng], caps[rng][1:]))
+        table = {code: code_table(sweep, code) for code in CODES if code != "cap" or neighbours}
+        missing = {} if len(caps[rng]) == 8 else {
+            "cap": f"codes {', '.join(map(str, caps[rng]))} only: the parameter file holds no load table of the others"}
         sweeps[rng] = dict(table=table, missing=missing)
     note = params_note(text)
     write_doc(os.path.join(ROOT, DOC), commit, run_commit, found, failed, starts, sweeps, note)

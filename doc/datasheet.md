@@ -1,27 +1,163 @@
 # vanxo datasheet
 
-vanxo gives your microcontroller a temperature-compensated 12.8 MHz clock from a plain crystal. A
-single-NMOS Colpitts core sustains the crystal; a PTAT sensor reads the die temperature; a generator
-of weak-inversion log and exponential amplifiers makes a cubic-plus-linear control voltage VCTRL;
-VCTRL pulls the crystal through a variable capacitance at the core's source. You load the
-coefficients once, per part and range, on static pins.
+vanxo gives your microcontroller a temperature-compensated 12.8 MHz clock from a plain crystal, in
+place of an external TCXO. A single-NMOS Colpitts core sustains the crystal; an amplitude loop holds
+its swing small; a PTAT sensor reads the die temperature; a generator of weak-inversion log and
+exponential amplifiers turns that reading into a cubic-plus-linear control voltage VCTRL; VCTRL
+pulls the crystal through a variable capacitance at the core's source. You load the coefficients
+once, per part and range, on static pins. The target is within 2 ppm over -40 to 85 C from a 1.62
+to 1.98 V supply.
+
+## Design
+
+```
+ IREF ─► xo_core (Colpitts M1, body at XS; nfet mirror, cascoded sink with RANGE leg) ◄─► XI ── crystal ── VSS
+            VBN ─► xo_agc (weak-inversion detector on XS, own mirror stage) ─VBS─► the sink's gate only
+                 XS ─► xo_sq (comparator of XS against its mean, hysteresis) ─► CKRAW ─► buffer ─► CLK_OUT
+                 XS ─► xo_varcap (staggered fine segments on VCTRL + 3-bit coarse bank TRIM_CAP)
+ VBN ─► bias ─► ts_ptat ─VTS, VREF─► cfg (V-to-I, class-AB split, log/exp cubers, DACs) ─VCTRL─► xo_varcap
+ CKRAW ─► clkready (rtl/clkready.sv, in the model and the flow) ─► CLK_OUT, READY
+```
+
+| block | file | what it does |
+|---|---|---|
+| xo_core | ip/xo_core.sp | M1 (480/1) in an isolated p-well with its body at XS; CA 16 pF from XI to XS, CB 3.75 pF from XS to VSS; a self-cascoded nfet mirror from IREF sinks 67.5 uA (low range) or 257.5 uA (high range) at rest |
+| xo_agc | ip/xo_agc.sp | a weak-inversion pfet detector on XS that lowers the sink's gate VBS through its own mirror stage, so no other bias moves with the oscillation |
+| xo_varcap | ip/xo_varcap.sp | four fine segments (1.52, 3.04, 3.8, 3.8 pF MIMs, each over a triode nfet with a staggered threshold) on VCTRL, and a binary coarse bank of 0.55 pF units on TRIM_CAP |
+| xo_sq | ip/xo_sq.sp | a comparator of XS against its own mean with about 4 mV of hysteresis, a second stage and an inverter: CKRAW |
+| ts_ptat | ip/ts_ptat.sp, ip/ts_core.sp, ip/ota.sp | a weak-inversion nfet pair of area ratio 8, its gates held equal by an OTA; a gain divider and a follower give VTS |
+| cfg | ip/cfg.sp and its leaves | V-to-I of VTS - VT0, class-AB split, log and exponential arrays that cube each half, current DACs for the offset, the line and the cube, summed into a transimpedance output VCTRL (0.2 to 1.2 V) |
+| bias | ip/bias.sp | 1 uA legs mirrored from the core's reference diode |
+| clkready | rtl/clkready.sv | reset synchroniser, counter and latch-based clock gate (synthesised with the kit's cells) |
 
 ## Pins
 
 | pin | dir | what |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| IREF | in | 5 uA sunk from your bias |
+| IREF | in | 5 uA sunk from your bias; at ss, -40 C, 1.62 V your source keeps only about 0.35 V between VDD and IREF (design review R37) |
 | XI | analog | crystal terminal; the crystal's other terminal goes to VSS |
 | RANGE | in | 0: low current, ESR up to 50 ohm; 1: high margin, ESR up to 140 ohm, cold start |
-| TRIM_CAP[2:0] | in, static | coarse load; a higher code adds capacitance and lowers the frequency |
-| TRIM_OFS[8:0] | in, static | offset; a higher code raises VCTRL and lowers the frequency |
+| TRIM_CAP[2:0] | in, static | coarse load, binary in 0.55 pF units; a higher code adds capacitance and lowers the frequency |
+| TRIM_OFS[8:0] | in, static | offset: VCTRL up about 1.79 mV a code; a higher code lowers the frequency |
 | TRIM_LIN[9:0] | in, static | linear term: TRIM_LIN[9] the sign (1 negative), [8:0] the magnitude |
-| TRIM_CUB[6:0] | in, static | cubic term's gain |
-| TRIM_T0[6:0] | in, static | the cubic's centre: VT0 0.699 V (code 0) down to 0.516 V in 1.43 mV steps, about 0.75 K each |
-| RDY_SEL[3:0] | in, static | clock-ready count: 2^(RDY_SEL+4) cycles |
+| TRIM_CUB[6:0] | in, static | cubic term: 32 + TRIM_CUB units of the exponential arrays |
+| TRIM_T0[6:0] | in, static | the cubic's centre: VT0 0.699 V (code 0) down to 0.516 V in 1.43 mV steps |
+| RDY_SEL[3:0] | in, static | clock-ready count: 2^(RDY_SEL+4) cycles of CKRAW |
 | RST_N | in | asynchronous reset of the clock-ready logic, active low |
 | CLK_OUT, READY | out | the gated clock into up to 20 fF; READY high once CLK_OUT runs |
+
+Drive the static pins from your supply rails; the benches drive each through 1 kohm.
+
+## Electrical characteristics
+
+Corners: tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V,
+85 C, resistors and capacitors low), as signoff/vanxo.limits.toml sets them; a bench that sweeps
+temperature or supply does so at each corner's process. "Extracted" is xo_core and xo_varcap
+extracted from their layouts with the rest of the macro as schematic. The per-corner cells of the
+final CI run read TBD-CI until the lead fills them; the column "CI 7c69324" gives the worst of the
+last CI run (`.ci/run` on a clean clone of commit 7c69324), with its corner.
+
+| figure | limit | tt | ss | ff | CI 7c69324, worst (where) | from |
+|---|---|---|---|---|---|---|
+| Rn, low range, worst over VCTRL and TRIM_CAP (sustain_ac) | >= 250 ohm | TBD-CI | TBD-CI | TBD-CI | 267 ohm (ff) | extracted |
+| Rn, high range (sustain_ac) | >= 700 ohm | TBD-CI | TBD-CI | TBD-CI | 781 ohm (ff) | extracted |
+| Rn over 10 mismatch samples, low and high (rn_*_mc) | >= 250, 700 ohm | TBD-CI | | | 261.0, 779.7 ohm (samples 2, 1) | extracted |
+| pulling span, worst code and range (sustain_ac) | >= 80 ppm | TBD-CI | TBD-CI | TBD-CI | 84.1 ppm (ss) | extracted |
+| pulling span over 10 mismatch samples | >= 80 ppm | TBD-CI | | | 86.8 ppm (sample 6) | extracted |
+| overlap of neighbouring TRIM_CAP windows, low and high | >= 66 ppm | TBD-CI | TBD-CI | TBD-CI | 82.2, 82.2 ppm (ss) | extracted |
+| error after trim, both ranges, 1.62 to 1.98 V (trim) | <= 2 ppm (stretch 1 ppm) | TBD-CI | | | 0.56 ppm | extracted core, schematic compensation |
+| error after trim over 5 mismatch samples, each trimmed | <= 2 ppm | TBD-CI | | | 1.52 ppm (sample 1) | extracted |
+| error after trim, crystals of 0 and 8 arcmin half a coarse step off (trim_0arcmin, trim_8arcmin) | <= 2 ppm | TBD-CI | | | 1.30, 1.21 ppm | extracted |
+| frequency shift over 1.62 to 1.98 V, trim fixed (supply) | <= 1 ppm | TBD-CI | TBD-CI | TBD-CI | 0.46 ppm (ff) | extracted |
+| supply current, low range (osc) | <= 160 uA | TBD-CI | | | 104.6 uA | extracted |
+| envelope ratio from half the regulated amplitude, low and high (osc) | >= 1 | TBD-CI | TBD-CI | TBD-CI | 1.081, 1.152 (ff) | extracted |
+| envelope ratio from twice, low and high (osc_twice) | <= 1 | TBD-CI | TBD-CI | TBD-CI | 0.966, 0.936 (ff) | extracted |
+| regulated XI swing, mid codes and the load's extremes (osc) | <= 300 mVpp | TBD-CI | TBD-CI | TBD-CI | 283 mVpp (ff) | extracted |
+| least regulated XS swing (osc) | >= 80 mVpp | TBD-CI | TBD-CI | TBD-CI | 89.7 mVpp (ss) | extracted |
+| CLK_OUT duty (stretch) | 45 to 55 % | TBD-CI | TBD-CI | TBD-CI | 46.4 % (ff), 52.4 % (ss) | extracted |
+| CKRAW edges in 16 cycles at 80 mVpp, 10 samples (sq_cycles_mc) | >= 16 | TBD-CI | TBD-CI | TBD-CI | 16 in every sample | schematic |
+| squarer start-up from the supply ramp (start_sq) | <= 50 us | TBD-CI | TBD-CI | TBD-CI | 1.52 us (ss) | schematic |
+| sensor nonlinearity after a gain and offset fit (sensor_dc) | <= 1.0 C | TBD-CI | TBD-CI | TBD-CI | 0.14 C (ff) | schematic |
+| phase margin, sensor and generator loops (stab_sensor, stab_gen) | >= 45 deg | TBD-CI | TBD-CI | TBD-CI | 65.0, 52.6 deg (ff) | schematic |
+| model against transistors, f(T) after trim (model) | <= 0.5 ppm | TBD-CI | | | 0.65 ppm, missed | model against extracted |
+| clock-ready logic: failures, unknowns (logic) | 0 | TBD-CI | | | 0, 0 | RTL with the model |
+| routed logic: violations, setup and hold slack (flow) | 0, >= 0 | TBD-CI | | | 0, 37.4 ns, 0.107 ns | routed netlist |
+| xo_core alone: core current low and high (signoff/xo_core.toml) | <= 70, 400 uA | TBD-CI | TBD-CI | TBD-CI | 67.5, 257.3 uA (ss; CI ec33d66) | extracted |
+| xo_varcap alone: fine swing (signoff/xo_varcap.toml) | >= 10 pF | TBD-CI | TBD-CI | TBD-CI | 10.73 pF (ff; CI ec33d66) | extracted |
+@@START_ROWS@@
+
+Cells left empty are rows that run at tt alone. CI ran each configuration's rows through `signoff
+run`; the README's table names the same runs.
+
+## The bench crystal
+
+The benches use a Butterworth-Van Dyke model (benches/xtal.sp): C1 = 6 fF, C0 = 2.5 pF, R1 = 50 ohm
+(low range) or 140 ohm (high range), L1 = 1/((2 pi fs)^2 C1), about 25.8 mH; beside it 0.5 pF of
+package and board stray at XI, which belongs to the circuit and stays when a bench removes the
+crystal. Its series resonance drifts as the AT-cut cubic
+
+    fs(T) = fs0 (1 + A1 d + A2 d^2 + A3 d^3),  d = T - 25 C
+
+| coefficient | value | source |
+|---|---|---|
+| A3 | 108.6e-12 /K^3 | Gerber and Ballato, Precision Frequency Control, vol. 2 (1985) |
+| A2 | -0.45e-9 /K^2 | same |
+| A1 | -5.08e-6 /K per degree of cut-angle offset; the bench crystal is cut 4 arcmin off, A1 = -0.339e-6 /K | same |
+
+fs0 is set so that the crystal reads 12.800 MHz into CL_spec = 8.795 pF at 25 C, the load that the
+sustaining circuit presented at mid-span (VCTRL 0.7 V), tt, 27 C, low range, when the varcap was
+sized; it is a constant of benches/xtal.sp. The trim also runs on crystals of 0 and 8 arcmin moved
+half a coarse step at 25 C (own rows trim_0arcmin and trim_8arcmin).
+
+## Trimming
+
+The frequency follows f = fs(T) (1 + C1/(2 (C0 + CL))), where CL is the load that the sustaining
+circuit presents at its sustaining point (the core's current lowered until its negative resistance
+equals R1). You set CL's temperature curve with five codes:
+
+| code | width | what it moves |
+|---|---|---|
+| TRIM_CAP | 3 bits | the coarse window, 0.55 pF a unit; takes the crystal's offset and the MIM spread |
+| TRIM_OFS | 9 bits | VCTRL's offset |
+| TRIM_LIN | sign and 9 bits | the line in x = VTS - VT0 |
+| TRIM_CUB | 7 bits | the cube in x, from the 32 fixed units up |
+| TRIM_T0 | 7 bits | VT0, where x is zero |
+
+The trim bench (tools/trim.py, `signoff sim signoff/vanxo.toml trim`) finds the codes as follows,
+at 1.80 V:
+
+1. The coarse windows: CL at six points of VCTRL from 0.2 to 1.2 V for each of the eight TRIM_CAP
+   codes, 27 C, low range.
+2. The needed load: from the crystal's fs(T), the CL that gives 12.800 MHz at each of 14
+   temperatures, -40 to 85 C in equal steps of 9.6 C.
+3. A first coarse code, whose window puts the mean needed load nearest VCTRL 0.7 V; then CL over
+   VCTRL (21 points, 0.2 to 1.2 V) and the 14 temperatures for both ranges at that code.
+4. The generator's parts: VCTRL of the whole macro at DC over the 14 temperatures at seven code
+   settings (a base, an offset step, the line of each sign, the cube, and the line and base at a
+   second TRIM_T0).
+5. The coarse code of least predicted error, from the first code's tables moved by the windows; its
+   own tables if it differs.
+6. Per range, the fine codes of least predicted error (a least-squares start at every TRIM_T0, then
+   a local search), verified on the whole chain at 1.62, 1.80 and 1.98 V and the 14 temperatures;
+   five passes, each reading the last verified curve back into the prediction; the pass of least
+   error at its worst supply is kept.
+
+The trim needs the crystal's curve: here it is the bench crystal's formula. A production trim that
+loads the coefficients from a two-temperature measurement is later work and not built. The trimmed
+codes of the model records' run are in doc/model-records.md.
+
+## Start-up and RDY_SEL
+
+The crystal's envelope grows as exp(t/tau) from power-up, tau = 2 L1/(Rn - R1), until the squarer
+toggles CKRAW, and then until the amplitude loop holds it. The clock-ready logic counts 2^(RDY_SEL+4)
+CKRAW cycles from the first toggle before CLK_OUT runs. From the real-number model at each corner
+(`make model-records`, doc/model-records.md; model, with Rn from the extracted sustaining circuit at
+27 C, VCTRL 0.7 V):
+
+@@START_TABLE@@
+
+@@RDY_TEXT@@
 
 ## Clock-ready behaviour
 
@@ -30,65 +166,77 @@ coefficients once, per part and range, on static pins.
 - After release, CLK_OUT stays low for 2^(RDY_SEL+4) + 2 cycles of CKRAW. Its first pulse is whole,
   and READY rises with it.
 - The count runs from 16 cycles (1.25 us at RDY_SEL 0) to 524,288 cycles (41 ms at RDY_SEL 15).
-  The crystal's start-up time constant 2 L1/(Rn - R1) is 0.08 to 0.3 ms; settling takes about
-  4.6 of them, 4,700 to 17,700 cycles, so choose RDY_SEL 9 to 11 (arithmetic from the bench crystal,
-  not yet from the model's per-corner figures).
-
-## The bench crystal
-
-Butterworth-Van Dyke: C1 = 6 fF, C0 = 2.5 pF, R1 = 50 ohm (low range) or 140 ohm (high range), plus
-0.5 pF of package and board stray at XI. Its series resonance drifts as the AT-cut cubic
-fs(T) = fs0 (1 + A1 d + A2 d^2 + A3 d^3), d = T - 25 C, with A3 = 108.6e-12 /K^3,
-A2 = -0.45e-9 /K^2 and A1 = -5.08e-6 /K per degree of cut-angle offset (Gerber and Ballato, Precision
-Frequency Control, vol. 2, 1985); the bench crystal is cut 4 arcmin off. It reads 12.800 MHz into
-CL_spec = 8.795 pF, the load at mid-span at typical.
+- The logic acts in the model and the routed flow; the whole-circuit transistor run does not hold
+  it yet (CLK_OUT there is CKRAW through a kit buffer, READY tied).
 
 ## Amplitude regulation
 
-The oscillator starts with the full core current (about 67.5 uA low range, 257.5 uA high range);
-as it grows, a weak-inversion detector on XS lowers the current of the core's sink through its own
-mirror stage, so the bias of the sensor and the generator never moves with the oscillation. The
-detector holds XS's swing in proportion to absolute temperature. In steady state XI swings
-0.13 to 0.14 Vpp at ss, -40 C, 0.18 to 0.19 Vpp at tt and 0.25 Vpp at ff, 85 C at mid-codes, and at
-most 0.28 Vpp with the heaviest load (TRIM_CAP 7, VCTRL 1.2 V); XS swings at least 90 mVpp (osc at
-each corner, CI run of commit 7c69324). The amplitude loop settles from +-20 % of its regulated state without
-ringing (make agc-settle, doc/design-notes.md).
+The oscillator starts with the full core current (67.5 uA low range, 257.5 uA high range); as it
+grows, a weak-inversion detector on XS lowers the current of the core's sink through its own mirror
+stage, so the bias of the sensor and the generator never moves with the oscillation. The detector
+holds XS's swing in proportion to absolute temperature. In steady state XI swings 0.13 to 0.14 Vpp
+at ss, 0.18 to 0.19 Vpp at tt and 0.25 Vpp at ff at mid-codes, and at most 0.28 Vpp with the
+heaviest load (TRIM_CAP 7, VCTRL 1.2 V); XS swings at least 90 mVpp (osc at each corner, CI run of
+commit 7c69324). From 0.8 and 1.2 of its regulated amplitude the loop settles without overshoot at
+tt, ss and ff; at ff it still moves about 0.2 % a thousand cycles at cycle 6,000 (make agc-settle,
+commit fe15284, doc/design-notes.md).
 
 ## Clock squarer
 
 CKRAW comes from a comparator of XS against its own mean (a 0.2 us RC), biased from the core's
 mirror, with about 4 mV of hysteresis each way: while the crystal is still, CKRAW holds one rail,
-never mid-rail. It toggles from about 20 mVpp on XS nominally and, with mismatch, in every sample
-from 80 mVpp (own row sq_cycles_mc); it draws 5 to 9 uA and puts 31 to 38 fF on XS. The duty of
-CLK_OUT is 46.4 to 52.4 % at the regulated swing over tt, ss and ff (osc, CI run of commit 7c69324),
-but it spreads 36 to 59 % over mismatch samples at 80 mVpp (signoff/pending squarer_mismatch). Far
-above the regulated swing, as after a disturbance, the loop cuts the core's sink, XS's level rises
-and at ss the comparator stops (signoff/pending squarer_headroom).
+never mid-rail. It toggles in every mismatch sample from 80 mVpp on XS (own row sq_cycles_mc); it
+draws 5 to 9 uA and puts 31 to 38 fF on XS. The duty of CLK_OUT is 46.4 to 52.4 % at the regulated
+swing over tt, ss and ff (osc, CI run of commit 7c69324), but it spreads 36 to 59 % over mismatch
+samples at 80 mVpp. Far above the regulated swing, as after a disturbance, the loop cuts the core's
+sink, XS's level rises and at ss the comparator stops.
+
+## Plots
+
+Frequency against temperature before trim (the bench crystal into CL_spec, compensation off: the
+same at every corner and range) and after trim at tt, ss and ff. "Transistors" is the trim's
+verified curve (xo_core and xo_varcap extracted, the rest schematic, at 1.80 V), "model" the
+real-number model at the same codes (model bench, @@MODEL_RUN@@):
+
+![frequency against temperature](freq_temp.png)
+
+Rn at the nominal bias and CL at the sustaining point against VCTRL, tt, 27 C, 1.80 V, TRIM_CAP 0,
+4 and 7 (transistors: `make load-curves`, xo_core and xo_varcap extracted, the rest schematic,
+@@LOAD_RUN@@):
+
+![Rn and CL against VCTRL](load_curves.png)
+
+Start-up envelope of each range at tt (model, `make model-records`):
+
+![start-up envelope](startup.png)
 
 ## Layout
 
 xo_core and xo_varcap are drawn in Magic from the kit's device generators (layout/xo_core.tcl,
-layout/xo_varcap.tcl): M1 in an isolated p-well over deep n-well with its body tied to XS, the
-mirror and sink interdigitated with dummies, CA in two mirrored halves with CB on the axis, and the
-varcap's MIMs and switches mirrored about its centre. The core measures 214 x 209 um, the varcap
-258 x 107 um.
+layout/xo_varcap.tcl; `make layout`): M1 in an isolated p-well over deep n-well with its body tied to
+XS, the mirror and sink interdigitated with dummies, CA in two halves mirrored about M1 with CB below
+it, each MIM's top-plate contact over a fifth of its plate. In the varcap the fine segments sit in
+the middle, the equal MIMs of the third and fourth segments mirror images across the centre line,
+and the coarse bank takes the ends; each MIM sits above its switch. The core measures 214 x 209 um,
+the varcap 258 x 107 um. The pictures come from the GDS by tools/layout_png.py (`make layout-png`).
 
 ![xo_core](xo_core.png)
 ![xo_varcap](xo_varcap.png)
 
-## Results
+## What is not met or not built
 
-The README's table lists every figure with the run that made it and whether it was simulated on
-the schematic or with the drawn cells extracted. The trim bench searches the codes on block data at
-1.80 V and checks them on the whole chain at 1.62, 1.80 and 1.98 V.
+From signoff/pending, as of this version:
 
-## Limits of this version
-
-- The error after trim is 0.56 ppm at typical on the bench crystal, 1.30 and 1.21 ppm on crystals
-  of 0 and 8 arcmin that sit half a coarse step off, and at most 1.52 ppm over 5 mismatch samples
-  (CI run of commit 7c69324); the model misses the transistors by 0.65 ppm (signoff/pending).
-- With mismatch the duty of CLK_OUT at the smallest regulated swing spreads beyond 45 to 55 %,
-  and at twice the regulated swing the squarer stops at ss (signoff/pending).
-- Rn misses at two crossing corners (ff, 85 C at 1.62 V, and ff with res and cap high;
-  doc/crossings.md).
-- The clock-ready logic acts in the model and the flow, not yet in the transistor run.
+| item | state |
+|---|---|
+| model_dev | missed: the model reads @@MODEL_DEV@@ against 0.5 ppm; the model reads the generator as ideal line and cube terms fitted to block runs |
+| compare_gap | not met: the running oscillator's frequency lies 1.5 to 4.6 ppm above the AC sustaining-point figure that the trim uses, and the gap spreads 0.22 to 2.54 ppm over -40 to 85 C against 0.1 ppm (make compare, commit fe15284); its cause is not found yet, so the error after trim is met by the AC definition only |
+| squarer_mismatch | not met: CLK_OUT's duty at 80 mVpp on XS spreads 36 to 59 % over mismatch against 45 to 55 % |
+| squarer_headroom | not met: at twice the regulated swing CLK_OUT stops at ss (duty 0 %) |
+| crossings_rn | not met at two crossing corners: rn_low 215 ohm at ff, 85 C, 1.62 V, and 180 ohm (rn_high 656 ohm) at ff, 85 C, 1.98 V with resistors and capacitors high (make crossings, doc/crossings.md) |
+| coarse_reach | not met (plan): the TRIM_CAP bank moves the window 92 ppm against 140 to 190 ppm |
+| cfg_psrr | not met (plan): the generator's supply rejection 53.6 to 56.5 dB against 55 dB; the frequency shift over the supply is met |
+| cfg_cube_shape | not met (plan): the cube's shape error 1.1 to 3.0 % of its swing against about 1 % |
+| osc_logic | not built: the clock-ready logic does not act in the whole-circuit transistor run |
+| fault_circuit_model | not planted: the circuit fault that must move a model figure waits for model_dev |
+@@R9_ROW@@
