@@ -154,6 +154,7 @@ def test_code_steps_known_answer_and_span():
     bumped[51:] -= 0.5
     s = mr.code_steps(values, vctrl, bumped)
     assert s["against"] == [50]
+    assert s["against_largest"] == pytest.approx(0.05)
     assert s["largest"] == pytest.approx(0.65)
     assert mr.code_steps(values, 0 * vctrl, ppm) is None
     with pytest.raises(ValueError):
@@ -169,8 +170,9 @@ def sweep_text(slopes, temps=(-40.0, 85.0, 27.0)):
 
 def test_code_table_picks_the_worst_temperature_in_both_orders():
     for slopes, at in (((0.1, 0.3, 0.2), 85.0), ((0.3, 0.1, 0.2), -40.0)):
-        at27, worst = mr.code_table(mr.read_sweep(sweep_text(slopes)), "ofs")
+        at27, worst = mr.code_table(mr.read_sweep(sweep_text(slopes)), "ofs", 49)
         assert at27["largest"] == pytest.approx(0.2, abs=1e-5)
+        assert worst["trimmed"] == pytest.approx(0.3, abs=1e-5)
         assert worst["largest"] == pytest.approx(0.3, abs=1e-5) and worst["at"] == at
         assert worst["mean"] == pytest.approx(0.2, abs=1e-5)
 
@@ -183,6 +185,16 @@ def test_sweep_garbled_or_missing_fails():
         mr.read_sweep(text.replace("sweep ofs 7 85.0000", "sweep lin 7 85.0000"))
     with pytest.raises(ValueError, match="not a number"):
         mr.read_sweep(text.replace("sweep ofs 7 85.0000 0.280000", "sweep ofs 7 85.0000 0.2.0"))
+
+
+def test_step_at_the_trimmed_code():
+    values = np.arange(10)
+    ppm = np.array([0.1 * values, 0.3 * values ** 2])
+    # from code 3 to 4: 0.1 and 0.3 (16 - 9) = 2.1; at the last code, the step below it
+    assert mr.step_at(values, ppm, 3).tolist() == pytest.approx([0.1, 2.1])
+    assert mr.step_at(values, ppm, 9).tolist() == pytest.approx([0.1, 0.3 * 17])
+    with pytest.raises(ValueError, match="not in the sweep"):
+        mr.step_at(values, ppm, 12)
 
 
 def test_cap_codes_in_a_parameter_file():

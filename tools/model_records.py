@@ -203,14 +203,29 @@ def code_steps(values, vctrl, ppm, span=SPAN):
         return None
     steps = np.diff(ppm)[pair]
     trend = np.sign(ppm[inside][-1] - ppm[inside][0]) or 1.0
-    against = values[1:][pair][np.sign(steps) == -trend]
+    wrong = np.sign(steps) == -trend
+    against = values[1:][pair][wrong]
     return dict(span=float(np.ptp(ppm[inside])), mean=float(np.mean(np.abs(steps))),
                 largest=float(np.max(np.abs(steps))), against=[int(v) for v in against],
+                against_largest=float(np.max(np.abs(steps[wrong]))) if np.any(wrong) else 0.0,
                 first=int(values[inside][0]), last=int(values[inside][-1]))
 
 
-def code_table(sweep, code):
-    """A code's figures at 27 C and the worst over the temperatures before it (-40..85 C)."""
+def step_at(values, ppm, code):
+    """The step of f from a code to the next (to the one before at the last code), by temperature."""
+    values = list(np.asarray(values, dtype=int))
+    if code not in values:
+        raise ValueError(f"code {code} is not in the sweep")
+    i = values.index(code)
+    j = i + 1 if i + 1 < len(values) else i - 1
+    if j < 0:
+        raise ValueError("a step needs two codes")
+    return np.abs(np.asarray(ppm)[:, j] - np.asarray(ppm)[:, i])
+
+
+def code_table(sweep, code, trimmed):
+    """A code's figures at 27 C and the worst over the temperatures before it (-40..85 C), and its step
+    at the trimmed code."""
     values, temps, vctrl, ppm = sweep[code]
     rows = [code_steps(values, vctrl[k], ppm[k]) for k in range(len(temps))]
     at27 = [r for k, r in enumerate(rows) if temps[k] == 27.0 and r is not None]
@@ -220,7 +235,9 @@ def code_table(sweep, code):
     worst = dict(span=max(r["span"] for _, r in over), mean=float(np.mean([r["mean"] for _, r in over])),
                  largest=max(r["largest"] for _, r in over),
                  at=float(max(over, key=lambda tr: tr[1]["largest"])[0]),
-                 against=[(float(t), v) for t, r in over for v in r["against"]])
+                 against=[(float(t), v) for t, r in over for v in r["against"]],
+                 against_largest=max(r["against_largest"] for _, r in over),
+                 trimmed=float(np.max(step_at(values, ppm[temps != 27.0], trimmed))))
     return at27[0], worst
 
 
@@ -388,19 +405,23 @@ def write_doc(path, commit, run_commit, found, failed, starts, sweeps, params_no
                   "and the cube have opposite signs, so its steps against the trend come from the function "
                   "itself.", "",
                   "| code | codes inside the span (27 C) | span of f, 27 C | LSB mean, 27 C | LSB largest, 27 C | "
-                  "span, worst over T | LSB mean over T | LSB largest over T (at) | steps against the trend |",
-                  "|---|---|---|---|---|---|---|---|---|"]
+                  "span, worst over T | LSB mean over T | LSB largest over T (at) | LSB at the trimmed code, "
+                  "worst over T | steps against the trend (largest) |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
         for code in CODES:
             if code not in sweep["table"]:
-                lines.append(f"| {NAMES[code]} | {sweep['missing'].get(code, 'not swept')} | | | | | | | |")
+                lines.append(f"| {NAMES[code]} | {sweep['missing'].get(code, 'not swept')} | | | | | | | | |")
                 continue
             a, w = sweep["table"][code]
             against = (f"{len(w['against'])}, e.g. code {w['against'][0][1]} at {w['against'][0][0]:.1f} C"
-                       if w["against"] else "none") + (f"; {len(a['against'])} at 27 C" if a["against"] else "")
+                       if w["against"] else "none") + (f"; {len(a['against'])} at 27 C" if a["against"] else "") \
+                + (f" ({max(w['against_largest'], a['against_largest']):.4f} ppm)" if w["against"] or a["against"]
+                   else "")
             lines.append(f"| {NAMES[code]} | {a['first']} to {a['last']} | {a['span']:.2f} ppm | {a['mean']:.4f} ppm | "
                          f"{a['largest']:.4f} ppm | {w['span']:.2f} ppm | {w['mean']:.4f} ppm | "
-                         f"{w['largest']:.4f} ppm ({w['at']:.1f} C) | {against} |")
-        verdict = [f"{NAMES[c]} {sweep['table'][c][1]['largest']:.3f} ppm" for c in FINE if c in sweep["table"]]
+                         f"{w['largest']:.4f} ppm ({w['at']:.1f} C) | {w['trimmed']:.4f} ppm | {against} |")
+        verdict = [f"{NAMES[c]} {sweep['table'][c][1]['largest']:.3f} ppm (at the trimmed code "
+                   f"{sweep['table'][c][1]['trimmed']:.3f})" for c in FINE if c in sweep["table"]]
         met = all(sweep["table"][c][1]["largest"] <= LSB_LIMIT for c in FINE if c in sweep["table"]) \
             and all(c in sweep["table"] for c in FINE)
         lines += ["", f"R9 (each fine code's LSB <= {LSB_LIMIT} ppm over -40..85 C), {rng} range, model at tt: "
@@ -445,7 +466,8 @@ def main():
         sweep = read_sweep(outs[rng])
         # TRIM_CAP has steps only between neighbouring codes whose load tables the file holds
         neighbours = any(b - a == 1 for a, b in zip(caps[rng], caps[rng][1:]))
-        table = {code: code_table(sweep, code) for code in CODES if code != "cap" or neighbours}
+        trimmed = dict(zip(FINE, res["codes"][rng]), cap=res["cap"])
+        table = {code: code_table(sweep, code, trimmed[code]) for code in CODES if code != "cap" or neighbours}
         missing = {} if len(caps[rng]) == 8 else {
             "cap": f"codes {', '.join(map(str, caps[rng]))} only: the parameter file holds no load table of the others"}
         sweeps[rng] = dict(table=table, missing=missing)
