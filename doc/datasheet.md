@@ -85,10 +85,16 @@ last CI run (`.ci/run` on a clean clone of commit 7c69324), with its corner.
 | routed logic: violations, setup and hold slack (flow) | 0, >= 0 | TBD-CI | | | 0, 37.4 ns, 0.107 ns | routed netlist |
 | xo_core alone: core current low and high (signoff/xo_core.toml) | <= 70, 400 uA | TBD-CI | TBD-CI | TBD-CI | 67.5, 257.3 uA (ss; CI ec33d66) | extracted |
 | xo_varcap alone: fine swing (signoff/xo_varcap.toml) | >= 10 pF | TBD-CI | TBD-CI | TBD-CI | 10.73 pF (ff; CI ec33d66) | extracted |
-@@START_ROWS@@
+| time from power-up to the squarer's threshold, low and high range (not a row) | | 2.27, 0.76 ms | 2.85, 0.84 ms | 1.91, 0.69 ms | | model, Rn extracted (model records, a39dd25) |
+| time from power-up to settled, low and high range (not a row) | | 3.33, 1.11 ms | 4.17, 1.23 ms | 2.79, 1.01 ms | | model, Rn extracted (model records, a39dd25) |
+| error after trim, low and high range, 1.62 to 1.98 V (the model bench's trim; a row at tt only) | <= 2 ppm at tt | 0.56, 0.44 ppm | 0.57, 0.38 ppm | 1.23, 1.04 ppm | | extracted core, schematic compensation (model records, a39dd25) |
+| model against transistors, low and high range (the model bench) | <= 0.5 ppm at tt | 0.62, 0.65 ppm | 0.77, 0.89 ppm | 1.19, 1.94 ppm | | model (model records, a39dd25) |
 
 Cells left empty are rows that run at tt alone. CI ran each configuration's rows through `signoff
-run`; the README's table names the same runs.
+run`; the README's table names the same runs. The last four rows come from the model bench run at
+each corner outside CI (`signoff sim signoff/vanxo.toml model --corner tt,ss,ff --samples 0 -j 3
+--out build/records/model` at commit a39dd25, then tools/model_records.py; doc/model-records.md);
+the trim there ran at ss and ff as well as at tt.
 
 ## The bench crystal
 
@@ -155,9 +161,33 @@ CKRAW cycles from the first toggle before CLK_OUT runs. From the real-number mod
 (`make model-records`, doc/model-records.md; model, with Rn from the extracted sustaining circuit at
 27 C, VCTRL 0.7 V):
 
-@@START_TABLE@@
+| corner | range | tau | threshold reached | settled | CKRAW cycles from the threshold to settled | least RDY_SEL |
+|---|---|---|---|---|---|---|
+| tt | low | 229 us | 2.27 ms | 3.33 ms | 13,510 | 10 |
+| tt | high | 76 us | 0.76 ms | 1.11 ms | 4,495 | 9 |
+| ss | low | 288 us | 2.85 ms | 4.17 ms | 16,939 | 11 |
+| ss | high | 85 us | 0.84 ms | 1.23 ms | 5,016 | 9 |
+| ff | low | 193 us | 1.91 ms | 2.79 ms | 11,351 | 10 |
+| ff | high | 70 us | 0.69 ms | 1.01 ms | 4,103 | 9 |
 
-@@RDY_TEXT@@
+"Settled" is the later of the envelope within 1 % of its regulated amplitude and 4.6 tau past the
+threshold; in the model the second is always the later. In each case the model's own clock-ready
+logic, run at that RDY_SEL, raised READY after the settling and, one code lower, before it.
+
+Set RDY_SEL to 11 (32,768 CKRAW cycles, 2.56 ms at 12.8 MHz): it covers both ranges at every
+corner run here. RDY_SEL 9 would do for the high range alone. Know what these figures rest on:
+
+- the envelope at power-up (1 uV) and the squarer's threshold (20 mV) are design values of the
+  model, not block runs; each factor of 10 in their ratio moves the threshold by 2.3 tau;
+- Rn is taken at 27 C, VCTRL 0.7 V and the trimmed TRIM_CAP at each corner's process; at other
+  temperatures and codes Rn, and so tau, differs (see the Rn plot: the low range's Rn falls to about
+  270 ohm near VCTRL 0.7 V and rises to 520 to 610 ohm at 0.2 V at tt);
+- the model holds the envelope at the regulated amplitude at once, while the transistors' loop
+  approaches it without overshoot over a few thousand cycles (make agc-settle); the 4.6 tau margin,
+  4,100 to 17,000 CKRAW cycles, is meant to cover that approach. No transistor run starts the
+  oscillator from rest yet, so this margin is not checked against the transistors.
+
+If your crystal's ESR or your start-up conditions lie outside these, take RDY_SEL 12.
 
 ## Clock-ready behaviour
 
@@ -196,13 +226,13 @@ sink, XS's level rises and at ss the comparator stops.
 Frequency against temperature before trim (the bench crystal into CL_spec, compensation off: the
 same at every corner and range) and after trim at tt, ss and ff. "Transistors" is the trim's
 verified curve (xo_core and xo_varcap extracted, the rest schematic, at 1.80 V), "model" the
-real-number model at the same codes (model bench, @@MODEL_RUN@@):
+real-number model at the same codes (model bench, `signoff sim signoff/vanxo.toml model --corner tt,ss,ff --samples 0 -j 3 --out build/records/model` at commit a39dd25):
 
 ![frequency against temperature](freq_temp.png)
 
 Rn at the nominal bias and CL at the sustaining point against VCTRL, tt, 27 C, 1.80 V, TRIM_CAP 0,
 4 and 7 (transistors: `make load-curves`, xo_core and xo_varcap extracted, the rest schematic,
-@@LOAD_RUN@@):
+`signoff sim benches/records.toml load_curves --corner tt --samples 0 --out build/records/load_curves`, the bench of commit 97a058c):
 
 ![Rn and CL against VCTRL](load_curves.png)
 
@@ -225,11 +255,11 @@ the varcap 258 x 107 um. The pictures come from the GDS by tools/layout_png.py (
 
 ## What is not met or not built
 
-From signoff/pending, as of this version:
+From signoff/pending, as of this version, and the model records' check of the code steps:
 
 | item | state |
 |---|---|
-| model_dev | missed: the model reads @@MODEL_DEV@@ against 0.5 ppm; the model reads the generator as ideal line and cube terms fitted to block runs |
+| model_dev | missed: the model misses the transistors' f(T) by 0.65 ppm at tt in CI 7c69324 against 0.5 ppm (0.65, 0.89 and 1.94 ppm at tt, ss and ff in the model records' run of a39dd25); the model reads the generator as ideal line and cube terms fitted to block runs |
 | compare_gap | not met: the running oscillator's frequency lies 1.5 to 4.6 ppm above the AC sustaining-point figure that the trim uses, and the gap spreads 0.22 to 2.54 ppm over -40 to 85 C against 0.1 ppm (make compare, commit fe15284); its cause is not found yet, so the error after trim is met by the AC definition only |
 | squarer_mismatch | not met: CLK_OUT's duty at 80 mVpp on XS spreads 36 to 59 % over mismatch against 45 to 55 % |
 | squarer_headroom | not met: at twice the regulated swing CLK_OUT stops at ss (duty 0 %) |
@@ -239,4 +269,5 @@ From signoff/pending, as of this version:
 | cfg_cube_shape | not met (plan): the cube's shape error 1.1 to 3.0 % of its swing against about 1 % |
 | osc_logic | not built: the clock-ready logic does not act in the whole-circuit transistor run |
 | fault_circuit_model | not planted: the circuit fault that must move a model figure waits for model_dev |
-@@R9_ROW@@
+| code LSB (R9) | not met in the model at tt: the largest step of f over -40..85 C is 0.72 to 0.75 ppm for TRIM_OFS, 0.89 to 0.93 ppm for TRIM_LIN, 0.29 to 0.32 ppm for TRIM_CUB and 1.5 to 1.7 ppm for TRIM_T0, and 0.27 to 0.71 ppm at the trimmed codes, against 0.2 ppm; the varactor's steepest slope sets it (doc/model-records.md) |
+| TRIM_CAP sweep | not made: the model's parameter file holds the load table of the trimmed TRIM_CAP only, so the records sweep the four fine codes alone |
