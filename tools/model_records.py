@@ -456,7 +456,7 @@ def main():
         if res["cap"] not in caps[rng]:
             raise RuntimeError(f"tt's parameter file has no load table of the trimmed TRIM_CAP {res['cap']}")
         say(f"tt {rng}: sweeping every code ({len(caps[rng])} TRIM_CAP codes in the parameter file; "
-            "about ten minutes)")
+            "a few minutes)")
     # the two ranges at once, one Icarus run each
     with concurrent.futures.ThreadPoolExecutor(len(RANGES)) as pool:
         outs = dict(zip(RANGES, pool.map(
