@@ -39,7 +39,7 @@ to 1.98 V supply.
 | XI | analog | crystal terminal; the crystal's other terminal goes to VSS |
 | RANGE | in | 0: low current, ESR up to 50 ohm; 1: high margin, ESR up to 140 ohm, cold start |
 | TRIM_CAP[2:0] | in, static | coarse load, binary in 0.55 pF units; a higher code adds capacitance and lowers the frequency |
-| TRIM_OFS[8:0] | in, static | offset: VCTRL up about 1.79 mV a code; a higher code lowers the frequency |
+| TRIM_OFS[8:0] | in, static | offset: VCTRL up about 1.7 mV a code (1.79 mV by design, 1.67 mV in the model's fit at tt); a higher code lowers the frequency |
 | TRIM_LIN[9:0] | in, static | linear term: TRIM_LIN[9] the sign (1 negative), [8:0] the magnitude |
 | TRIM_CUB[6:0] | in, static | cubic term: 32 + TRIM_CUB units of the exponential arrays |
 | TRIM_T0[6:0] | in, static | the cubic's centre: VT0 0.699 V (code 0) down to 0.516 V in 1.43 mV steps |

@@ -406,3 +406,15 @@ its worst supply. Run: `signoff sim signoff/vanxo.toml trim_0arcmin --corner tt`
 core and varcap extracted: 1.32 ppm (low), 1.26 ppm (high); trim_8arcmin 1.12 ppm, ferr_trim
 0.69 ppm and ferr_trim_mc 2.06 ppm worst of 5 samples (2.56 before) on the same commit
 (doc/attempts/trim_0arcmin-1.md).
+
+## Code steps larger than R9's 0.2 ppm (make model-records, model at tt)
+Seen: each fine code swept over its whole range, the others at tt's trimmed codes, f from the
+model over -40..85 C (doc/model-records.md, records at commit c59a1c8 on the model bench run of
+a39dd25): the largest step is 0.72 to 0.75 ppm for TRIM_OFS, 0.89 to 0.93 for TRIM_LIN, 0.29 to
+0.32 for TRIM_CUB and 1.5 to 1.7 for TRIM_T0, and 0.27 to 0.71 ppm at the trimmed codes, against
+R9's 0.2 ppm. Cause: TRIM_OFS moves VCTRL 1.67 mV a code (the model's fit), and the varactor's
+slope where a fine segment turns on (VCTRL about 0.6 to 0.7 V) is about 400 ppm/V (CL rises about
+14 pF/V there, 27 ppm/pF at 8 pF); the line, cube and T0 codes step VCTRL by amounts that grow with
+the distance from the cubic's centre, largest at -40 C. The mean steps, 0.07 to 0.30 ppm, are near
+the plan's. Not mended: the widths of architecture.md (9, 10, 7, 7 bits) assumed an even slope.
+The steps come from the model, whose load table is the sustaining circuit's AC data at tt.
