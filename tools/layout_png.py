@@ -1,7 +1,4 @@
-"""layout_png: a picture of each drawn cell from its GDS, for the datasheet.
-
-Run with KLayout's Python: $PYTHON_EXE tools/layout_png.py (or klayout -zz -r tools/layout_png.py).
-"""
+"""layout_png: pictures of the drawn cells."""
 import os
 import sys
 

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""plots: the datasheet's plots from the model records and the load curves.
-
-Writes doc/freq_temp.png, doc/load_curves.png and doc/startup.png; each says in its foot that this
-script made it and from which run.
-"""
+"""plots: the datasheet's plots."""
 import csv
 import json
 import os
