@@ -77,51 +77,138 @@ module vanxo_model (
     $display("vanxo_model: %0d parameters from %0s", param_name.size(), path);
   endtask
 
-  // Table look-up: linear between points, extended by the end segments
-  function automatic int segment(input string axis, input int n, input real at);
-    int k = 0;
-    while (k < n - 2 && at > p($sformatf("%0s[%0d]", axis, k + 1))) k++;
-    return k;
+  // Tables, copied once from the parameter store into one array: a table's values in the order
+  // name[0], name[1], ... or name[0][0], name[0][1], ... (the last index fastest)
+  real store[$];
+
+  function automatic int stored(input string name, input int rows, input int columns);
+    int at = store.size();
+    for (int i = 0; i < rows; i++)
+      if (columns == 0) store.push_back(p($sformatf("%0s[%0d]", name, i)));
+      else for (int j = 0; j < columns; j++) store.push_back(p($sformatf("%0s[%0d][%0d]", name, i, j)));
+    return at;
   endfunction
 
-  function automatic real axis_at(input string axis, input int k);
-    return p($sformatf("%0s[%0d]", axis, k));
+  // Interpolation on an axis of n points from store[axis]: a cubic through the four nearest points
+  // (all points of a shorter axis), so a cubic is read exactly; outside the axis, the end
+  // segment's line
+  function automatic bit outside(input int axis, input int n, input real x);
+    return x <= store[axis] || x >= store[axis + n - 1];
   endfunction
 
-  // A table on the sensor's temperature axis ts_t[i], linear between points
-  function automatic real on_temperature(input string values, input real temp_c);
-    int  n = int'(p("ts_n"));
-    int  k = segment("ts_t", n, temp_c);
-    real t0 = axis_at("ts_t", k), t1 = axis_at("ts_t", k + 1);
-    real v0 = axis_at(values, k), v1 = axis_at(values, k + 1);
-    return v0 + (v1 - v0) * (temp_c - t0) / (t1 - t0);
+  function automatic int points_used(input int axis, input int n, input real x);
+    return outside(axis, n, x) ? 2 : n < 4 ? n : 4;
   endfunction
 
-  // Sensor: VTS(T), table ts_v[i]
+  function automatic int first_used(input int axis, input int n, input real x);
+    int count = points_used(axis, n, x);
+    int lo = 0;
+    if (outside(axis, n, x)) return x <= store[axis] ? 0 : n - 2;
+    while (store[axis + lo + 1] < x) lo++;
+    lo = lo - (count / 2 - 1);
+    if (lo < 0) lo = 0;
+    if (lo > n - count) lo = n - count;
+    return lo;
+  endfunction
+
+  // Lagrange weight of point lo + a
+  function automatic real weight(input int axis, input int lo, input int count, input int a,
+                                 input real x);
+    real w = 1.0;
+    for (int b = 0; b < count; b++)
+      if (b != a) w = w * (x - store[axis + lo + b]) / (store[axis + lo + a] - store[axis + lo + b]);
+    return w;
+  endfunction
+
+  // A table along one axis: values at store[values + k * stride]
+  function automatic real on_axis(input int axis, input int n, input real x, input int values,
+                                  input int stride);
+    int  count = points_used(axis, n, x);
+    int  lo = first_used(axis, n, x);
+    real y = 0.0;
+    if (n < 2) return store[values];
+    for (int a = 0; a < count; a++)
+      y = y + weight(axis, lo, count, a, x) * store[values + (lo + a) * stride];
+    return y;
+  endfunction
+
+  // A table over two axes, values[i][j] with j on the second axis
+  function automatic real on_axes(input int axis1, input int n1, input real x1, input int axis2,
+                                  input int n2, input real x2, input int values);
+    int  count = points_used(axis1, n1, x1);
+    int  lo = first_used(axis1, n1, x1);
+    real y = 0.0;
+    if (n1 < 2) return on_axis(axis2, n2, x2, values, 1);
+    for (int a = 0; a < count; a++)
+      y = y + weight(axis1, lo, count, a, x1) * on_axis(axis2, n2, x2, values + (lo + a) * n2, 1);
+    return y;
+  endfunction
+
+  // Table places in the store
+  int n_ts, n_t0, n_v, n_t;
+  int ts_t, ts_v, gen_t0, gen_rest, gen_line_pos, gen_line_neg, gen_cube, gen_ofs, cl_v, cl_t;
+  int cl_table[16];  // per range and TRIM_CAP code, -1 where the file has none
+
+  task automatic store_tables();
+    n_ts = int'(p("ts_n"));
+    n_t0 = int'(p("gen_nt0"));
+    n_v  = int'(p("cl_nv"));
+    n_t  = int'(p("cl_nt"));
+    if (n_ts < 2 || n_t0 < 1 || n_v < 2 || n_t < 2)
+      $fatal(1, "vanxo_model: a table needs two points or more (one TRIM_T0 code at least)");
+    ts_t         = stored("ts_t", n_ts, 0);
+    ts_v         = stored("ts_v", n_ts, 0);
+    gen_t0       = stored("gen_t0", n_t0, 0);
+    gen_rest     = stored("gen_rest", n_ts, n_t0);
+    gen_line_pos = stored("gen_line_pos", n_ts, n_t0);
+    gen_line_neg = stored("gen_line_neg", n_ts, n_t0);
+    gen_cube     = stored("gen_cube", n_ts, n_t0);
+    gen_ofs      = stored("gen_ofs", n_ts, 0);
+    cl_v         = stored("cl_v", n_v, 0);
+    cl_t         = stored("cl_t", n_t, 0);
+    for (int r = 0; r < 2; r++)
+      for (int c = 0; c < 8; c++) begin
+        string name = $sformatf("cl_%0s_c%0d", r ? "high" : "low", c);
+        cl_table[r * 8 + c] = has($sformatf("%0s[0][0]", name)) ? stored(name, n_v, n_t) : -1;
+      end
+    for (int k = 1; k < n_ts; k++)
+      if (store[ts_v + k] <= store[ts_v + k - 1] || store[ts_t + k] <= store[ts_t + k - 1])
+        $fatal(1, "vanxo_model: the sensor's table must rise in temperature and VTS");
+    for (int k = 1; k < n_t0; k++)
+      if (store[gen_t0 + k] <= store[gen_t0 + k - 1])
+        $fatal(1, "vanxo_model: gen_t0 must rise");
+    for (int k = 1; k < n_v; k++)
+      if (store[cl_v + k] <= store[cl_v + k - 1]) $fatal(1, "vanxo_model: cl_v must rise");
+    for (int k = 1; k < n_t; k++)
+      if (store[cl_t + k] <= store[cl_t + k - 1]) $fatal(1, "vanxo_model: cl_t must rise");
+  endtask
+
+  // Sensor: VTS(T), table ts_v over ts_t
   function automatic real vts_at(input real temp_c);
-    return on_temperature("ts_v", temp_c);
+    return on_axis(ts_t, n_ts, temp_c, ts_v, 1);
   endfunction
 
-  // Generator: VCTRL = VMID(T) + K0 + K1 x + K3 x^3 / Xu^2, x = VTS - VT0
-  // VMID(T) is the generator's rest level, a table on the sensor's temperature axis; lin is the
-  // signed line code, whose negative half has its own step (a DAC path of its own)
+  // Generator: VCTRL = rest + K0 + K1 line(x) + K3 cube(x), x = VTS - VT0(TRIM_T0)
+  // Each part is the generator's own curve over its input VTS and TRIM_T0, from block runs at the
+  // characterisation codes (the V-to-I's line bends and the cube is not exactly the line's cube, so
+  // neither is a fitted slope): rest at TRIM_OFS gen_ofs_base, TRIM_LIN 0, TRIM_CUB 0 (with the
+  // exponential arrays' fixed units); the offset DAC's move for gen_ofs_codes codes; the line's
+  // move at +-gen_lin_codes; the cube's move at gen_cub_codes. The DACs are unit arrays, so
+  // K0, K1 and K3 are the codes' fractions of those steps. temp_c is the die's temperature, which
+  // the generator's tables follow through VTS.
   function automatic real vctrl_at(input real temp_c, input real vts, input int ofs, input int lin,
                                    input int cub, input int t0);
-    real k0  = p("k0_zero") + p("k0_lsb") * ofs;
-    real k1  = p("k1_zero") + (lin < 0 ? p("k1n_lsb") : p("k1_lsb")) * lin;
-    real k3  = p("k3_zero") + p("k3_lsb") * cub;
-    real vt0 = p("vt0_zero") + p("vt0_lsb") * t0;
-    real xu  = p("xu");
-    real x   = vts - vt0;
-    real v   = vmid_at(temp_c) + k0 + k1 * x + k3 * x * x * x / (xu * xu);
-    // output stage limits
+    real rest = on_axes(ts_v, n_ts, vts, gen_t0, n_t0, t0, gen_rest);
+    real k0   = (ofs - p("gen_ofs_base")) / p("gen_ofs_codes");
+    real k1   = (lin < 0 ? -lin : lin) / p("gen_lin_codes");
+    real k3   = cub / p("gen_cub_codes");
+    real line = on_axes(ts_v, n_ts, vts, gen_t0, n_t0, t0, lin < 0 ? gen_line_neg : gen_line_pos);
+    real cube = on_axes(ts_v, n_ts, vts, gen_t0, n_t0, t0, gen_cube);
+    real v    = rest + k0 * on_axis(ts_v, n_ts, vts, gen_ofs, 1) + k1 * line + k3 * cube;
+    // the generator's output span (R7), which the load tables cover
     if (v < p("vctrl_min")) v = p("vctrl_min");
     if (v > p("vctrl_max")) v = p("vctrl_max");
     return v;
-  endfunction
-
-  function automatic real vmid_at(input real temp_c);
-    return on_temperature("vm_v", temp_c);
   endfunction
 
   // Signed line code from the pins
@@ -129,16 +216,14 @@ module vanxo_model (
     return code[9] ? -int'(code[8:0]) : int'(code[8:0]);
   endfunction
 
-  // Sustaining circuit: load CL(VCTRL, T) per range and TRIM_CAP code, bilinear
+  // Sustaining circuit: load CL(VCTRL, T) per range and TRIM_CAP code, cubic in both
   function automatic real cl_at(input real vctrl, input real temp_c, input bit range,
                                 input int cap);
-    string grid = $sformatf("cl_%0s_c%0d", range ? "high" : "low", cap);
-    int  nv = int'(p("cl_nv")), nt = int'(p("cl_nt"));
-    int  i = segment("cl_v", nv, vctrl), j = segment("cl_t", nt, temp_c);
-    real u = (vctrl - axis_at("cl_v", i)) / (axis_at("cl_v", i + 1) - axis_at("cl_v", i));
-    real w = (temp_c - axis_at("cl_t", j)) / (axis_at("cl_t", j + 1) - axis_at("cl_t", j));
-    return (1 - u) * (1 - w) * pi2(grid, i, j) + u * (1 - w) * pi2(grid, i + 1, j)
-         + (1 - u) * w * pi2(grid, i, j + 1) + u * w * pi2(grid, i + 1, j + 1);
+    int at = cl_table[range * 8 + cap];
+    if (at < 0)
+      $fatal(1, "vanxo_model: no load table cl_%0s_c%0d in the parameter file",
+             range ? "high" : "low", cap);
+    return on_axes(cl_v, n_v, vctrl, cl_t, n_t, temp_c, at);
   endfunction
 
   // Crystal: series resonance with the AT-cut cubic drift
@@ -149,12 +234,16 @@ module vanxo_model (
     return fs0 * (1 + p("a1") * d + p("a2") * d * d + p("a3") * d * d * d);
   endfunction
 
-  // Pulling equation
+  // Pulling equation at a given VCTRL
+  function automatic real f_at_vctrl_hz(input real temp_c, input bit range, input int cap,
+                                        input real vctrl);
+    return fs_at(temp_c) * (1 + p("c1") / (2 * (p("c0") + cl_at(vctrl, temp_c, range, cap))));
+  endfunction
+
+  // Frequency with the codes
   function automatic real f_hz(input real temp_c, input bit range, input int cap, input int ofs,
                                input int lin, input int cub, input int t0);
-    real vc = vctrl_at(temp_c, vts_at(temp_c), ofs, lin, cub, t0);
-    real cl = cl_at(vc, temp_c, range, cap);
-    return fs_at(temp_c) * (1 + p("c1") / (2 * (p("c0") + cl)));
+    return f_at_vctrl_hz(temp_c, range, cap, vctrl_at(temp_c, vts_at(temp_c), ofs, lin, cub, t0));
   endfunction
 
   // Frequency error against fnom, ppm
@@ -184,17 +273,14 @@ module vanxo_model (
   task automatic check_params();
     string scalars[$] = '{"fnom", "c1", "c0", "cl_spec", "t_ref", "a1", "a2", "a3",
                           "r1_low", "r1_high", "rn_low", "rn_high", "amp_start", "amp_sq",
-                          "amp_ss", "duty", "ts_n", "xu", "k0_zero", "k0_lsb", "k1n_lsb",
-                          "k1_zero", "k1_lsb", "k3_zero", "k3_lsb", "vt0_zero", "vt0_lsb",
-                          "vctrl_min", "vctrl_max", "cl_nv", "cl_nt"};
+                          "amp_ss", "duty", "ts_n", "gen_nt0", "gen_ofs_base", "gen_ofs_codes",
+                          "gen_lin_codes", "gen_cub_codes", "vctrl_min", "vctrl_max", "cl_nv",
+                          "cl_nt"};
     real probe;
     foreach (scalars[i]) probe = p(scalars[i]);
-    if (p("ts_n") < 2 || p("cl_nv") < 2 || p("cl_nt") < 2)
-      $fatal(1, "vanxo_model: a table needs two points or more");
-    for (int k = 0; k < int'(p("ts_n")); k++)
-      probe = axis_at("ts_t", k) + axis_at("ts_v", k) + axis_at("vm_v", k);
-    for (int k = 0; k < int'(p("cl_nv")); k++) probe = axis_at("cl_v", k);
-    for (int k = 0; k < int'(p("cl_nt")); k++) probe = axis_at("cl_t", k);
+    if (p("gen_ofs_codes") == 0 || p("gen_lin_codes") == 0 || p("gen_cub_codes") == 0)
+      $fatal(1, "vanxo_model: a characterisation step of zero codes");
+    if (p("vctrl_min") >= p("vctrl_max")) $fatal(1, "vanxo_model: need vctrl_min < vctrl_max");
     if (p("duty") <= 0 || p("duty") >= 1) $fatal(1, "vanxo_model: duty must lie in (0, 1)");
     if (p("amp_start") <= 0 || p("amp_sq") <= p("amp_start"))
       $fatal(1, "vanxo_model: need 0 < amp_start < amp_sq");
@@ -203,6 +289,7 @@ module vanxo_model (
   initial begin
     load_params();
     check_params();
+    store_tables();
     loaded = 1;
   end
 

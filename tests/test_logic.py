@@ -60,9 +60,10 @@ def linear_case(temp):
     """VTS, VCTRL and CL of tests/cases/model_linear.txt at the bench's codes, by hand."""
     vts = 0.47 + 0.002 * temp
     x = vts - (0.45 + 2e-3 * T0)
-    vmid = 0.70 + 0.01 * (temp + 40) / 60 if temp <= 20 else 0.71 + 0.025 * (temp - 20) / 65
+    vmid = 0.70 + 0.5 * (vts - 0.47) ** 2
     vctrl = vmid + (-0.03 + 1e-4 * OFS) + 3e-3 * LIN * x + 5e-3 * CUB * x**3 / 0.1**2
-    cl = 7e-12 - 2e-12 * (vctrl - 0.7) + 1e-15 * (temp - 25)
+    u = vctrl - 0.7
+    cl = 7e-12 - 2e-12 * u + 1.5e-12 * u**2 + 1e-12 * u**3 + 1e-15 * (temp - 25)
     return vts, vctrl, cl
 
 
@@ -79,8 +80,10 @@ def test_flat_tables_give_the_crystal_drift(model):
     assert points(r.stdout)[0][3] == pytest.approx(-9.712, abs=1e-3)
 
 
-def test_generator_terms_and_load_plane(model):
-    """VTS = 0.47 + 2 mV/K T; VCTRL = VMID + K0 + K1 x + K3 x^3/Xu^2; CL a plane in VCTRL and T."""
+def test_generator_terms_and_load_curve(model):
+    """VTS = 0.47 + 2 mV/K T; VCTRL = rest + K0 + K1 x + K3 x^3/Xu^2 from tables over VTS and TRIM_T0
+    (TRIM_T0 20 and four of the five temperatures lie between table points, so only a cubic
+    interpolation reads them exactly); CL cubic in VCTRL."""
     r = run(model, "+params=" + os.path.join(CASES, "model_linear.txt"))
     assert r.returncode == 0, r.stdout + r.stderr
     p = read_params("model_linear.txt")
@@ -89,9 +92,24 @@ def test_generator_terms_and_load_plane(model):
         assert vts == pytest.approx(want_vts, abs=1e-9)
         assert vctrl == pytest.approx(want_vctrl, abs=1e-9)
         assert ppm == pytest.approx(crystal_ppm(p, temp, cl), abs=2e-4)
-    # 85 C by hand: x = 0.15, VCTRL = 0.735 + 0.005 - 0.045 + 0.0675 = 0.7625; the positive line's
-    # step would read 0.7775, a flat rest level 0.7275, a line of the other sign 0.8525
-    assert points(r.stdout)[4][2] == pytest.approx(0.7625, abs=1e-9)
+    # 85 C by hand: x = 0.15, VCTRL = 0.71445 + 0.005 - 0.045 + 0.0675 = 0.74195; the positive
+    # line's step would read 0.75695, a flat rest level 0.7275, a line of the other sign 0.83195
+    assert points(r.stdout)[4][2] == pytest.approx(0.74195, abs=1e-9)
+    # -10 C lies between table points: x = -0.04, VCTRL = 0.7002 + 0.005 + 0.012 - 0.00128
+    assert points(r.stdout)[1][2] == pytest.approx(0.71592, abs=1e-9)
+
+
+def test_vctrl_clamped_to_the_generator_span(model, tmp_path):
+    """VCTRL stops at vctrl_min and vctrl_max (R32: 0.2 and 1.2 V, not the rails)."""
+    text = open(os.path.join(CASES, "model_linear.txt")).read()
+    for rest, want in (("1.5", 1.2), ("-0.1", 0.2)):
+        case = tmp_path / f"rest_{want}.txt"
+        case.write_text("\n".join(f"{l.split()[0]} {rest}" if l.startswith("gen_rest[") else l
+                                  for l in text.splitlines()) + "\n")
+        r = run(model, "+params=" + str(case))
+        assert r.returncode == 0, r.stdout + r.stderr
+        for point in points(r.stdout):
+            assert point[2] == pytest.approx(want, abs=1e-12)
 
 
 def test_start_up_and_ckraw(model):
@@ -136,10 +154,10 @@ def test_no_file_given_fails(model):
 def test_missing_parameter_fails(model, tmp_path):
     lines = open(os.path.join(CASES, "model_flat.txt")).read().splitlines()
     short = tmp_path / "short.txt"
-    short.write_text("\n".join(l for l in lines if not l.startswith("vm_v[0] ")) + "\n")
+    short.write_text("\n".join(l for l in lines if not l.startswith("gen_cube[1][0] ")) + "\n")
     r = run(model, "+params=" + str(short))
     assert r.returncode != 0
-    assert "parameter vm_v[0] is missing" in r.stdout + r.stderr
+    assert "parameter gen_cube[1][0] is missing" in r.stdout + r.stderr
 
 
 def test_repeated_parameter_fails(model, tmp_path):

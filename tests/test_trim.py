@@ -1,6 +1,8 @@
 """Tests of the trim search, the crystal's constants, the whole-macro DC reader and the model fit."""
 import os
+import subprocess
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -109,13 +111,6 @@ def test_search_finds_codes_that_null_a_known_drift():
     assert abs(codes[2] - 20) <= 2
 
 
-def test_line_fit_known_slope_and_zero():
-    vts = np.linspace(0.49, 0.73, 14)
-    slope, zero = model_bench.line_fit(vts, 2.5 * (vts - 0.61))
-    assert slope == pytest.approx(2.5)
-    assert zero == pytest.approx(0.61)
-
-
 def test_dc_reader_garbled_short_or_wrong_temperatures_fail(tmp_path):
     temps = [-40.0, 22.5, 85.0]
     good = tmp_path / "dc.txt"
@@ -135,23 +130,116 @@ def test_dc_reader_garbled_short_or_wrong_temperatures_fail(tmp_path):
         macro.read_dc(str(bad), 1, temps)
 
 
-def test_model_parameters_reproduce_the_chain(tmp_path):
-    """The model filled from a chain of ideal parts gives the chain's own f(T), sign and scale."""
+def ideal_generator():
+    """Parts of an ideal generator at the model bench's codes: x = VTS - VT0, VT0 = 0.70 V - 1.4 mV
+    a TRIM_T0 code; rest 0.65 V with the fixed units' cube; line 4 V/V and the negative 4.2 V/V;
+    32 fixed cube units and 0.5 V/V^3 a unit; offset 1.7 mV a code."""
+    vts = 0.615 + 1.9e-3 * (T - 27)
+    codes = model_bench.generator_codes()
+    parts = {}
+    for name, (ofs, lin, cub, t0) in codes.items():
+        x = vts - (0.70 - 1.4e-3 * t0)
+        line = 4.0 * x if lin >> 9 == 0 else -4.2 * x
+        parts[name] = 0.65 + 1.7e-3 * (ofs - 256) + (lin & 511) / 256 * line + (32 + cub) * 0.5 * x**3
+    return vts, parts
+
+
+def ideal_vctrl(vts, codes):
+    ofs, lin, cub, t0 = codes
+    x = vts - (0.70 - 1.4e-3 * t0)
+    line = 4.0 * x if lin >> 9 == 0 else -4.2 * x
+    return 0.65 + 1.7e-3 * (ofs - 256) + (lin & 511) / 256 * line + (32 + cub) * 0.5 * x**3
+
+
+def test_generator_tables_known_parts():
+    vts, parts = ideal_generator()
+    gen = model_bench.generator_tables(parts)
+    j = model_bench.T0_GRID.index(64)
+    x = vts - (0.70 - 1.4e-3 * 64)
+    assert gen["gen_ofs"] == pytest.approx(np.full(len(T), 1.7e-3 * 128))
+    assert gen["gen_line_pos"][:, j] == pytest.approx(4.0 * x)
+    # the negative line keeps its own sign and slope
+    assert gen["gen_line_neg"][:, j] == pytest.approx(-4.2 * x)
+    assert gen["gen_cube"][:, j] == pytest.approx(64 * 0.5 * x**3)
+    assert gen["gen_rest"][:, j] == pytest.approx(0.65 + 32 * 0.5 * x**3)
+    assert gen["gen_rest"].shape == (len(T), len(model_bench.T0_GRID))
+
+
+def test_characterise_reads_the_trims_parts_and_runs_the_rest(monkeypatch):
+    vts, parts = ideal_generator()
+    codes = model_bench.generator_codes()
+    by_code = {c: parts[name] for name, c in codes.items()}
+    trim_parts = {name: by_code[(c["ofs"], c["lin"], c["cub"], c["t0"])]
+                  for name, c in trim.CHARACTERISE.items() if (c["ofs"], c["lin"], c["cub"], c["t0"]) in by_code}
+    asked = []
+
+    def fake_vctrl(settings, name, temps=None):
+        asked.extend((s["ofs"], s["lin"], s["cub"], s["t0"]) for s in settings)
+        return np.array([by_code[(s["ofs"], s["lin"], s["cub"], s["t0"])] for s in settings]), None
+
+    monkeypatch.setattr(model_bench.macro, "vctrl", fake_vctrl)
+    chain = trim.Chain(trim_parts, {}, cap=4)
+    got = model_bench.characterise(dict(chain=chain, cap=4))
+    assert set(got) == set(codes)
+    for name in codes:
+        assert got[name] == pytest.approx(parts[name])
+    # the trim's own codes are not simulated again, and nothing twice
+    assert len(asked) == len(set(asked)) == len(set(codes.values())) - len(trim_parts)
+
+    def broken(settings, name, temps=None):
+        raise RuntimeError("model_parts: ngspice failed")
+    monkeypatch.setattr(model_bench.macro, "vctrl", broken)
+    with pytest.raises(RuntimeError):
+        model_bench.characterise(dict(chain=chain, cap=4))
+
+
+def test_model_reproduces_an_ideal_generator(tmp_path):
+    """The model filled from an ideal generator's parts gives its VCTRL and f(T), at codes between the
+    characterisation's, both signs of the line; and its f at given VCTRL."""
     import shutil
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed: the model cannot run")
-    c = synthetic_chain()
-    c.cl["high"] = plane(2e-12)
+    vts, parts = ideal_generator()
+    gen = model_bench.generator_tables(parts)
+    # CL quadratic in VCTRL, so the trim's look-up is exact
+    v = np.array(trim.VC_TABLE)[:, None]
+    cl = {"low": np.repeat(5e-12 + 3e-12 * v + 1e-12 * v**2, len(T), axis=1),
+          "high": np.repeat(6e-12 + 2e-12 * v, len(T), axis=1)}
+    chain = types.SimpleNamespace(cl=cl)
     xt = xtal.crystal()
-    vts = 0.615 + 1.9e-3 * (T - 27)
-    r = dict(chain=c, xt=xt, vts=vts, cap=4)
+    r = dict(chain=chain, xt=xt, vts=vts, cap=4)
     params = tmp_path / "params.txt"
-    params.write_text(model_bench.parameters(r, {"low": 300.0, "high": 800.0}))
+    params.write_text(model_bench.parameters(r, {"low": 300.0, "high": 800.0}, gen))
     for rng, codes in (("low", (300, 512 + 40, 20, 50)), ("high", (200, 100, 60, 72))):
-        want = xtal.ppm(xtal.pulled(xtal.fs(T, xt), trim.cl_at(c.cl[rng], c.vctrl(codes))))
-        got = model_bench.model_curve(str(tmp_path), str(params), rng, 4, codes)
-        assert got == pytest.approx(want, abs=1e-3)
+        want_v = np.clip(ideal_vctrl(vts, codes), 0.2, 1.2)
+        want = xtal.ppm(xtal.pulled(xtal.fs(T, xt), trim.cl_at(cl[rng], want_v)))
+        at_v = np.linspace(0.3, 1.1, len(T))
+        f, vc, load = model_bench.model_curve(str(tmp_path), str(params), rng, 4, codes, at=(T, at_v))
+        assert vc == pytest.approx(want_v, abs=2e-5)
+        assert f == pytest.approx(want, abs=2e-3)
+        assert load == pytest.approx(xtal.ppm(xtal.pulled(xtal.fs(T, xt), trim.cl_at(cl[rng], at_v))), abs=1e-4)
+
+
+def test_model_curve_garbled_vctrl_file_fails(tmp_path):
+    vts, parts = ideal_generator()
+    gen = model_bench.generator_tables(parts)
+    v = np.array(trim.VC_TABLE)[:, None]
+    cl = {rng: np.repeat(5e-12 + 3e-12 * v, len(T), axis=1) for rng in trim.RANGES}
+    r = dict(chain=types.SimpleNamespace(cl=cl), xt=xtal.crystal(), vts=vts, cap=4)
+    params = tmp_path / "params.txt"
+    params.write_text(model_bench.parameters(r, {"low": 300.0, "high": 800.0}, gen))
+    vvp = model_bench.compile_model(str(tmp_path))
+    garbled = tmp_path / "vctrl.txt"
+    garbled.write_text("-40 0.61\n-30 0.6x\n")
+    run = subprocess.run(["vvp", "-n", vvp, f"+params={params}", "+range=0", "+cap=4", "+ofs=256", "+lin=0",
+                          "+cub=0", "+t0=64", f"+vctrl_file={garbled}"], capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "line 2 is not 'temperature vctrl'" in run.stdout + run.stderr
+    bad = tmp_path / "bad.txt"
+    bad.write_text(params.read_text().replace("gen_ofs_codes 128", "gen_ofs_codes 128 codes"))
+    with pytest.raises(RuntimeError, match="the model run failed"):
+        model_bench.model_curve(str(tmp_path), str(bad), "low", 4, (256, 0, 0, 64))
 
 
 def test_half_step_from_windows():

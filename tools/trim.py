@@ -257,7 +257,7 @@ def run(arcmin=None, between=False):
         chain = Chain(parts, cl_tables(cap), cap)
     tables = chain.cl
 
-    out = dict(chain=chain, cap=cap, vts=vts[0], xt=xt, codes={}, curves={})
+    out = dict(chain=chain, cap=cap, vts=vts[0], xt=xt, codes={}, curves={}, vctrl={})
     figs = {"trim_cap": cap, "cube_fit_mv": chain.cube_fit_mv, "xtal_offset_ppm": offset_ppm,
             "vts_slope_mv_per_k": float(np.polyfit(TEMPS, vts[0], 1)[0]) * 1e3}
     worst = 0.0
@@ -285,7 +285,7 @@ def run(arcmin=None, between=False):
         figs[f"err_{rng}_ppm"] = max(errs[v] for v in VDDS)
         figs[f"ofs_{rng}"], figs[f"lin_{rng}"], figs[f"cub_{rng}"], figs[f"t0_{rng}"] = codes
         worst = max(worst, figs[f"err_{rng}_ppm"])
-        out["codes"][rng], out["curves"][rng] = codes, errs["curve"]
+        out["codes"][rng], out["curves"][rng], out["vctrl"][rng] = codes, errs["curve"], errs["vctrl_1.8"]
         for t, e in zip(TEMPS, errs["curve"]):
             say(f"{rng} range at 1.80 V, {t:6.2f} C: {e:+.4f} ppm")
     figs["err_ppm"] = worst
