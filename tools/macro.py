@@ -28,8 +28,6 @@ def deck(settings, out, temps):
         ".param rng=0 cap_code=4 ofs_code=256 lin_code=0 cub_code=64 t0_code=64 rdy_code=0",
         f".include {ROOT}/benches/vanxo_pins.sp",
         "Xc xi 0 xtal r1=50",
-        # at the default reltol of 1e-3 a DC point stopped up to 1.1 mV from its converged VCTRL
-        ".options reltol=1e-5",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
