@@ -262,18 +262,22 @@ module vanxo_model (
     return 2 * l1 / (rn - r1);
   endfunction
 
+  // A parameter of each range: name_low or name_high
+  function automatic real of_range(input string name, input bit range);
+    return p({name, range ? "_high" : "_low"});
+  endfunction
+
   // Start-up: when the envelope reaches the squarer's threshold
   function automatic real t_start_s(input bit range);
     real tau = tau_s(range);
     if (tau < 0) return -1;
-    return tau * $ln(p("amp_sq") / p("amp_start"));
+    return tau * $ln(of_range("amp_sq", range) / p("amp_start"));
   endfunction
 
   // Required parameters, checked once
   task automatic check_params();
     string scalars[$] = '{"fnom", "c1", "c0", "cl_spec", "t_ref", "a1", "a2", "a3",
-                          "r1_low", "r1_high", "rn_low", "rn_high", "amp_start", "amp_sq",
-                          "amp_ss", "duty", "ts_n", "gen_nt0", "gen_ofs_base", "gen_ofs_codes",
+                          "r1_low", "r1_high", "rn_low", "rn_high", "amp_start", "ts_n", "gen_nt0", "gen_ofs_base", "gen_ofs_codes",
                           "gen_lin_codes", "gen_cub_codes", "vctrl_min", "vctrl_max", "cl_nv",
                           "cl_nt"};
     real probe;
@@ -281,9 +285,13 @@ module vanxo_model (
     if (p("gen_ofs_codes") == 0 || p("gen_lin_codes") == 0 || p("gen_cub_codes") == 0)
       $fatal(1, "vanxo_model: a characterisation step of zero codes");
     if (p("vctrl_min") >= p("vctrl_max")) $fatal(1, "vanxo_model: need vctrl_min < vctrl_max");
-    if (p("duty") <= 0 || p("duty") >= 1) $fatal(1, "vanxo_model: duty must lie in (0, 1)");
-    if (p("amp_start") <= 0 || p("amp_sq") <= p("amp_start"))
-      $fatal(1, "vanxo_model: need 0 < amp_start < amp_sq");
+    for (int r = 0; r < 2; r++) begin
+      if (of_range("duty", r) <= 0 || of_range("duty", r) >= 1)
+        $fatal(1, "vanxo_model: duty must lie in (0, 1)");
+      if (p("amp_start") <= 0 || of_range("amp_sq", r) <= p("amp_start")
+          || of_range("amp_ss", r) < of_range("amp_sq", r))
+        $fatal(1, "vanxo_model: need 0 < amp_start < amp_sq <= amp_ss in each range");
+    end
   endtask
 
   initial begin
@@ -302,17 +310,18 @@ module vanxo_model (
     end
 
   // Oscillator and squarer
-  // The envelope grows as exp(t/tau) from power-up and is held at amp_ss by the AGC; CKRAW
-  // toggles once it passes the squarer's threshold, and rests low before.
+  // The XS envelope grows as exp(t/tau) from amp_start at power-up and is held at the regulated
+  // amp_ss by the AGC; CKRAW toggles once it passes the squarer's threshold amp_sq, with the
+  // squarer's duty at the regulated swing, and rests low before.
   initial begin
     real t_ns, period_ns, tau_ns, amp_start, amp_sq, amp_ss, duty;
     CKRAW    = 1'b0;
     ENVELOPE = 0.0;
     wait (loaded);
     amp_start = p("amp_start");
-    amp_sq    = p("amp_sq");
-    amp_ss    = p("amp_ss");
-    duty      = p("duty");
+    amp_sq    = of_range("amp_sq", RANGE);
+    amp_ss    = of_range("amp_ss", RANGE);
+    duty      = of_range("duty", RANGE);
     tau_ns    = tau_s(RANGE) * 1e9;
     if (tau_ns < 0) begin
       $display("vanxo_model: Rn <= R1 in this range, the crystal does not start");

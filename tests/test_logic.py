@@ -113,7 +113,8 @@ def test_vctrl_clamped_to_the_generator_span(model, tmp_path):
 
 
 def test_start_up_and_ckraw(model):
-    """CKRAW starts at tau ln(amp_sq/amp_start), tau = 2 L1/(Rn - R1), at 1/f with the set duty."""
+    """CKRAW starts at tau ln(amp_sq/amp_start), tau = 2 L1/(Rn - R1), at 1/f with the set duty (the
+    low range's figures; the high range's differ, so a swapped range reads wrong)."""
     r = run(model, "+params=" + os.path.join(CASES, "model_linear.txt"))
     assert r.returncode == 0, r.stdout + r.stderr
     p = read_params("model_linear.txt")
@@ -123,14 +124,18 @@ def test_start_up_and_ckraw(model):
     fs0 = p["fnom"] / (1 + p["c1"] / (2 * (p["c0"] + p["cl_spec"])))
     l1 = 1 / ((2 * math.pi * fs0) ** 2 * p["c1"])
     tau = 2 * l1 / (p["rn_low"] - p["r1_low"])
-    t_start_us = tau * math.log(p["amp_sq"] / p["amp_start"]) * 1e6
+    t_start_us = tau * math.log(p["amp_sq_low"] / p["amp_start"]) * 1e6
     # the envelope is looked at once a cycle
     assert t_start_us <= start_us <= t_start_us + 0.08
     assert t_start_us == pytest.approx(2231.78, rel=1e-4)
     f27 = p["fnom"] * (1 + 1e-6 * crystal_ppm(p, 27, linear_case(27)[2]))
     assert f_hz == pytest.approx(f27, rel=1e-9)
     assert period_ns == pytest.approx(1e9 / f27, rel=1e-7)
-    assert high_ns == pytest.approx(p["duty"] * period_ns, rel=1e-6)
+    assert high_ns == pytest.approx(p["duty_low"] * period_ns, rel=1e-6)
+    # the high range: its own Rn and threshold
+    high = float(re.search(r"^high t_start_us (\S+)$", r.stdout, re.M).group(1))
+    tau_high = 2 * l1 / (p["rn_high"] - p["r1_high"])
+    assert high == pytest.approx(tau_high * math.log(p["amp_sq_high"] / p["amp_start"]) * 1e6, rel=1e-6)
 
 
 def test_garbled_file_fails(model):

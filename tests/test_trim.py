@@ -130,6 +130,10 @@ def test_dc_reader_garbled_short_or_wrong_temperatures_fail(tmp_path):
         macro.read_dc(str(bad), 1, temps)
 
 
+START = dict(amp_ss_low=0.054, amp_sq_low=0.0077, duty_low=0.48, amp_ss_high=0.057, amp_sq_high=0.0077,
+             duty_high=0.47)
+
+
 def ideal_generator():
     """Parts of an ideal generator at the model bench's codes: x = VTS - VT0, VT0 = 0.70 V - 1.4 mV
     a TRIM_T0 code; rest 0.65 V with the fixed units' cube; line 4 V/V and the negative 4.2 V/V;
@@ -210,7 +214,7 @@ def test_model_reproduces_an_ideal_generator(tmp_path):
     xt = xtal.crystal()
     r = dict(chain=chain, xt=xt, vts=vts, cap=4)
     params = tmp_path / "params.txt"
-    params.write_text(model_bench.parameters(r, {"low": 300.0, "high": 800.0}, gen))
+    params.write_text(model_bench.parameters(r, {"low": 300.0, "high": 800.0}, gen, START))
     for rng, codes in (("low", (300, 512 + 40, 20, 50)), ("high", (200, 100, 60, 72))):
         want_v = np.clip(ideal_vctrl(vts, codes), 0.2, 1.2)
         want = xtal.ppm(xtal.pulled(xtal.fs(T, xt), trim.cl_at(cl[rng], want_v)))
@@ -221,6 +225,34 @@ def test_model_reproduces_an_ideal_generator(tmp_path):
         assert load == pytest.approx(xtal.ppm(xtal.pulled(xtal.fs(T, xt), trim.cl_at(cl[rng], at_v))), abs=1e-4)
 
 
+def test_squarer_threshold_known_answer_and_failures():
+    amps = [0.004, 0.005, 0.006, 0.008, 0.010, 0.012]
+    # toggles fully from 8 mV; a lone full count below a miss does not count
+    assert model_bench.threshold(amps, [0, 16, 3, 16, 16, 16]) == 0.008
+    assert model_bench.threshold(amps, [0, 0, 16, 16, 16, 16]) == 0.006
+    with pytest.raises(RuntimeError, match="misses cycles"):
+        model_bench.threshold(amps, [0, 0, 16, 16, 16, 12])
+    with pytest.raises(RuntimeError, match="least amplitude"):
+        model_bench.threshold(amps, [16] * 6)
+
+
+def test_squarer_deck_repeats_the_bench_reading(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    deck = model_bench.squarer_deck(0.545, [0.01, 0.02, 0.05])
+    assert "Vxs vxs 0 dc 0.545 sin(0.545 {amp} 12.8e6)" in deck
+    assert deck.count("tran ") == 3 and deck.count("alterparam amp=") == 3
+    assert 'echo "cycles_2 =' in deck and 'echo "duty_pct_0 =' in deck and 'echo "cycles =' not in deck
+    assert "0.04 12.8e6)" not in deck
+    bad = tmp_path / "sq_sense.sp"
+    bad.write_text("title\nVdd vdd 0 1.8\n.control\ntran 1n 1u\n.endc\n.end\n")
+    monkeypatch.setattr(model_bench, "ROOT", str(tmp_path.parent))
+    (tmp_path.parent / "benches").mkdir(exist_ok=True)
+    (tmp_path.parent / "benches" / "sq_sense.sp").write_text(bad.read_text())
+    with pytest.raises(RuntimeError, match="no XS source"):
+        model_bench.squarer_deck(0.545, [0.01])
+
+
 def test_model_curve_garbled_vctrl_file_fails(tmp_path):
     vts, parts = ideal_generator()
     gen = model_bench.generator_tables(parts)
@@ -228,7 +260,7 @@ def test_model_curve_garbled_vctrl_file_fails(tmp_path):
     cl = {rng: np.repeat(5e-12 + 3e-12 * v, len(T), axis=1) for rng in trim.RANGES}
     r = dict(chain=types.SimpleNamespace(cl=cl), xt=xtal.crystal(), vts=vts, cap=4)
     params = tmp_path / "params.txt"
-    params.write_text(model_bench.parameters(r, {"low": 300.0, "high": 800.0}, gen))
+    params.write_text(model_bench.parameters(r, {"low": 300.0, "high": 800.0}, gen, START))
     vvp = model_bench.compile_model(str(tmp_path))
     garbled = tmp_path / "vctrl.txt"
     garbled.write_text("-40 0.61\n-30 0.6x\n")

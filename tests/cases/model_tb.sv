@@ -40,6 +40,7 @@ module model_tb;
                macro.f_ppm(temp, 1'b0, 0, 350, -100, 40, 20));
     end
     temp = 27.0;
+    $display("high t_start_us %0.6f", macro.t_start_s(1'b1) * 1e6);
 
     // Start-up and CKRAW
     @(posedge ckraw);
