@@ -406,3 +406,23 @@ its worst supply. Run: `signoff sim signoff/vanxo.toml trim_0arcmin --corner tt`
 core and varcap extracted: 1.32 ppm (low), 1.26 ppm (high); trim_8arcmin 1.12 ppm, ferr_trim
 0.69 ppm and ferr_trim_mc 2.06 ppm worst of 5 samples (2.56 before) on the same commit
 (doc/attempts/trim_0arcmin-1.md).
+
+## model: 0.65 ppm from the transistors, the generator read as fitted slopes (model bench at tt)
+Seen: model_dev 0.65 ppm against 0.5 (CI run of 7c69324; 0.653 in `signoff sim signoff/vanxo.toml
+model --corner tt` on a39dd25). Split at the kept codes (doc/attempts/model_dev-1.md): the model's
+VCTRL missed the whole chain's by up to 1.2 mV, 0.38 ppm at -0.33 ppm/mV; its load look-up at the
+transistors' own VCTRL missed by up to 0.38 ppm. Causes: the generator was read as one fitted
+slope and zero of the line (10 mV off at -40 C, the V-to-I bends), a mean offset step (208.5 to
+217.8 mV over temperature), one VT0 step (4.6 to 5.5 mV of line a code) and the cube as kappa times
+the line's cube (8 % short at -40 C at the kept TRIM_T0); CL was bilinear on the 50 mV grid, where
+the varactor's fine segment turns on (the trim's quadratic through three points does no better, 0.36
+ppm). The DAC codes themselves add up and are linear within 0.02 mV.
+Fix (commit 36afcb9): the model reads the generator's own curves, rest, line of each sign and cube
+over VTS and nine TRIM_T0 codes 16 apart (32 apart read 0.3 mV off, 3.4 mV at the codes' corners),
+and the offset step over VTS, from block runs in the same bench run; every table is read by a cubic
+through the four nearest points. 0.116 ppm (0.053 low range), with 0.16 mV and 0.12 ppm left in the
+two parts. Cost: 30 more DC codes, 9 minutes of the bench's 43.
+Trap met on the way: plain ngspice runs outside signoff, without its .spiceinit (ngbehavior=hsa),
+stopped DC sweeps up to 1.1 mV from the converged VCTRL at the default reltol, which looked like noise
+in the transistors; under signoff the same decks agree with reltol 1e-6 within 0.1 uV. Compare
+outside runs with signoff's .spiceinit in place (HOME at the run's spice/ folder).
