@@ -223,14 +223,14 @@ def test_bench_start_up_matches_the_time_constant(bench):
     # 12.8 MHz into CL_spec 7 pF
     fs = 12.8e6 / (1 + 6e-15 / (2 * (2.5e-12 + 7e-12)))
     l1 = 1 / ((2 * math.pi * fs) ** 2 * 6e-15)
-    for rng, rn, r1 in (("low", 300, 50), ("high", 800, 140)):
+    # amp_sq 0.05 (low) and 0.04 (high) from amp_start 1e-6
+    for rng, rn, r1, amp_sq in (("low", 300, 50, 0.05), ("high", 800, 140, 0.04)):
         samples, figs = mr.read_start(mr.simulate(vvp[rng], params, (350, -100, 40, 20), 0, "+mode=start",
                                                   "+taus=20", "+sample_ns=1000", "+rdy=9"))
         tau = 2 * l1 / (rn - r1)
         assert figs["tau_s"] == pytest.approx(tau, rel=1e-6)
         s = mr.start_up(samples[:, 0], samples[:, 1], samples[:, 2], figs["tau_s"], samples[-1, 4])
-        # amp_sq 0.05 from amp_start 1e-6: tau ln(5e4)
-        assert s["t_sq_s"] == pytest.approx(tau * math.log(5e4), abs=1.5e-6)
+        assert s["t_sq_s"] == pytest.approx(tau * math.log(amp_sq / 1e-6), abs=1.5e-6)
         # READY after 2^13 counted cycles and the synchroniser's few
         assert (figs["ready_ns"] * 1e-9 - s["t_sq_s"]) * 12.8e6 == pytest.approx(8192, abs=8)
 
