@@ -24,5 +24,4 @@ benches (trim 41.3 min, the generator's 30 codes 11.1 min, start-up and squarer 
 
 dev_low_ppm = 0.0526, dev_high_ppm = 0.1159, dev_ppm = 0.1159: met, the same as attempt 1 (the
 trim kept the same codes). amp_sq is the grid point at which toggling starts in both ranges
-(7.04 mV misses, 7.74 mV toggles), so it is known to 10 %. The regulated XS of 108 to 114 mVpp at
-tt sits between the 89.7 mVpp at ss and the swings osc reads at ff (CI run of 7c69324).
+(7.04 mV misses, 7.74 mV toggles), so it is known to 10 %.
