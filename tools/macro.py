@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import xoac  # noqa: E402
 import xtal  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -51,9 +52,16 @@ def deck(settings, out, temps):
 
 
 def vctrl(settings, name, temps=None):
-    """VCTRL and VTS at temps (TEMPS, or equally spaced) for each setting: arrays (settings, temps)."""
+    """VCTRL and VTS at temps (TEMPS, or equally spaced) for each setting: arrays (settings, temps).
+
+    The settings are shared out over up to xoac.WORKERS runs, two settings or more each.
+    """
     temps = list(TEMPS if temps is None else temps)
-    d = os.environ["SIGNOFF_DIR"]
+    parts = xoac.in_parallel(lambda part, n, d: vctrl_part(part, n, d, temps), name, settings, least=2)
+    return np.concatenate([p[0] for p in parts]), np.concatenate([p[1] for p in parts])
+
+
+def vctrl_part(settings, name, d, temps):
     out = os.path.join(d, f"{name}.txt")
     if os.path.exists(out):
         os.remove(out)

@@ -9,6 +9,7 @@ is the one of sustain_ac: crystal removed, 0.5 pF stray kept (R3), IREF from 5 u
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -19,6 +20,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 IREF = 5e-6
 R1 = {"low": 50.0, "high": 140.0}
 COARSE = list(np.geomspace(1e-3, 1.0, 13))
+# Independent points go to up to WORKERS ngspice runs at once, each in a folder of its own: the trim's
+# tables set its bench's length, and a fault that reruns the trim has the cores to itself
+WORKERS = 4
+LEAST = 40
 
 
 def header_lines(title):
@@ -81,9 +86,37 @@ def deck(points, out, vdd0):
     return "\n".join(lines) + "\n"
 
 
-def run(points, name):
-    """Simulate the points in $SIGNOFF_DIR; returns (Rn, CL) arrays in the points' order."""
+def chunks(items, workers=WORKERS, least=LEAST):
+    """items cut into at most `workers` runs of neighbours, none shorter than `least` (unless alone)."""
+    items = list(items)
+    if not items:
+        raise ValueError("no points to simulate")
+    count = max(1, min(workers, len(items) // max(1, least)))
+    edges = np.linspace(0, len(items), count + 1).round().astype(int)
+    return [items[a:b] for a, b in zip(edges[:-1], edges[1:])]
+
+
+def in_parallel(function, name, items, workers=WORKERS, least=LEAST):
+    """function(chunk, name, folder) on each chunk of items, side by side; the results joined in order.
+
+    One chunk runs in $SIGNOFF_DIR under name; several run in folders name_part0, name_part1, ...
+    """
     d = os.environ.get("SIGNOFF_DIR", ".")
+    parts = chunks(items, workers, least)
+    if len(parts) == 1:
+        return [function(parts[0], name, d)]
+    folders = []
+    for i in range(len(parts)):
+        folders.append(os.path.join(d, f"{name}_part{i}"))
+        os.makedirs(folders[-1], exist_ok=True)
+    with ThreadPoolExecutor(len(parts)) as pool:
+        futures = [pool.submit(function, part, name, folder) for part, folder in zip(parts, folders)]
+        return [future.result() for future in futures]
+
+
+def run(points, name, folder=None):
+    """Simulate the points in folder ($SIGNOFF_DIR); returns (Rn, CL) arrays in the points' order."""
+    d = folder or os.environ.get("SIGNOFF_DIR", ".")
     out = os.path.join(d, f"{name}.txt")
     if os.path.exists(out):
         os.remove(out)
@@ -105,11 +138,16 @@ def sustaining(bases, name):
     """CL, f and k at the sustaining point (Rn = R1 of the range) of each base point (R2, R18).
 
     bases: dicts with keys rng, vdd, tc, vctrl (and temp). Two ngspice runs: a coarse grid of IREF scales,
-    then three scales inside the bracket of each search; the merged grid is interpolated.
+    then three scales inside the bracket of each search; the merged grid is interpolated. The bases are
+    shared out over up to WORKERS such pairs of runs.
     Raises ValueError when a search does not bracket R1.
     """
+    return [x for part in in_parallel(sustaining_part, name, bases, least=LEAST // 4) for x in part]
+
+
+def sustaining_part(bases, name, folder):
     coarse = [dict(b, k=k) for b in bases for k in COARSE]
-    rn1, cl1 = run(coarse, f"{name}_coarse")
+    rn1, cl1 = run(coarse, f"{name}_coarse", folder)
     n = len(COARSE)
     fine = []
     for j, b in enumerate(bases):
@@ -119,7 +157,7 @@ def sustaining(bases, name):
             raise ValueError(f"Rn does not cross {R1[b['rng']]} ohm over IREF scales "
                              f"{COARSE[0]:g}..{COARSE[-1]:g} at {describe(b)}")
         fine += [dict(b, k=k) for k in np.geomspace(COARSE[i], COARSE[i + 1], 5)[1:-1]]
-    rn2, cl2 = run(fine, f"{name}_fine")
+    rn2, cl2 = run(fine, f"{name}_fine", folder)
     out = []
     for j, b in enumerate(bases):
         ks = list(COARSE) + [p["k"] for p in fine[3 * j:3 * j + 3]]
