@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Each finding of the plan's reviews (R1 to R26) and of the second review of the plan (issue 4, cases
+Each finding of the plan's reviews (R1 to R38) and of the second review of the plan (issue 4, cases
 S1 to S4), with what covers it. Runs are ``signoff sim signoff/vanxo.toml BENCH --corner C``
 unless said otherwise; CI runs every bench at tt, ss and ff through ``signoff run``. Since issue 6
 the benches simulate xo_core and xo_varcap extracted from their layouts, the rest as schematic.
@@ -169,6 +169,74 @@ the benches simulate xo_core and xo_varcap extracted from their layouts, the res
      - medium
      - four staggered fine segments: 165 to 171 ppm at code 000; the bank reaches 92 ppm, not 140 to 190
      - sustain_ac per-code spans; own rows coarse_overlap_*; pending coarse_reach
+   * - R27
+     - the AC sustaining point scales IREF, the running oscillator lowers only VBS: up to +1.25 ppm at
+       85 C
+     - high
+     - open, issue 13: the sustaining point to be found on VBS with IREF nominal
+     - signoff/pending review_R27
+   * - R28
+     - xo_sq is a comparator biased from VBN, not the specified self-biased inverter; stops at ss at
+       twice the swing, duty spreads 36 to 59 % over mismatch
+     - high
+     - open, issue 12: an AC-coupled self-biased long-channel inverter and a Schmitt stage
+     - signoff/pending squarer_mismatch and squarer_headroom; sq_sense, osc_twice
+   * - R29
+     - make test stops at the first configuration that fails
+     - high
+     - open, issue 12: every configuration run, each verdict printed, failure at the end
+     - signoff/pending review_R29; .ci/run's output
+   * - R30
+     - Rn below its bound at two crossing corners (ff, 85 C, high capacitance)
+     - high
+     - open, issue 14: more start-up bias, the worst crossing as a fourth corner
+     - signoff/pending crossings_rn; make crossings
+   * - R31
+     - CI takes 74 minutes against an aim of 30
+     - medium
+     - partly: the sustaining-point searches and the DC sweeps share out over four ngspice runs
+       (tools/xoac.py, tests/test_workers.py; sustain_ac at tt gives equal figures); the search itself
+       is issue 14's
+     - signoff/pending review_R31; .ci/run's time
+   * - R32
+     - the model's start-up and squarer figures are constants; its VCTRL clamps are 0 and 1.8 V
+     - medium
+     - amp_ss, amp_sq and duty read from the same run's osc and sq_sense circuits per range; VCTRL
+       clamped at 0.2 and 1.2 V; amp_start stays a stated estimate
+     - model bench (doc/attempts/model_dev-2.md)
+   * - R33
+     - doc/xo_core.png predates the MIM contacts; merge_fingers groups fingers of unequal width and
+       drops m=
+     - low
+     - pictures redrawn by script (tools/layout_png.py, make layout-png); merge_fingers open, issue 12
+     - signoff/pending review_R33; make layout-png
+   * - R34
+     - the error after trim is met by the AC definition only; the trimmed transient runs 1.8 to 5.7 ppm
+       high
+     - high
+     - open, issue 13
+     - signoff/pending review_R34 and compare_gap; make compare
+   * - R35
+     - the amplitude detector at rest runs near its threshold; about 1e-3 of parts lose the Rn margin
+     - high
+     - open, issue 14: keep the loop idle at rest, a detector margin row with 200 samples
+     - signoff/pending review_R35
+   * - R36
+     - osc starts at half the regulated amplitude, so duty, idd and the swings are not read in
+       regulation
+     - medium
+     - open, issue 12
+     - signoff/pending review_R36
+   * - R37
+     - benches load blocks with something other than their next stage; IREF's compliance not stated
+     - low
+     - open, issue 13
+     - signoff/pending review_R37
+   * - R38
+     - the transient-to-AC gap comes with the loop driving the sink; path not found
+     - high
+     - open, issue 13
+     - signoff/pending review_R38; make compare
    * - S1
      - the running oscillator clips on the rails; no frequency row simulates it
      - high
