@@ -21,6 +21,19 @@ build/merged/xo_core.spice: build/layout/xo_core.gds tools/merge_fingers.py
 	mkdir -p build/merged
 	$(PYTHON) tools/merge_fingers.py build/extracted/xo_core.spice $@
 
+# The clock-ready logic as the transistor benches simulate it: rtl/clkready.sv mapped to kit cells
+# by Yosys, written as the SPICE subcircuit clkready (never committed)
+KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+layout: build/logic/clkready.sp build/logic/clkready_ckraw.sp
+build/logic/clkready.sp: rtl/clkready.sv flow/clkready_spice.tcl
+	mkdir -p build/logic
+	yosys -q -l build/logic/clkready_spice.log -c flow/clkready_spice.tcl
+
+# Its pins' Liberty capacitance on CKRAW, the load of the sustaining circuit's own benches
+build/logic/clkready_ckraw.sp: build/logic/clkready.sp tools/ckraw_load.py
+	$(PYTHON) tools/ckraw_load.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
+	  $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $@
+
 # The whole macro oscillating in both ranges at the typical corner.
 run: layout
 	signoff sim signoff/vanxo.toml osc --corner tt
