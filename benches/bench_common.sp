@@ -1,7 +1,8 @@
 * Loads of the sustaining circuit
-* the bias block on VBN and the CLK_OUT buffer on CKRAW, as in the macro
+* the bias block on VBN and the clock-ready logic's pins on CKRAW, as in the macro
+* CKRAW drives the clkready netlist's clock pins; here their Liberty capacitance
+* (build/logic/clkready_ckraw.sp), since the whole netlist slows each AC point about 25 times.
 .subckt xo_loads VBN CKRAW VDD VSS
 Xbias VBN VDD VDD VDD VDD VSS bias
-Xbuf CKRAW VSS VSS VDD VDD clk_out sky130_fd_sc_hd__buf_2
-Cclk clk_out VSS 20f
+Xckraw CKRAW VSS clkready_ckraw
 .ends xo_loads

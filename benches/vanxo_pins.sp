@@ -7,7 +7,8 @@ Riref vdd iref 100meg
 Ciref vdd iref 0.2p
 Vrange vrange 0 dc {vdd*rng}
 Rrange vrange range 1k
-Vrstn vrstn 0 dc {vdd}
+* RST_N: high in DC analyses; in a transient low from the start, released at rst_release by a 1 ns edge
+Vrstn vrstn 0 dc {vdd} pwl(0 0 {rst_release} 0 {rst_release + 1n} {vdd})
 Rrstn vrstn rst_n 1k
 Vtrim_cap0 vtrim_cap0 0 dc {vdd*bit(cap_code, 0)}
 Rtrim_cap0 vtrim_cap0 trim_cap0 1k

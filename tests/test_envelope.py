@@ -119,3 +119,99 @@ def test_frequency_window_outside_or_silent_fails():
         envelope.frequency(t, y, first=10, count=60)
     with pytest.raises(ValueError, match="no oscillation"):
         envelope.frequency(t, 0 * y, first=0, count=20)
+
+
+# ---- the clock-ready gate read from a run
+T = 1 / F
+EDGE = 0.1e-9
+
+
+def pulses(t, highs):
+    """1.8 V pulses (rise, fall) with 0.1 ns edges, sampled at t."""
+    x, y = [0.0], [0.0]
+    for r, f in highs:
+        x += [r, r + EDGE, f, f + EDGE]
+        y += [0.0, 1.8, 1.8, 0.0]
+    return np.interp(t, x + [t[-1] + 1], y + [0.0])
+
+
+def gated_run(release=10.5 * T, first=29, runt=None, early=None, cycles=60, ready_at=0.3e-9):
+    """CKRAW at duty 0.4; READY and CLK_OUT from CKRAW's rise `first` on, ready_at and 0.15 ns
+    later."""
+    t = np.linspace(0, cycles * T, cycles * 800 + 1)
+    ck = [(k * T, (k + 0.4) * T) for k in range(cycles)]
+    out = [(r + 0.15e-9, f + 0.15e-9) for r, f in ck[first:]]
+    if runt:
+        out[0] = (out[0][0], out[0][0] + runt * 0.4 * T)
+    if early:
+        out.insert(0, (early * T, (early + 0.4) * T))
+    ready = [(first * T + ready_at, t[-1] + T)]
+    return t, pulses(t, ck), pulses(t, out), pulses(t, ready), release
+
+
+def test_clock_ready_of_a_gated_square():
+    t, ck, out, ready, release = gated_run()
+    got = envelope.clock_ready(t, ck, out, ready, 0.9, release)
+    # rises 11 to 29 after a release at 10.5 cycles; CKRAW's falls would count 18
+    assert got["ready_cycles"] == 19
+    assert got["runts"] == 0 and got["short_pulses"] == 0 and got["early_pulses"] == 0
+    assert got["ckraw_high_ns"] == pytest.approx(0.4 * T * 1e9, abs=0.01)
+    # to the next rise's crossing, half way up its 0.1 ns edge
+    assert got["release_margin_ns"] == pytest.approx(0.5 * T * 1e9 + 0.05, abs=0.01)
+
+
+def test_clock_ready_before_a_slow_ckraw_crosses():
+    """READY's flop trips on CKRAW's slow rise before CKRAW crosses the level: the same edge."""
+    t, ck, out, ready, release = gated_run(ready_at=-0.3e-9)
+    assert envelope.clock_ready(t, ck, out, ready, 0.9, release)["ready_cycles"] == 19
+
+
+def test_clock_ready_release_in_a_high_phase():
+    t, ck, out, ready, _ = gated_run(first=27)
+    got = envelope.clock_ready(t, ck, out, ready, 0.9, 8.2 * T)
+    assert got["ready_cycles"] == 19
+    assert got["release_margin_ns"] == pytest.approx(0.8 * T * 1e9 + 0.05, abs=0.01)
+
+
+def test_clock_ready_counts_a_runt_and_an_early_pulse():
+    t, ck, out, ready, release = gated_run(runt=0.5)
+    got = envelope.clock_ready(t, ck, out, ready, 0.9, release)
+    assert (got["short_pulses"], got["early_pulses"], got["runts"]) == (1, 0, 1)
+    # a pulse of 0.85 of CKRAW's high time is whole
+    t, ck, out, ready, release = gated_run(runt=0.85)
+    assert envelope.clock_ready(t, ck, out, ready, 0.9, release)["runts"] == 0
+    # a whole pulse while READY is low, before the release and after it
+    for at in (5, 20):
+        t, ck, out, ready, release = gated_run(early=at)
+        got = envelope.clock_ready(t, ck, out, ready, 0.9, release)
+        assert (got["short_pulses"], got["early_pulses"], got["runts"]) == (0, 1, 1)
+
+
+def test_clock_ready_swapped_edges_fail_or_differ():
+    t, ck, out, ready, release = gated_run(release=10.2 * T)
+    assert envelope.clock_ready(t, ck, out, ready, 0.9, release)["ready_cycles"] == 19
+    # CKRAW inverted: its rises are the falls, 0.4 cycle later, one of them between the release
+    # and the first true rise
+    got = envelope.clock_ready(t, 1.8 - ck, out, ready, 0.9, release)
+    assert got["ready_cycles"] == 20
+    with pytest.raises(envelope.ClockReadyFailure, match="high at the start"):
+        envelope.clock_ready(t, ck, out, 1.8 - ready, 0.9, release)
+    with pytest.raises(envelope.ClockReadyFailure, match="high at the start"):
+        envelope.clock_ready(t, ck, 1.8 - out, ready, 0.9, release)
+    with pytest.raises(envelope.ClockReadyFailure, match="never rises"):
+        envelope.clock_ready(t, ck, out, 0 * ready, 0.9, release)
+
+
+def test_clock_ready_missing_or_garbled_file_fails(tmp_path):
+    t, ck, out, ready, release = gated_run()
+    good = tmp_path / "logic.txt"
+    np.savetxt(good, np.column_stack([t, ck, t, out, t, ready]))
+    assert envelope.read_clock_ready(str(good), 0.9, release)["ready_cycles"] == 19
+    with pytest.raises(ValueError, match="missing"):
+        envelope.read_clock_ready(str(tmp_path / "absent.txt"), 0.9, release)
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0 0 0 0 0\n")
+    with pytest.raises(ValueError, match="expected 6") as e:
+        envelope.read_clock_ready(str(bad), 0.9, release)
+    # a bad file fails the bench; only the gate's own failure leaves the analog figures
+    assert not isinstance(e.value, envelope.ClockReadyFailure)

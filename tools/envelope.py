@@ -115,3 +115,54 @@ def duty(t, y, level, start, stop):
         elif a > 0 or b > 0:
             high += dt * max(a, b) / abs(b - a)
     return high / (stop - start)
+
+
+def crossings(t, y, level):
+    """Times at which y crosses level upward and downward, interpolated linearly: (rises, falls)."""
+    above = y > level
+    i = np.nonzero(above[1:] != above[:-1])[0]
+    at = t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
+    return at[above[i + 1]], at[~above[i + 1]]
+
+
+class ClockReadyFailure(ValueError):
+    """The gate did not do its job in the run: READY high in reset, or never rising."""
+
+
+def clock_ready(t, ckraw, clk_out, ready, level, release):
+    """The clock-ready gate read from a run: READY's rise counted in CKRAW cycles from the release,
+    and CLK_OUT's runts. ready_cycles is the ordinal of the CKRAW rising edge after `release` on
+    which READY rises, the one nearest to it (a slow CKRAW may cross the level after READY);
+    short_pulses are CLK_OUT high pulses shorter than 0.8 of CKRAW's median high time after the
+    release, early_pulses those that end while READY is still low."""
+    ck_rise, ck_fall = crossings(t, ckraw, level)
+    rdy_rise, _ = crossings(t, ready, level)
+    out_rise, out_fall = crossings(t, clk_out, level)
+    if ready[0] > level or clk_out[0] > level:
+        raise ClockReadyFailure("READY or CLK_OUT is high at the start of the run, in reset")
+    after = rdy_rise[rdy_rise > release]
+    if len(after) == 0:
+        raise ClockReadyFailure("READY never rises after the release")
+    t_ready = after[0]
+    edges = ck_rise[ck_rise > release]
+    if len(edges) == 0 or edges[0] > t_ready + 0.5 / F_NOM:
+        raise ClockReadyFailure("no CKRAW edge between the release and READY")
+    on = int(np.argmin(np.abs(edges - t_ready)))
+    # CKRAW's high times after the release, each from a rise to the next fall
+    highs = [f - r for r in ck_rise[ck_rise > release] for f in ck_fall[ck_fall > r][:1]]
+    if len(highs) < 2:
+        raise ClockReadyFailure("CKRAW has no whole high phase after the release")
+    high = float(np.median(highs))
+    # CLK_OUT's whole pulses: each rise with the next fall
+    pulses = [(r, f) for r in out_rise for f in out_fall[out_fall > r][:1]]
+    short = sum(1 for r, f in pulses if r > release and f - r < 0.8 * high)
+    early = sum(1 for r, f in pulses if f < t_ready)
+    return {"ready_cycles": on + 1, "short_pulses": short, "early_pulses": early,
+            "runts": short + early, "ckraw_high_ns": high * 1e9,
+            "release_margin_ns": (ck_rise[ck_rise > release][0] - release) * 1e9}
+
+
+def read_clock_ready(path, level, release):
+    """clock_ready from an ngspice `wrdata` file of v(ckraw), v(clk_out), v(ready)."""
+    t, (ckraw, clk_out, ready) = read_columns(path, 3)
+    return clock_ready(t, ckraw, clk_out, ready, level, release)

@@ -25,7 +25,8 @@ def deck(settings, out, temps):
         f".include {os.environ['SIGNOFF_NETLIST']}",
     ] + [f".include {ROOT}/ip/{name}.sp" for name in LEVELS] + [
         f".include {ROOT}/benches/xtal.sp",
-        ".param rng=0 cap_code=4 ofs_code=256 lin_code=0 cub_code=64 t0_code=64 rdy_code=0",
+        # rst_release sets RST_N's edge in a transient only: at DC RST_N is high
+        ".param rng=0 cap_code=4 ofs_code=256 lin_code=0 cub_code=64 t0_code=64 rdy_code=0 rst_release=1u",
         f".include {ROOT}/benches/vanxo_pins.sp",
         "Xc xi 0 xtal r1=50",
         ".control",

@@ -2,6 +2,7 @@
 """osc: the whole macro oscillating, pre-charged about its regulated state."""
 import argparse
 import math
+import multiprocessing
 import os
 import subprocess
 import sys
@@ -27,6 +28,12 @@ PROBE = list(np.geomspace(0.01, 1.0, 15))
 # the loop's node and its probe, as named in ip/xo.sp and ip/xo_agc.sp
 AGC_NODE = "vbs"
 RANGES = ("low", "high")
+# Clock-ready logic: RST_N released in cycle RELEASE, RDY_SEL 0, so READY rises on the
+# 2^(0+4) + 3 = 19th CKRAW rise after the release (two synchroniser edges, 16 counted, the gate's
+# low phase), inside the run. CKRAW rises about 0.59 of a cycle into each cycle (tt, low range):
+# a release half a cycle away keeps the first flop's recovery time clear (release_margin_ns).
+RDY_SEL = 0
+RELEASE = 30.1
 
 
 def say(text):
@@ -135,16 +142,22 @@ def transient(rng, vdd, vbs_ic, vburst, name):
     lines += [f".include {ROOT}/ip/{level}.sp" for level in macro.LEVELS] + [
         f".include {ROOT}/benches/xtal.sp",
         f".param rng={int(rng == 'high')} cap_code={CAP} ofs_code=256 lin_code=0 cub_code=64 "
-        "t0_code=64 rdy_code=0",
+        f"t0_code=64 rdy_code={RDY_SEL} rst_release={RELEASE / 12.8e6:.6g}",
         f".include {ROOT}/benches/vanxo_pins.sp",
         f"Xc xi 0 xtal_burst r1={R1[rng]} vburst={vburst:.6g} nburst={NBURST}",
         f".ic v(xvanxo.xxo.{AGC_NODE})={vbs_ic:.6g}",
         ".options method=trap", ".control", "set num_threads=1",
-        f"save v(xc.nm3) v(clk_out) i(vdd) v(xvanxo.xxo.{AGC_NODE})",
+        f"save v(xc.nm3) v(clk_out) i(vdd) v(xvanxo.xxo.{AGC_NODE}) v(xvanxo.ckraw) v(ready)",
         f"tran {STEP:.6g} {CYCLES / 12.8e6:.6g} 0 {STEP:.6g}",
-        f"wrdata {name}.txt v(xc.nm3) v(clk_out) i(vdd) v(xvanxo.xxo.{AGC_NODE})", ".endc", ".end"]
+        f"wrdata {name}.txt v(xc.nm3) v(clk_out) i(vdd) v(xvanxo.xxo.{AGC_NODE})",
+        f"wrdata {name}_logic.txt v(xvanxo.ckraw) v(clk_out) v(ready)", ".endc", ".end"]
     _, d = simulate(name, "\n".join(lines) + "\n")
-    return os.path.join(d, f"{name}.txt")
+    return os.path.join(d, f"{name}.txt"), os.path.join(d, f"{name}_logic.txt")
+
+
+def farthest(values, target):
+    """The value farthest from target: the worst of the two ranges."""
+    return max(values, key=lambda v: abs(v - target))
 
 
 def measure(path, rng, vdd):
@@ -162,6 +175,63 @@ def measure(path, rng, vdd):
     return figs
 
 
+def one_range(job):
+    """One range: its regulated state, the transient from the pre-charge, and the swing at the
+    load's extremes. Returns (figures, duty, the gate's figures or None, XI and XS swings)."""
+    rng, vdd, temp, precharge, extremes = job
+    figs = {}
+    say(f"{rng} range: VCTRL of the whole macro at DC, codes at mid-scale")
+    vctrl, _ = macro.vctrl([dict(vdd=vdd, rng=rng, cap=CAP, ofs=256, lin=0, cub=64, t0=64)],
+                           f"osc_{rng}_dc", temps=[temp])
+    vc = float(vctrl[0, 0])
+    say(f"{rng} range: sustaining point at VCTRL {vc:.4f} V")
+    (_, _, k), = xoac.sustaining([dict(rng=rng, vdd=vdd, tc=CAP, vctrl=vc)], f"osc_{rng}_sustain")
+    point = regulated(rng, vdd, vc, k)
+    say(f"{rng} range: sustaining scale {k:.4g}, regulated VBS {point['vbs_reg']:.4f} V")
+    a_xs = probe_amplitude(rng, vdd, point)
+    zp = 1 / (1 / point["zc"] + 1j * xtal.omega(12.8e6) * xtal.C0)
+    a_xi = a_xs / point["h_mag"]
+    im_reg = a_xi / abs(zp)
+    vburst = burst_for(precharge * im_reg, temp)
+    say(f"{rng} range: regulated XS {a_xs * 1e3:.1f} mV, XI {a_xi * 2e3:.0f} mVpp, motional "
+        f"{im_reg * 1e6:.1f} uA; burst {vburst:.3f} V for {precharge:g} of it")
+    say(f"{rng} range: transient, {CYCLES} cycles")
+    path, logic = transient(rng, vdd, point["vbs_reg"], vburst, f"osc_{rng}")
+    m = measure(path, rng, vdd)
+    # a gate that fails leaves its rows unmeasured, and the analog figures stand
+    try:
+        gate = envelope.read_clock_ready(logic, vdd / 2, RELEASE / 12.8e6)
+    except envelope.ClockReadyFailure as e:
+        say(f"{rng} range: no clock-ready figures: {e}")
+        gate = None
+    if gate:
+        say(f"{rng} range: READY on CKRAW rise {gate['ready_cycles']} after the release "
+            f"({gate['release_margin_ns']:.1f} ns before the first), {gate['short_pulses']} "
+            f"short and {gate['early_pulses']} early CLK_OUT pulses")
+        for key in ("ready_cycles", "short_pulses", "early_pulses", "release_margin_ns"):
+            figs[f"{key}_{rng}"] = gate[key]
+    figs[f"env_{rng}"] = m["env"]
+    figs[f"im_{rng}_ua"] = m["im_ua"]
+    figs[f"im_reg_{rng}_ua"] = im_reg * 1e6
+    figs[f"xi_reg_{rng}_mvpp"] = a_xi * 2e3
+    figs[f"xs_reg_{rng}_mvpp"] = a_xs * 2e3
+    figs[f"vbs_reg_{rng}_v"] = point["vbs_reg"]
+    figs[f"vbs_end_{rng}_v"] = m["vbs_end_v"]
+    figs[f"k_{rng}"] = k
+    figs[f"duty_{rng}_pct"] = m["duty_pct"]
+    figs[f"idd_{rng}_ua"] = m["idd_ua"]
+    xi, xs = [a_xi * 2e3], [a_xs * 2e3]
+    for cap, vc in EXTREMES if extremes else ():
+        say(f"{rng} range: regulated swing at TRIM_CAP {cap}, VCTRL {vc} V")
+        (_, _, k), = xoac.sustaining([dict(rng=rng, vdd=vdd, tc=cap, vctrl=vc)], f"osc_{rng}_{cap}_sustain")
+        point = regulated(rng, vdd, vc, k, name=f"osc_{rng}_{cap}_point", cap=cap)
+        a_xs = probe_amplitude(rng, vdd, point, name=f"osc_{rng}_{cap}_probe")
+        xs.append(a_xs * 2e3)
+        xi.append(a_xs / point["h_mag"] * 2e3)
+        say(f"{rng} range: TRIM_CAP {cap}: XS {xs[-1]:.0f} mVpp, XI {xi[-1]:.0f} mVpp")
+    return figs, m["duty_pct"], gate, xi, xs
+
+
 def main():
     parser = argparse.ArgumentParser(description="osc: the whole macro about its regulated state")
     parser.add_argument("--precharge", type=float, default=0.5,
@@ -170,48 +240,21 @@ def main():
                         help="also the regulated swing at the load's extremes (TRIM_CAP 7 and 0)")
     args = parser.parse_args()
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    figs, duties = {}, []
-    for rng in RANGES:
-        say(f"{rng} range: VCTRL of the whole macro at DC, codes at mid-scale")
-        vctrl, _ = macro.vctrl([dict(vdd=vdd, rng=rng, cap=CAP, ofs=256, lin=0, cub=64, t0=64)],
-                               f"osc_{rng}_dc", temps=[temp])
-        vc = float(vctrl[0, 0])
-        say(f"{rng} range: sustaining point at VCTRL {vc:.4f} V")
-        (_, _, k), = xoac.sustaining([dict(rng=rng, vdd=vdd, tc=CAP, vctrl=vc)], f"osc_{rng}_sustain")
-        point = regulated(rng, vdd, vc, k)
-        say(f"{rng} range: sustaining scale {k:.4g}, regulated VBS {point['vbs_reg']:.4f} V")
-        a_xs = probe_amplitude(rng, vdd, point)
-        zp = 1 / (1 / point["zc"] + 1j * xtal.omega(12.8e6) * xtal.C0)
-        a_xi = a_xs / point["h_mag"]
-        im_reg = a_xi / abs(zp)
-        vburst = burst_for(args.precharge * im_reg, temp)
-        say(f"{rng} range: regulated XS {a_xs * 1e3:.1f} mV, XI {a_xi * 2e3:.0f} mVpp, motional "
-            f"{im_reg * 1e6:.1f} uA; burst {vburst:.3f} V for {args.precharge:g} of it")
-        say(f"{rng} range: transient, {CYCLES} cycles")
-        path = transient(rng, vdd, point["vbs_reg"], vburst, f"osc_{rng}")
-        m = measure(path, rng, vdd)
-        figs[f"env_{rng}"] = m["env"]
-        figs[f"im_{rng}_ua"] = m["im_ua"]
-        figs[f"im_reg_{rng}_ua"] = im_reg * 1e6
-        figs[f"xi_reg_{rng}_mvpp"] = a_xi * 2e3
-        figs[f"xs_reg_{rng}_mvpp"] = a_xs * 2e3
-        figs[f"vbs_reg_{rng}_v"] = point["vbs_reg"]
-        figs[f"vbs_end_{rng}_v"] = m["vbs_end_v"]
-        figs[f"k_{rng}"] = k
-        figs[f"duty_{rng}_pct"] = m["duty_pct"]
-        figs[f"idd_{rng}_ua"] = m["idd_ua"]
-        duties.append(m["duty_pct"])
-    figs["duty_pct"] = max(duties, key=lambda d: abs(d - 50))
-    xi, xs = [figs[f"xi_reg_{r}_mvpp"] for r in RANGES], [figs[f"xs_reg_{r}_mvpp"] for r in RANGES]
-    for rng in RANGES if args.extremes else ():
-        for cap, vc in EXTREMES:
-            say(f"{rng} range: regulated swing at TRIM_CAP {cap}, VCTRL {vc} V")
-            (_, _, k), = xoac.sustaining([dict(rng=rng, vdd=vdd, tc=cap, vctrl=vc)], f"osc_{rng}_{cap}_sustain")
-            point = regulated(rng, vdd, vc, k, name=f"osc_{rng}_{cap}_point", cap=cap)
-            a_xs = probe_amplitude(rng, vdd, point, name=f"osc_{rng}_{cap}_probe")
-            xs.append(a_xs * 2e3)
-            xi.append(a_xs / point["h_mag"] * 2e3)
-            say(f"{rng} range: TRIM_CAP {cap}: XS {xs[-1]:.0f} mVpp, XI {xi[-1]:.0f} mVpp")
+    # both ranges at once: the clock-ready logic's 1370 kit transistors make each transient
+    # about four times slower
+    jobs = [(rng, vdd, temp, args.precharge, args.extremes) for rng in RANGES]
+    with multiprocessing.Pool(len(jobs)) as pool:
+        results = pool.map(one_range, jobs)
+    figs, xi, xs = {}, [], []
+    for part, _, _, part_xi, part_xs in results:
+        figs.update(part)
+        xi += part_xi
+        xs += part_xs
+    figs["duty_pct"] = farthest([r[1] for r in results], 50)
+    gates = [r[2] for r in results]
+    if all(gates):
+        figs["ready_cycles"] = farthest([g["ready_cycles"] for g in gates], 2 ** (RDY_SEL + 4) + 3)
+        figs["runts"] = sum(g["runts"] for g in gates)
     figs["xi_reg_max_mvpp"] = max(xi)
     figs["xs_reg_min_mvpp"] = min(xs)
     for name, v in figs.items():
