@@ -9,10 +9,10 @@ over -40 to 85 C from 1.62 to 1.98 V.
 ```
  IREF ─► xo_core (Colpitts M1, body at XS; nfet mirror, cascoded sink with RANGE leg) ◄─► XI ── crystal ── VSS
             VBN ─► xo_agc (weak-inversion detector on XS, own mirror stage) ─VBS─► the sink's gate only
-                 XS ─► xo_sq (comparator of XS against its mean, hysteresis) ─► CKRAW ─► buffer ─► CLK_OUT
+                 XS ─► xo_sq (comparator of XS against its mean, hysteresis) ─► CKRAW ─► clkready ─► CLK_OUT
                  XS ─► xo_varcap (staggered fine segments on VCTRL + 3-bit coarse bank TRIM_CAP)
  VBN ─► bias ─► ts_ptat ─VTS, VREF─► cfg (V-to-I, class-AB split, log/exp cubers, DACs) ─VCTRL─► xo_varcap
- CKRAW ─► clkready (rtl/clkready.sv, in the model and the flow) ─► CLK_OUT, READY
+ CKRAW ─► clkready (rtl/clkready.sv: the model, the flow, kit cells in the macro's runs) ─► CLK_OUT, READY
 ```
 
 ## State: every block in transistors at every corner, the core drawn; not signed off
