@@ -406,3 +406,35 @@ its worst supply. Run: `signoff sim signoff/vanxo.toml trim_0arcmin --corner tt`
 core and varcap extracted: 1.32 ppm (low), 1.26 ppm (high); trim_8arcmin 1.12 ppm, ferr_trim
 0.69 ppm and ferr_trim_mc 2.06 ppm worst of 5 samples (2.56 before) on the same commit
 (doc/attempts/trim_0arcmin-1.md).
+
+## Code steps larger than R9's 0.2 ppm (make model-records, model at tt)
+Seen: each fine code swept over its whole range, the others at tt's trimmed codes, f from the
+model over -40..85 C (doc/model-records.md, records at commit c59a1c8 on the model bench run of
+a39dd25): the largest step is 0.72 to 0.75 ppm for TRIM_OFS, 0.89 to 0.93 for TRIM_LIN, 0.29 to
+0.32 for TRIM_CUB and 1.5 to 1.7 for TRIM_T0, and 0.27 to 0.71 ppm at the trimmed codes, against
+R9's 0.2 ppm. Cause: TRIM_OFS moves VCTRL 1.67 mV a code (the model's fit), and the varactor's
+slope where a fine segment turns on (VCTRL about 0.6 to 0.7 V) is about 400 ppm/V (CL rises about
+14 pF/V there, 27 ppm/pF at 8 pF); the line, cube and T0 codes step VCTRL by amounts that grow with
+the distance from the cubic's centre, largest at -40 C. The mean steps, 0.07 to 0.30 ppm, are near
+the plan's. Not mended: the widths of architecture.md (9, 10, 7, 7 bits) assumed an even slope.
+The steps come from the model, whose load table is the sustaining circuit's AC data at tt.
+
+## model: 0.65 ppm from the transistors, the generator read as fitted slopes (model bench at tt)
+Seen: model_dev 0.65 ppm against 0.5 (CI run of 7c69324; 0.653 in `signoff sim signoff/vanxo.toml
+model --corner tt` on a39dd25). Split at the kept codes (doc/attempts/model_dev-1.md): the model's
+VCTRL missed the whole chain's by up to 1.2 mV, 0.38 ppm at -0.33 ppm/mV; its load look-up at the
+transistors' own VCTRL missed by up to 0.38 ppm. Causes: the generator was read as one fitted
+slope and zero of the line (10 mV off at -40 C, the V-to-I bends), a mean offset step (208.5 to
+217.8 mV over temperature), one VT0 step (4.6 to 5.5 mV of line a code) and the cube as kappa times
+the line's cube (8 % short at -40 C at the kept TRIM_T0); CL was bilinear on the 50 mV grid, where
+the varactor's fine segment turns on (the trim's quadratic through three points does no better, 0.36
+ppm). The DAC codes themselves add up and are linear within 0.02 mV.
+Fix (commit 36afcb9): the model reads the generator's own curves, rest, line of each sign and cube
+over VTS and nine TRIM_T0 codes 16 apart (32 apart read 0.3 mV off, 3.4 mV at the codes' corners),
+and the offset step over VTS, from block runs in the same bench run; every table is read by a cubic
+through the four nearest points. 0.116 ppm (0.053 low range), with 0.16 mV and 0.12 ppm left in the
+two parts. Cost: 30 more DC codes, 9 minutes of the bench's 43.
+Trap met on the way: plain ngspice runs outside signoff, without its .spiceinit (ngbehavior=hsa),
+stopped DC sweeps up to 1.1 mV from the converged VCTRL at the default reltol, which looked like noise
+in the transistors; under signoff the same decks agree with reltol 1e-6 within 0.1 uV. Compare
+outside runs with signoff's .spiceinit in place (HOME at the run's spice/ folder).
