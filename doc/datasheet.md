@@ -13,7 +13,7 @@ to 1.98 V supply.
 ```
  IREF ─► xo_core (Colpitts M1, body at XS; nfet mirror, cascoded sink with RANGE leg) ◄─► XI ── crystal ── VSS
             VBN ─► xo_agc (weak-inversion detector on XS, own mirror stage) ─VBS─► the sink's gate only
-                 XS ─► xo_sq (comparator of XS against its mean, hysteresis) ─► CKRAW ─► buffer ─► CLK_OUT
+                 XS ─► xo_sq (comparator of XS against its mean, hysteresis) ─► CKRAW ─► clkready ─► CLK_OUT
                  XS ─► xo_varcap (staggered fine segments on VCTRL + 3-bit coarse bank TRIM_CAP)
  VBN ─► bias ─► ts_ptat ─VTS, VREF─► cfg (V-to-I, class-AB split, log/exp cubers, DACs) ─VCTRL─► xo_varcap
  CKRAW ─► clkready (rtl/clkready.sv, in the model and the flow) ─► CLK_OUT, READY
@@ -196,8 +196,13 @@ If your crystal's ESR or your start-up conditions lie outside these, take RDY_SE
 - After release, CLK_OUT stays low for 2^(RDY_SEL+4) + 2 cycles of CKRAW. Its first pulse is whole,
   and READY rises with it.
 - The count runs from 16 cycles (1.25 us at RDY_SEL 0) to 524,288 cycles (41 ms at RDY_SEL 15).
-- The logic acts in the model and the routed flow; the whole-circuit transistor run does not hold
-  it yet (CLK_OUT there is CKRAW through a kit buffer, READY tied).
+- The logic acts in the model, the routed flow and the whole-circuit transistor run (osc), where
+  Yosys maps rtl/clkready.sv to sky130_fd_sc_hd cells (`make layout` writes
+  build/logic/clkready.sp) and CLK_OUT and READY come from them. osc releases RST_N 30.1 cycles
+  into its run at RDY_SEL 0 and reads on which CKRAW rise READY comes (osc_ready, 19) and any CLK_OUT
+  pulse cut short (osc_runts, 0). The other whole-circuit decks (DC, osc_twice) hold the logic at
+  rest as its CKRAW pin load (46 fF, from the kit's Liberty), since its transistors make each DC
+  point about five times slower and move no analog node there.
 
 ## Amplitude regulation
 
@@ -267,7 +272,5 @@ From signoff/pending, as of this version, and the model records' check of the co
 | coarse_reach | not met (plan): the TRIM_CAP bank moves the window 92 ppm against 140 to 190 ppm |
 | cfg_psrr | not met (plan): the generator's supply rejection 53.6 to 56.5 dB against 55 dB; the frequency shift over the supply is met |
 | cfg_cube_shape | not met (plan): the cube's shape error 1.1 to 3.0 % of its swing against about 1 % |
-| osc_logic | not built: the clock-ready logic does not act in the whole-circuit transistor run |
-| fault_circuit_model | not planted: the circuit fault that must move a model figure waits for model_dev |
 | code LSB (R9) | not met in the model at tt: the largest step of f over -40..85 C is 0.72 to 0.75 ppm for TRIM_OFS, 0.89 to 0.93 ppm for TRIM_LIN, 0.29 to 0.32 ppm for TRIM_CUB and 1.5 to 1.7 ppm for TRIM_T0, and 0.27 to 0.71 ppm at the trimmed codes, against 0.2 ppm; the varactor's steepest slope sets it (doc/model-records.md) |
 | TRIM_CAP sweep | not made: the model's parameter file holds the load table of the trimmed TRIM_CAP only, so the records sweep the four fine codes alone |

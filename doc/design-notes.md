@@ -438,3 +438,14 @@ Trap met on the way: plain ngspice runs outside signoff, without its .spiceinit 
 stopped DC sweeps up to 1.1 mV from the converged VCTRL at the default reltol, which looked like noise
 in the transistors; under signoff the same decks agree with reltol 1e-6 within 0.1 uV. Compare
 outside runs with signoff's .spiceinit in place (HOME at the run's spice/ folder).
+
+## clock-ready logic in kit cells: every whole-macro deck four to five times slower
+Seen: with Xclkready in ip/vanxo.sp (121 kit cells, 1370 transistors) the whole-macro decks grew
+from 3137 to 10429 equations. osc at tt took 35.6 minutes a range against 10.6, on the same 60,000
+timepoints; supply's DC deck did 33 of its 180 points in the 7.7 minutes that the deck without the
+logic took for all of them. Bypass gained nothing; KLU only helps the transient (see below).
+Fix: the logic runs as kit cells where its pins act, in osc; the DC decks and osc_twice hold it at
+rest (benches/clkready_static.sp: its CKRAW pin load of 46 fF from the kit's Liberty, CLK_OUT and
+READY held low), written by tools/macro.py as a copy of ip/vanxo.sp with the instance's subcircuit
+renamed. At DC RST_N is high and CKRAW still, so the logic sets no analog node there; osc_twice
+reads its duty on CKRAW.
