@@ -443,9 +443,15 @@ outside runs with signoff's .spiceinit in place (HOME at the run's spice/ folder
 Seen: with Xclkready in ip/vanxo.sp (121 kit cells, 1370 transistors) the whole-macro decks grew
 from 3137 to 10429 equations. osc at tt took 35.6 minutes a range against 10.6, on the same 60,000
 timepoints; supply's DC deck did 33 of its 180 points in the 7.7 minutes that the deck without the
-logic took for all of them. Bypass gained nothing; KLU only helps the transient (see below).
+logic took for all of them. Bypass gained nothing.
 Fix: the logic runs as kit cells where its pins act, in osc; the DC decks and osc_twice hold it at
 rest (benches/clkready_static.sp: its CKRAW pin load of 46 fF from the kit's Liberty, CLK_OUT and
 READY held low), written by tools/macro.py as a copy of ip/vanxo.sp with the instance's subcircuit
 renamed. At DC RST_N is high and CKRAW still, so the logic sets no analog node there; osc_twice
-reads its duty on CKRAW.
+reads its duty on CKRAW. osc's transient with the logic uses KLU (`.options klu`): at tt, beside
+other runs, it finished in 53.4 minutes (about 31 minutes of a core a range) while the default
+solver had used 35 minutes of a core a range and had not finished when the bench's 60-minute
+time-out stopped it. Its figures lie near the default solver's run on the branch before main's
+tools were merged: env 1.0838 and 1.1819 in both, duty 48.68 against 48.78 %, idd 108.76 against
+108.5 uA, READY on the 19th rise in both. On the sustaining circuit's AC points KLU gained
+nothing and moved Re(Z) by up to 0.1 %, so only osc uses it.
