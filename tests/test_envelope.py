@@ -187,6 +187,32 @@ def test_clock_ready_counts_a_runt_and_an_early_pulse():
         assert (got["short_pulses"], got["early_pulses"], got["runts"]) == (0, 1, 1)
 
 
+def test_clock_ready_follows_a_settling_duty():
+    """CKRAW's high time is 0.2 of a cycle until cycle 45, then 0.5 (the median); CLK_OUT passes
+    each phase whole, so no pulse is short, though those before cycle 45 are under 0.8 of the median."""
+    cycles, first = 100, 29
+    t = np.linspace(0, cycles * T, cycles * 800 + 1)
+    duty = np.where(np.arange(cycles) < 45, 0.2, 0.5)
+    ck = [(k * T, (k + duty[k]) * T) for k in range(cycles)]
+    whole = [(r + 0.15e-9, f + 0.15e-9) for r, f in ck[first:]]
+    ready = [(first * T + 0.3e-9, t[-1] + T)]
+    got = envelope.clock_ready(t, pulses(t, ck), pulses(t, whole), pulses(t, ready), 0.9, 10.5 * T)
+    assert got["ckraw_high_ns"] == pytest.approx(0.5 * T * 1e9, abs=0.01)
+    assert (got["ready_cycles"], got["short_pulses"], got["runts"]) == (19, 0, 0)
+    # the first pulse cut to 0.6 of its own phase is short
+    cut = [(whole[0][0], whole[0][0] + 0.6 * 0.2 * T)] + whole[1:]
+    got = envelope.clock_ready(t, pulses(t, ck), pulses(t, cut), pulses(t, ready), 0.9, 10.5 * T)
+    assert (got["short_pulses"], got["runts"]) == (1, 1)
+
+
+def test_own_high_of_a_rise_between_phases():
+    rises, falls = np.array([0.0, 10.0, 20.0]), np.array([4.0, 16.0])
+    assert envelope.own_high(rises, falls, 10.5) == 6.0
+    assert envelope.own_high(rises, falls, 0.2) == 4.0
+    assert envelope.own_high(rises, falls, -1.0) == float("inf")
+    assert envelope.own_high(rises, falls, 21.0) == float("inf")
+
+
 def test_clock_ready_swapped_edges_fail_or_differ():
     t, ck, out, ready, release = gated_run(release=10.2 * T)
     assert envelope.clock_ready(t, ck, out, ready, 0.9, release)["ready_cycles"] == 19

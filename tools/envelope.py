@@ -129,12 +129,22 @@ class ClockReadyFailure(ValueError):
     """The gate did not do its job in the run: READY high in reset, or never rising."""
 
 
+def own_high(ck_rise, ck_fall, at):
+    """The high time of the CKRAW phase in which a CLK_OUT rise at `at` lies; inf where there is none."""
+    before = ck_rise[ck_rise <= at]
+    if len(before) == 0:
+        return float("inf")
+    falls = ck_fall[ck_fall > before[-1]]
+    return float(falls[0] - before[-1]) if len(falls) else float("inf")
+
+
 def clock_ready(t, ckraw, clk_out, ready, level, release):
     """The clock-ready gate read from a run: READY's rise counted in CKRAW cycles from the release,
     and CLK_OUT's runts. ready_cycles is the ordinal of the CKRAW rising edge after `release` on
     which READY rises, the one nearest to it (a slow CKRAW may cross the level after READY);
-    short_pulses are CLK_OUT high pulses shorter than 0.8 of CKRAW's median high time after the
-    release, early_pulses those that end while READY is still low."""
+    short_pulses are CLK_OUT high pulses after the release shorter than 0.8 of the CKRAW high phase
+    that they gate (the last CKRAW rise before theirs, to its next fall), early_pulses those that
+    end while READY is still low."""
     ck_rise, ck_fall = crossings(t, ckraw, level)
     rdy_rise, _ = crossings(t, ready, level)
     out_rise, out_fall = crossings(t, clk_out, level)
@@ -155,7 +165,8 @@ def clock_ready(t, ckraw, clk_out, ready, level, release):
     high = float(np.median(highs))
     # CLK_OUT's whole pulses: each rise with the next fall
     pulses = [(r, f) for r in out_rise for f in out_fall[out_fall > r][:1]]
-    short = sum(1 for r, f in pulses if r > release and f - r < 0.8 * high)
+    # each against its own CKRAW phase: CKRAW's duty moves while the amplitude settles
+    short = sum(1 for r, f in pulses if r > release and f - r < 0.8 * own_high(ck_rise, ck_fall, r))
     early = sum(1 for r, f in pulses if f < t_ready)
     return {"ready_cycles": on + 1, "short_pulses": short, "early_pulses": early,
             "runts": short + early, "ckraw_high_ns": high * 1e9,

@@ -455,3 +455,12 @@ time-out stopped it. Its figures lie near the default solver's run on the branch
 tools were merged: env 1.0838 and 1.1819 in both, duty 48.68 against 48.78 %, idd 108.76 against
 108.5 uA, READY on the 19th rise in both. On the sustaining circuit's AC points KLU gained
 nothing and moved Re(Z) by up to 0.1 %, so only osc uses it.
+
+## osc_runts: whole CLK_OUT pulses counted short while CKRAW's duty settles (osc at ss)
+Seen: `signoff sim signoff/vanxo.toml osc --corner ss,ff` (logic branch, commit 9bd6218) read 16
+short CLK_OUT pulses in each range at ss. Cause: the measurement compared each pulse with 0.8 of
+CKRAW's median high time over the run; at ss, started from half the regulated amplitude, CKRAW's
+high phase grows from 17 to 41 ns over cycles 30 to 60, and CLK_OUT passed each of those phases
+whole (23.7 to 28.4 ns against CKRAW's 22.7 to 25.8). Fix: each pulse against the CKRAW phase it
+gates (tools/envelope.py own_high; tests/test_envelope.py with CKRAW's duty stepping from 0.2 to
+0.5). The same run's files read again: 0 short pulses in both ranges at ss and ff.
