@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: run test pytest signoff sim crossings compare agc-settle model-records load-curves plots layout-png layout clean
+.PHONY: run test pytest signoff sim crossings compare agc-settle osc-logic model-records load-curves plots layout-png layout clean
 
 # Drawn cells: each Magic Tcl script writes build/layout/CELL.gds (never committed)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -73,6 +73,11 @@ agc-settle: layout
 # RDY_SEL and code-space records from its parameter files, outside CI: doc/model-records.md
 model-records: layout
 	$(PYTHON) tools/model_records.py
+
+# The whole circuit with the clock-ready logic in kit cells at tt, ss and ff, outside CI (about 45
+# minutes on six cores): build/records/osc_logic, summed up in signoff/pending osc_logic
+osc-logic: layout
+	signoff sim benches/records.toml osc_logic --corner tt,ss,ff --samples 0 --out build/records/osc_logic
 
 # Rn and CL of the sustaining circuit against VCTRL at tt, for the plots (about two minutes)
 load-curves: layout

@@ -196,13 +196,13 @@ If your crystal's ESR or your start-up conditions lie outside these, take RDY_SE
 - After release, CLK_OUT stays low for 2^(RDY_SEL+4) + 2 cycles of CKRAW. Its first pulse is whole,
   and READY rises with it.
 - The count runs from 16 cycles (1.25 us at RDY_SEL 0) to 524,288 cycles (41 ms at RDY_SEL 15).
-- The logic acts in the model, the routed flow and the whole-circuit transistor run (osc), where
-  Yosys maps rtl/clkready.sv to sky130_fd_sc_hd cells (`make layout` writes
-  build/logic/clkready.sp) and CLK_OUT and READY come from them. osc releases RST_N 30.1 cycles
-  into its run at RDY_SEL 0 and reads on which CKRAW rise READY comes (osc_ready, 19) and any CLK_OUT
-  pulse cut short (osc_runts, 0). The other whole-circuit decks (DC, osc_twice) hold the logic at
-  rest as its CKRAW pin load (46 fF, from the kit's Liberty), since its transistors make each DC
-  point about five times slower and move no analog node there.
+- The logic acts in the model and the routed flow. Yosys maps rtl/clkready.sv to sky130_fd_sc_hd
+  cells (`make layout` writes build/logic/clkready.sp) for the whole-circuit transistor run with
+  the logic, `make osc-logic`: RST_N released 30.1 cycles into the run at RDY_SEL 0, READY rose on
+  the 19th CKRAW rise with no runt pulse in both ranges at tt and ss, but not at ff (READY on the
+  16th rise in the low range, and falling again in the high range; signoff/pending osc_logic). The
+  whole-circuit benches of CI (DC, osc, osc_twice) hold the logic at rest as its CKRAW pin load (46
+  fF, from the kit's Liberty) and read the duty on CKRAW.
 
 ## Amplitude regulation
 
