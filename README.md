@@ -86,10 +86,11 @@ off; SIGNOFF OPEN means every failure stands in signoff/pending. CI is `.ci/run`
 ## Layout of the repository
 
 - ip/: one subcircuit a file (leaves), and the levels above (xo.sp, ts_ptat.sp, cfg.sp, vanxo.sp)
-- rtl/: the clock-ready logic; flow/: its stock-flow configuration; model/: the real-number model
+- rtl/: the clock-ready logic; flow/: its stock-flow script and the Yosys script that writes it as kit
+  cells for the transistor runs; model/: the real-number model
 - benches/: decks and the bench crystal (xtal.sp); tools/: measurements and command benches
   (xtal.py, envelope.py, xoac.py, macro.py, sustain_ac.py, trim.py, supply.py, model_bench.py, osc.py, compare.py, agc_settle.py, crossings.py, merge_fingers.py,
-  model_records.py, load_curves.py, plots.py, layout_png.py)
+  model_records.py, load_curves.py, plots.py, layout_png.py, ckraw_load.py)
 - layout/: one Magic Tcl script a drawn cell (xo_core, xo_varcap)
 - signoff/: vanxo.toml, the locked limits' copy vanxo.limits.toml, xo_core.toml and xo_varcap.toml (the
   drawn cells alone), pending; benches/records.toml holds the crossing corners and the long records

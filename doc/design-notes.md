@@ -475,3 +475,15 @@ transitions of some tens of picoseconds are integrated over one or two steps.
 Not mended: CI's osc holds the logic at rest; the kit-cell run is the record `make osc-logic`
 (signoff/pending osc_logic). Next: a finer step or tighter truncation control while the logic
 switches, checked on the logic alone driven by the recorded CKRAW.
+
+## CI of commit 5c4e4d1: the trims past their time-out, the model's squarer deck without its buffer
+Seen: `.ci/run` on a clean clone of 5c4e4d1 ended the spec stage after 6417 s with 31 of 34 rows
+met and three not measured: ferr_trim and ferr_trim_mc (the trim bench had not finished after 60
+minutes, at tt and in all five samples), and model_dev (the model bench's squarer deck stopped:
+"unknown subckt ... sky130_fd_sc_hd__buf_2"). Causes: the model bench's cell list lost CKRAW's kit
+buffer when the clock-ready cells left it; the six trims started 32 minutes into the stage, each
+sharing its points over four ngspice runs beside 20 to 30 other runs on eight cores, and none
+finished in 60 minutes.
+Fix: the buffer back in the model bench's cells; the trims' time-outs at 120 minutes and the
+model's at 150. Not checked by a run yet. Open: whether four runs a bench, which shorten a fault's
+lone trim, lengthen the saturated spec stage; signoff gives each bench one core (OMP_NUM_THREADS).
