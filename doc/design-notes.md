@@ -472,9 +472,15 @@ where the RTL holds READY until RST_N. CKRAW itself is clean at vdd/2 (high phas
 at most 0.40 V in its low phases and at least 1.53 V in its high ones). The transient's time points
 lie 0.39 ns apart (its largest step) right through CKRAW's 0.9 ns rise, so the flops' internal
 transitions of some tens of picoseconds are integrated over one or two steps.
+The logic alone at ff (the same cells, 25 us, largest step 0.39 ns) tells the step from the
+clock apart: on an ideal pulse of 0.9 ns edges READY rose on the 19th rise, with the default
+truncation control and with trtol=1; on a smooth CKRAW of about 2 ns edges with no breakpoints it
+rose on the 15th, and on the 13th with trtol=1, which refined the steps at the edges to 0.07 ns.
+So a finer step does not mend it; the likely cause is CKRAW's slow edges on 24 flops with no clock
+buffer (the Yosys netlist has none; the routed flow inserts a clock tree). Not proven.
 Not mended: CI's osc holds the logic at rest; the kit-cell run is the record `make osc-logic`
-(signoff/pending osc_logic). Next: a finer step or tighter truncation control while the logic
-switches, checked on the logic alone driven by the recorded CKRAW.
+(signoff/pending osc_logic). Next: a kit clock buffer on CKRAW before the logic, checked first on
+the logic alone with the smooth CKRAW at ff.
 
 ## CI of commit 5c4e4d1: the trims past their time-out, the model's squarer deck without its buffer
 Seen: `.ci/run` on a clean clone of 5c4e4d1 ended the spec stage after 6417 s with 31 of 34 rows
