@@ -477,10 +477,12 @@ clock apart: on an ideal pulse of 0.9 ns edges READY rose on the 19th rise, with
 truncation control and with trtol=1; on a smooth CKRAW of about 2 ns edges with no breakpoints it
 rose on the 15th, and on the 13th with trtol=1, which refined the steps at the edges to 0.07 ns.
 So a finer step does not mend it; the likely cause is CKRAW's slow edges on 24 flops with no clock
-buffer (the Yosys netlist has none; the routed flow inserts a clock tree). Not proven.
+buffer (the Yosys netlist has none; the routed flow inserts a clock tree). Not proven: with a
+kit clkbuf_4 between the smooth CKRAW and the logic, READY rose on the 21st rise (5 us runs), also
+not the 19th, so the cause is still open; the test bench's own CKRAW and reset are the next
+suspects to rule out.
 Not mended: CI's osc holds the logic at rest; the kit-cell run is the record `make osc-logic`
-(signoff/pending osc_logic). Next: a kit clock buffer on CKRAW before the logic, checked first on
-the logic alone with the smooth CKRAW at ff.
+(signoff/pending osc_logic).
 
 ## CI of commit 5c4e4d1: the trims past their time-out, the model's squarer deck without its buffer
 Seen: `.ci/run` on a clean clone of 5c4e4d1 ended the spec stage after 6417 s with 31 of 34 rows
