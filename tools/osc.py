@@ -150,7 +150,7 @@ def transient(rng, vdd, vbs_ic, vburst, name, logic=True):
         f".include {ROOT}/benches/vanxo_pins.sp",
         f"Xc xi 0 xtal_burst r1={R1[rng]} vburst={vburst:.6g} nburst={NBURST}",
         f".ic v(xvanxo.xxo.{AGC_NODE})={vbs_ic:.6g}",
-        # KLU: with the logic's kit cells (10,429 equations) the transient runs faster with the same figures
+        # KLU: with the logic's kit cells (10,429 equations) at least 1.13 times faster (doc/design-notes.md)
         ".options method=trap" + (" klu" if logic else ""), ".control", "set num_threads=1",
         f"save v(xc.nm3) v(clk_out) i(vdd) v(xvanxo.xxo.{AGC_NODE}) v(xvanxo.ckraw) v(ready)",
         f"tran {STEP:.6g} {CYCLES / 12.8e6:.6g} 0 {STEP:.6g}",
