@@ -195,8 +195,10 @@ the benches simulate xo_core and xo_varcap extracted from their layouts, the res
      - CI takes 74 minutes against an aim of 30
      - medium
      - partly: the sustaining-point searches and the DC sweeps share out over four ngspice runs
-       (tools/xoac.py, tests/test_workers.py; sustain_ac at tt gives equal figures); the search itself
-       is issue 14's
+       (tools/xoac.py, tests/test_workers.py; sustain_ac at tt gives equal figures); a secant from
+       the neighbours' scales simulates about 40 % of the grid's points and `.options noopiter`
+       saves a third of each operating point (tests/test_secant.py; doc/design-notes.md); the fourth
+       corner and the 30 minutes are issue 14's
      - signoff/pending review_R31; .ci/run's time
    * - R32
      - the model's start-up and squarer figures are constants; its VCTRL clamps are 0 and 1.8 V

@@ -58,6 +58,9 @@ def deck(settings, out, temps):
         ".param rng=0 cap_code=4 ofs_code=256 lin_code=0 cub_code=64 t0_code=64 rdy_code=0 rst_release=1u",
         f".include {ROOT}/benches/vanxo_pins.sp",
         "Xc xi 0 xtal r1=50",
+        # each operating point starts afresh and most fail Newton's first 100 steps: straight to gmin
+        # stepping saves a third of the time, the figures moving 0.006 ppm at most
+        ".options noopiter",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -80,13 +83,13 @@ def deck(settings, out, temps):
     return "\n".join(lines) + "\n"
 
 
-def vctrl(settings, name, temps=None):
+def vctrl(settings, name, temps=None, least=2):
     """VCTRL and VTS at temps (TEMPS, or equally spaced) for each setting: arrays (settings, temps).
 
-    The settings are shared out over up to xoac.WORKERS runs, two settings or more each.
+    The settings are shared out over up to xoac.WORKERS runs, `least` settings or more each.
     """
     temps = list(TEMPS if temps is None else temps)
-    parts = xoac.in_parallel(lambda part, n, d: vctrl_part(part, n, d, temps), name, settings, least=2)
+    parts = xoac.in_parallel(lambda part, n, d: vctrl_part(part, n, d, temps), name, settings, least=least)
     return np.concatenate([p[0] for p in parts]), np.concatenate([p[1] for p in parts])
 
 

@@ -307,7 +307,8 @@ def verify(chain, rng, codes, xt, name):
     ofs, lin, cub, t0 = codes
     settings = [dict(vdd=v, rng=rng, cap=chain.cap, ofs=ofs, lin=lin, cub=cub, t0=t0) for v in VDDS]
     say(f"{rng} range: whole macro at DC with the codes, {len(VDDS)} supplies x {len(TEMPS)} temperatures")
-    vc, _ = macro.vctrl(settings, f"{name}_dc")
+    # one run a supply: ten passes a range in turn set the trim's length
+    vc, _ = macro.vctrl(settings, f"{name}_dc", least=1)
     bases = [dict(rng=rng, vdd=v, tc=chain.cap, vctrl=float(vc[i, j]), temp=float(t))
              for i, v in enumerate(VDDS) for j, t in enumerate(TEMPS)]
     res = xoac.sustaining(bases, f"{name}_ac")

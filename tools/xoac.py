@@ -6,6 +6,7 @@ is the one of sustain_ac: crystal removed, 0.5 pF stray kept (R3), IREF from 5 u
 0.2 pF beside it (R6), static pins through 1 kohm, VBN and CKRAW loaded by their next stages
 (benches/bench_common.sp).
 """
+import math
 import os
 import subprocess
 import sys
@@ -24,6 +25,13 @@ COARSE = list(np.geomspace(1e-3, 1.0, 13))
 # tables set its bench's length, and a fault that reruns the trim has the cores to itself
 WORKERS = 4
 LEAST = 40
+# the secant's search: one base in STRIDE on the full grid; two first scales a factor SPREAD about a guess
+STRIDE = 7
+SPREAD = 1.2
+# a secant ends when a scale tried gives Rn within CLOSE of R1, a bracket kept, or after ROUNDS runs;
+# 0.2 % of Rn is about 0.03 ppm at the nearest scale, and the bracket's power law a tenth of that
+CLOSE = 0.002
+ROUNDS = 8
 
 
 def header_lines(title):
@@ -56,6 +64,9 @@ def deck(points, out, vdd0):
         "Xstray xi 0 xtal_stray",
         "Xload vbn ckraw vdd 0 xo_loads",
         "Iinj 0 xi dc 0 ac 1",
+        # each operating point starts afresh and most fail Newton's first 100 steps: straight to gmin
+        # stepping saves a third of the time, the figures moving 0.006 ppm at most
+        ".options noopiter",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -137,38 +148,144 @@ def run(points, name, folder=None):
 def sustaining(bases, name):
     """CL, f and k at the sustaining point (Rn = R1 of the range) of each base point (R2, R18).
 
-    bases: dicts with keys rng, vdd, tc, vctrl (and temp). Two ngspice runs: a coarse grid of IREF scales,
-    then three scales inside the bracket of each search; the merged grid is interpolated. The bases are
-    shared out over up to WORKERS such pairs of runs.
+    bases: dicts with keys rng, vdd, tc, vctrl (and temp). Every STRIDE-th base starts from a coarse
+    grid of IREF scales, the others from two scales about a guess drawn from those anchors; then a
+    secant closes on R1 (search). The bases are shared out over up to WORKERS runs side by side.
     Raises ValueError when a search does not bracket R1.
     """
     return [x for part in in_parallel(sustaining_part, name, bases, least=LEAST // 4) for x in part]
 
 
-def sustaining_part(bases, name, folder):
-    coarse = [dict(b, k=k) for b in bases for k in COARSE]
-    rn1, cl1 = run(coarse, f"{name}_coarse", folder)
-    n = len(COARSE)
-    fine = []
-    for j, b in enumerate(bases):
-        r = rn1[j * n:(j + 1) * n]
-        i = xtal.bracket(r, R1[b["rng"]])
-        if i is None:
-            raise ValueError(f"Rn does not cross {R1[b['rng']]} ohm over IREF scales "
-                             f"{COARSE[0]:g}..{COARSE[-1]:g} at {describe(b)}")
-        fine += [dict(b, k=k) for k in np.geomspace(COARSE[i], COARSE[i + 1], 5)[1:-1]]
-    rn2, cl2 = run(fine, f"{name}_fine", folder)
+def sustaining_part(bases, name, folder, runner=None):
+    n = len(bases)
+    anchors = sorted(set(range(0, n, STRIDE)) | {n - 1})
+    found = dict(zip(anchors, search([bases[i] for i in anchors], None, f"{name}_anchor", folder, runner)))
+    rest = [i for i in range(n) if i not in found]
+    if rest:
+        guesses = [guess_scale(bases, anchors, [found[a][2] for a in anchors], i) for i in rest]
+        found.update(zip(rest, search([bases[i] for i in rest], guesses, name, folder, runner)))
+    return [found[i] for i in range(n)]
+
+
+def search(bases, guesses, name, folder, runner=None):
+    """Sustaining points: (CL, f, k) of each base, in ngspice runs of all open bases side by side.
+
+    A base starts from two scales a factor SPREAD about its guess, or from the COARSE grid when it
+    has none. Rn against k is taken as a power law: scales that bracket R1 give the next scale inside
+    the bracket (inside), until one gives Rn within CLOSE of R1; a first pair that does not bracket
+    R1 gives one pair about the secant's reach, then the COARSE grid. A base the grid does not
+    bracket fails.
+    After ROUNDS runs a base ends at its tightest bracket.
+    """
+    runner = runner or run
+    tried = [[] for _ in bases]
+    state = ["grid" if guesses is None else "pair" for _ in bases]
+    requests = []
+    for j in range(len(bases)):
+        first = COARSE if guesses is None else (guesses[j] / SPREAD, guesses[j] * SPREAD)
+        requests += [(j, k) for k in first]
+    step = 0
+    while requests:
+        step += 1
+        rn, cl = runner([dict(bases[j], k=k) for j, k in requests], f"{name}_search{step}", folder)
+        for (j, k), r, c in zip(requests, rn, cl):
+            tried[j].append((k, float(r), float(c)))
+        requests = []
+        for j, b in enumerate(bases):
+            if state[j] == "done":
+                continue
+            r1 = R1[b["rng"]]
+            k = inside(tried[j], r1)
+            if k is not None:
+                if step >= ROUNDS or any(abs(r / r1 - 1) <= CLOSE for _, r, _ in tried[j]):
+                    state[j] = "done"
+                else:
+                    requests.append((j, k))
+            elif state[j] == "grid":
+                raise ValueError(f"Rn does not cross {r1} ohm over IREF scales "
+                                 f"{COARSE[0]:g}..{COARSE[-1]:g} at {describe(b)}")
+            elif state[j] == "pair" and (reach := secant_reach(tried[j], r1)) is not None:
+                state[j] = "reach"
+                requests += [(j, reach / SPREAD), (j, reach * SPREAD)]
+            else:
+                state[j] = "grid"
+                requests += [(j, k) for k in COARSE]
     out = []
     for j, b in enumerate(bases):
-        ks = list(COARSE) + [p["k"] for p in fine[3 * j:3 * j + 3]]
-        rs = list(rn1[j * n:(j + 1) * n]) + list(rn2[3 * j:3 * j + 3])
-        cs = list(cl1[j * n:(j + 1) * n]) + list(cl2[3 * j:3 * j + 3])
-        order = np.argsort(ks)
-        ks, rs, cs = (np.asarray(v)[order] for v in (ks, rs, cs))
-        k = xtal.sustain_scale(ks, rs, R1[b["rng"]])
-        c = xtal.interp_at(ks, cs, k)
-        out.append((c, float(xtal.pulled(xtal.F_NOM, c)), k))
+        ks, rs, cs = zip(*tried[j])
+        out.append(settle(b, ks, rs, cs))
     return out
+
+
+def settle(b, ks, rs, cs):
+    """(CL, f, k) at Rn = R1 from the scales tried: power law in k, CL log-linear between them."""
+    ks, rs, cs = ordered(zip(ks, rs, cs))
+    k = xtal.sustain_scale(ks, rs, R1[b["rng"]])
+    c = xtal.interp_at(ks, cs, k)
+    return c, float(xtal.pulled(xtal.F_NOM, c)), k
+
+
+def ordered(tried):
+    """Scales tried, Rn and CL as arrays in increasing scale, each scale once."""
+    ks, rs, cs = (np.asarray(v, dtype=float) for v in zip(*tried))
+    ks, keep = np.unique(ks, return_index=True)
+    return ks, rs[keep], cs[keep]
+
+
+def guess_scale(bases, anchors, scales, i):
+    """A first scale for base i from the anchors that differ from it in one setting at most.
+
+    Two such anchors along the same setting give a line of log k in it; one gives its scale; with none,
+    log k is interpolated between the anchors before and after it in the list.
+    """
+    keys = sorted(bases[i])
+    lines = {}
+    for a, k in zip(anchors, scales):
+        differ = [key for key in keys if bases[a].get(key) != bases[i][key]]
+        if len(differ) == 1 and isinstance(bases[i][differ[0]], float):
+            lines.setdefault(differ[0], []).append((bases[a][differ[0]], k))
+        elif not differ:
+            return k
+    for key, points in sorted(lines.items(), key=lambda item: -len(item[1])):
+        x = bases[i][key]
+        points = sorted(points, key=lambda p: abs(p[0] - x))
+        if len(points) >= 2 and points[0][0] != points[1][0]:
+            (x0, k0), (x1, k1) = points[:2]
+            return float(math.exp(math.log(k0) + (x - x0) / (x1 - x0) * math.log(k1 / k0)))
+        return points[0][1]
+    below = max(j for j in range(len(anchors)) if anchors[j] < i)
+    above = below + 1
+    t = (i - anchors[below]) / (anchors[above] - anchors[below])
+    return float(math.exp((1 - t) * math.log(scales[below]) + t * math.log(scales[above])))
+
+
+def inside(tried, r1):
+    """The next scale toward Rn = r1 inside the tightest bracket of the scales tried, or None.
+
+    The secant through the two scales nearest r1 (power law), where it falls inside the bracket;
+    else the power law across the bracket.
+    """
+    ks, rs, _ = ordered(tried)
+    i = xtal.bracket(rs, r1)
+    if i is None:
+        return None
+    near = sorted((abs(math.log(r / r1)), k, r) for k, r in zip(ks, rs) if r > 0)
+    if len(near) >= 2 and near[0][2] != near[1][2]:
+        (_, ka, ra), (_, kb, rb) = near[:2]
+        k = math.exp(math.log(ka) + math.log(r1 / ra) * math.log(kb / ka) / math.log(rb / ra))
+        if ks[i] < k < ks[i + 1]:
+            return k
+    return xtal.sustain_scale(ks, rs, r1)
+
+
+def secant_reach(tried, r1):
+    """The scale where the power law through two scales reaches r1, within COARSE; None if Rn falls."""
+    (k0, r0, _), (k1, r1_, _) = sorted(tried)[:2]
+    if r0 <= 0 or r1_ <= r0:
+        return None
+    slope = math.log(r1_ / r0) / math.log(k1 / k0)
+    k = k1 * (r1 / r1_) ** (1 / slope)
+    return float(min(max(k, COARSE[0] * SPREAD), COARSE[-1] / SPREAD))
 
 
 def describe(b):

@@ -495,3 +495,27 @@ finished in 60 minutes.
 Fix: the buffer back in the model bench's cells; the trims' time-outs at 120 minutes and the
 model's at 150. Not checked by a run yet. Open: whether four runs a bench, which shorten a fault's
 lone trim, lengthen the saturated spec stage; signoff gives each bench one core (OMP_NUM_THREADS).
+
+## The sustaining point: the grid's interpolation off by up to 0.14 ppm, and a third of its cost
+Seen: the trim's table at tt (588 points, TRIM_CAP 4, the drawn core's extraction from CI of
+5c4e4d1) found on the grid of 16 IREF scales a point and by a secant differed by up to 0.14 ppm
+(mean 0.03). Nine scales spaced 1.3 % about two of the worst points (table indices 416 and 121)
+put the sustaining point at 296.97 and 290.61 ppm; the secant read 296.971 and 290.607, the grid
+297.11 and 290.74. Cause: Rn rises from about -130 ohm at k = 0.001 (the core's losses), so Rn
+against k is no power law near R1, and the grid's last bracket (a factor 1.155 in k) interpolated
+k 0.24 % high, where 1 % of k moves the frequency by about 0.24 ppm.
+Fix: tools/xoac.py search: every seventh base starts from the 13 coarse scales, the others from
+two scales a factor 1.2 about a guess drawn from those anchors (a line of log k along the one
+setting in which they differ); a secant through the two scales nearest R1, kept inside the
+bracket, goes on until Rn lies within 0.2 % of R1; a pair that misses gets one pair about the
+secant's reach, then the coarse grid, which fails plainly when it does not bracket R1. On the same
+table the search simulated 909 points of a part against 2352 (tests/test_secant.py: an ideal
+network with Rn's offset, within 0.01 ppm of its closed form, at most two fifths of the grid's
+points). `.options noopiter` in the AC and whole-macro DC decks: every operating point started
+afresh and most failed Newton's first 100 steps before gmin stepping; going straight to it took
+8.5 s against 13.4 s for 200 AC points and 21.7 s against 28.7 s for a 42-point DC deck, moving
+the frequency by 0.006 ppm at most near the sustaining points and VCTRL by 10 nV.
+`signoff sim signoff/vanxo.toml trim --corner tt` (this commit, six trims side by side on eight
+cores) took 22.8 minutes: err 0.469 ppm at tt (0.270 low, 0.469 high; 0.559 before), 0.56 to 1.76
+ppm over the five samples. Its ten verified passes a range now set the trim's length (about 90 s
+each beside the others), so each pass's DC deck runs a supply a run.
