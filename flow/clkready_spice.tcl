@@ -58,6 +58,32 @@ opt_clean -purge
 # cells that the routed design holds (the flow's TIEHI/TIELO); a tie also keeps gates off the rails.
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 
+# Clock root
+# The routed flow's clock tree drives the flops from CKRAW through clkbuf_16 roots; this netlist
+# has no tree, so one clkbuf_16 takes every pin that was on CKRAW. The squarer then drives 7.4 fF,
+# not the 46 fF of 24 flops, the latch and the gate's AND.
+yosys cd clkready
+add -wire clock 1
+# kit input pin names
+set inputs {}
+foreach subckt $subckts {
+  foreach pin [lrange $subckt 1 end] {
+    if {$pin in {VGND VNB VPB VPWR}} break
+    lappend inputs $pin
+  }
+}
+# every pin on CKRAW to the root's output
+foreach pin [lsort -unique $inputs] {
+  foreach cell [split [tee -q -s result.string select -list w:CKRAW %co:+\[$pin\] t:sky130_fd_sc_hd__* %i] "\n"] {
+    if {$cell eq ""} continue
+    connect -port [lindex [split $cell /] end] $pin clock
+  }
+}
+# the root itself
+connect -set clock CKRAW
+insbuf -buf sky130_fd_sc_hd__clkbuf_16 A X
+yosys cd
+
 # Ports RDY_SEL0..3, VDD and VSS
 yosys cd clkready
 foreach bit {0 1 2 3} {
