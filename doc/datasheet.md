@@ -197,12 +197,15 @@ If your crystal's ESR or your start-up conditions lie outside these, take RDY_SE
   and READY rises with it.
 - The count runs from 16 cycles (1.25 us at RDY_SEL 0) to 524,288 cycles (41 ms at RDY_SEL 15).
 - The logic acts in the model and the routed flow. Yosys maps rtl/clkready.sv to sky130_fd_sc_hd
-  cells (`make layout` writes build/logic/clkready.sp) for the whole-circuit transistor run with
-  the logic, `make osc-logic`: RST_N released 30.1 cycles into the run at RDY_SEL 0, READY rose on
-  the 19th CKRAW rise with no runt pulse in both ranges at tt and ss, but not at ff (READY on the
-  16th rise in the low range, and falling again in the high range; signoff/pending osc_logic). The
-  whole-circuit benches of CI (DC, osc, osc_twice) hold the logic at rest as its CKRAW pin load (46
-  fF, from the kit's Liberty) and read the duty on CKRAW.
+  cells with a clkbuf_16 clock root, as the routed clock tree has (`make layout` writes
+  build/logic/clkready.sp), for the whole-circuit transistor run with the logic, `make osc-logic`:
+  RST_N released 30.1 cycles into the run at RDY_SEL 0, READY rose on the 19th CKRAW rise with no
+  runt pulse in both ranges at tt and ss, but not at ff (READY on the 16th rise in the low range,
+  and falling again in the high range; a run before the clock root). That run's 0.39 ns step is too
+  coarse for the kit flops; the logic alone at 0.1 ns counts as the RTL at tt, ss and ff
+  (signoff/pending osc_logic, doc/design-notes.md). The whole-circuit benches of CI (DC, osc,
+  osc_twice) hold the logic at rest as its CKRAW pin load (7.4 fF, the clock root's input in the
+  kit's Liberty) and read the duty on CKRAW.
 
 ## Amplitude regulation
 

@@ -444,7 +444,7 @@ Seen: with Xclkready in ip/vanxo.sp (121 kit cells, 1370 transistors) the whole-
 from 3137 to 10429 equations. osc at tt took 35.6 minutes a range against 10.6, on the same 60,000
 timepoints; supply's DC deck did 33 of its 180 points in the 7.7 minutes that the deck without the
 logic took for all of them. Bypass gained nothing.
-Fix: the DC decks, osc and osc_twice hold it at rest (benches/clkready_static.sp: its CKRAW pin load of 46 fF from the kit's Liberty, CLK_OUT and
+Fix: the DC decks, osc and osc_twice hold it at rest (benches/clkready_static.sp: its CKRAW pin load of 46 fF from the kit's Liberty (7.4 fF since the clock root, below), CLK_OUT and
 READY held low), written by tools/macro.py as a copy of ip/vanxo.sp with the instance's subcircuit
 renamed. At DC RST_N is high and CKRAW still, so the logic sets no analog node there; osc and
 osc_twice read the duty on CKRAW. The run with the logic in kit cells is `make osc-logic`; it uses KLU (`.options klu`): at tt, beside
@@ -472,17 +472,60 @@ where the RTL holds READY until RST_N. CKRAW itself is clean at vdd/2 (high phas
 at most 0.40 V in its low phases and at least 1.53 V in its high ones). The transient's time points
 lie 0.39 ns apart (its largest step) right through CKRAW's 0.9 ns rise, so the flops' internal
 transitions of some tens of picoseconds are integrated over one or two steps.
-The logic alone at ff (the same cells, 25 us, largest step 0.39 ns) tells the step from the
-clock apart: on an ideal pulse of 0.9 ns edges READY rose on the 19th rise, with the default
-truncation control and with trtol=1; on a smooth CKRAW of about 2 ns edges with no breakpoints it
-rose on the 15th, and on the 13th with trtol=1, which refined the steps at the edges to 0.07 ns.
-So a finer step does not mend it; the likely cause is CKRAW's slow edges on 24 flops with no clock
-buffer (the Yosys netlist has none; the routed flow inserts a clock tree). Not proven: with a
-kit clkbuf_4 between the smooth CKRAW and the logic, READY rose on the 21st rise (5 us runs), also
-not the 19th, so the cause is still open; the test bench's own CKRAW and reset are the next
-suspects to rule out.
-Not mended: CI's osc holds the logic at rest; the kit-cell run is the record `make osc-logic`
-(signoff/pending osc_logic).
+The logic alone at ff (same cells, largest step 0.39 ns, method trap) on a smooth CKRAW of about
+2 ns edges with no breakpoints released READY on the 15th rise (13th with trtol=1), on an ideal
+pulse of 0.9 ns edges on the 19th, and with a kit clkbuf_4 before it on the 21st.
+
+Cause: the benches' largest time step, not the design. Runs of the logic alone on the smooth CKRAW
+(decks in /tmp/ready, the ff, ss and tt headers of the osc runs, RDY_SEL 0):
+
+| run | largest step | method | READY on rise | count seen |
+|---|---|---|---|---|
+| ff, no clock root, release 6.6 ns after a rise | 0.39 ns | trap | 15 | 1, 3, 4, 5, 7 ...: bit 0 stays high when bit 1 sets |
+| ff, no clock root, same, release 30 cycles later | 0.39 ns | trap | 15 | the same |
+| ff, no clock root, same | 0.39 ns | gear | 20 | RUNNING falls twice, count 9 to 1 |
+| ff, no clock root, same | 0.1 ns | trap | 19 | 1 to 16 |
+| ff, no clock root, release 45.7 ns after a rise | 0.1 ns | trap | 19 | 1 to 16 |
+| ff, no clock root, the first 8 rises | 0.05 ns | trap | - | 1 to 6, as at 0.1 ns |
+| ff, clock root, release 6.6 ns after a rise | 0.39 ns | trap | 18 | 0, 0, 1 ... 7, 9; RUNNING falls after |
+
+At the 0.05 ns step count[0]'s flop takes its clock edge in about 0.3 ns: its inner clock falls from
+1.36 to 0.07 V in 0.2 ns, its master closes, Q falls 0.15 ns later and the new D from the XNOR
+reaches the master 0.15 ns after it closed. A 0.39 ns step holds that whole race; what the step
+leaves the flop holding depends on where the points fall (the step is 1/200 of the period, so each
+cycle's edge is sampled alike and the miss repeats). It is not trap's ringing alone (in the
+whole-circuit run at ff READY and CKRAW alternate by 0.05 V from point to point after each flip):
+gear at the same step miscounts too. A sharper clock does not help either, since the race inside
+the flop keeps its length. At 0.1 ns the logic counts as the RTL does and READY does not fall.
+The RTL (Icarus, rtl/clkready.sv with the same CKRAW of 45 % duty, release mid-edge at 0, 0.02,
+0.1, 0.3, 0.5, 0.6 and 0.8 of a period past the start of a cycle) gives READY on the 19th rise at
+every phase: two synchroniser edges, 16 counted, the gate's low phase. A release inside the first
+flop's recovery time before a rise gives the 20th in silicon; no such phase was run.
+
+Fix, design: the kit-cell netlist gets the clock root that the routed design has
+(flow/clkready_spice.tcl: one clkbuf_16 takes every pin that was on CKRAW; the stock flow's clock
+tree roots CKRAW in two clkbuf_16). The squarer's load drops from 46 fF to 7.4 fF (make
+build/logic/clkready_ckraw.sp; benches/clkready_static.sp and the sustaining circuit's benches take
+it from there, so CI's osc, osc_twice, sustain_ac, load_curves and the trims see 7.4 fF; the
+routed design puts 14.8 fF on CKRAW). The flops see edges of the buffer at every corner, not
+CKRAW's (20 to 80 % fall 1.1 ns in the whole-circuit run at ff, against the Liberty's 1.5 ns
+limit; no ss figure was read). The at-rest decks
+leave out the clock root's current, about 1 uA (46 fF at 1.8 V and 12.8 MHz). The logic alone with
+the clock root at the 0.1 ns step, smooth CKRAW:
+
+| corner | release after the last CKRAW rise | READY on rise | count seen | READY falls |
+|---|---|---|---|---|
+| tt | 6.6 ns | 19 | 1 to 16 | no |
+| tt | 45.7 ns | 19 | 1 to 16 | no |
+| ss | 6.5 ns | 19 | 1 to 16 | no |
+| ff | 6.6 ns | 19 | 1 to 16 | no |
+| ff | 26.1 ns | 19 | 1 to 16 | no |
+| ff | 45.7 ns | 19 | 1 to 16 | no |
+
+Not mended: the whole-circuit bench's step. tools/osc.py runs the kit-cell logic at a largest step of
+0.39 ns (1/200 of a period), where these flops miscount at any clock edge; its kit run needs 0.1 ns
+or less (about four times the points of its hour-long run), or a step held short around each CKRAW
+edge. tools/osc.py is being changed elsewhere; `make osc-logic` was not run again.
 
 ## CI of commit 5c4e4d1: the trims past their time-out, the model's squarer deck without its buffer
 Seen: `.ci/run` on a clean clone of 5c4e4d1 ended the spec stage after 6417 s with 31 of 34 rows
