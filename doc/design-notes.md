@@ -486,32 +486,35 @@ Cause: the benches' largest time step, not the design. Runs of the logic alone o
 | ff, no clock root, same | 0.39 ns | gear | 20 | RUNNING falls twice, count 9 to 1 |
 | ff, no clock root, same | 0.1 ns | trap | 19 | 1 to 16 |
 | ff, no clock root, release 45.7 ns after a rise | 0.1 ns | trap | 19 | 1 to 16 |
+| tt, no clock root, release 6.6 ns after a rise | 0.1 ns | trap | 19 | 1 to 16 |
+| ss, no clock root, release 6.5 ns after a rise | 0.1 ns | trap | 19 | 1 to 16 |
 | ff, no clock root, the first 8 rises | 0.05 ns | trap | - | 1 to 6, as at 0.1 ns |
 | ff, clock root, release 6.6 ns after a rise | 0.39 ns | trap | 18 | 0, 0, 1 ... 7, 9; RUNNING falls after |
 
 At the 0.05 ns step count[0]'s flop takes its clock edge in about 0.3 ns: its inner clock falls from
-1.36 to 0.07 V in 0.2 ns, its master closes, Q falls 0.15 ns later and the new D from the XNOR
+1.36 to 0.07 V in 0.2 ns, its master closes, Q falls 0.1 ns later and the new D from the XNOR
 reaches the master 0.15 ns after it closed. A 0.39 ns step holds that whole race; what the step
 leaves the flop holding depends on where the points fall (the step is 1/200 of the period, so each
 cycle's edge is sampled alike and the miss repeats). It is not trap's ringing alone (in the
 whole-circuit run at ff READY and CKRAW alternate by 0.05 V from point to point after each flip):
 gear at the same step miscounts too. A sharper clock does not help either, since the race inside
-the flop keeps its length. At 0.1 ns the logic counts as the RTL does and READY does not fall.
+the flop keeps its length. At 0.1 ns the logic counts as the RTL does, and READY holds over the 22 rises of each run.
 The RTL (Icarus, rtl/clkready.sv with the same CKRAW of 45 % duty, release mid-edge at 0, 0.02,
 0.1, 0.3, 0.5, 0.6 and 0.8 of a period past the start of a cycle) gives READY on the 19th rise at
-every phase: two synchroniser edges, 16 counted, the gate's low phase. A release inside the first
-flop's recovery time before a rise gives the 20th in silicon; no such phase was run.
+every phase: two synchroniser edges, 16 counted, the gate's low phase. A release at a rise falls
+in the first flop's recovery window: that rise counts or not, and READY comes on the 19th or 20th
+rise counted from it (the last run below is such a release).
 
 Fix, design: the kit-cell netlist gets the clock root that the routed design has
 (flow/clkready_spice.tcl: one clkbuf_16 takes every pin that was on CKRAW; the stock flow's clock
 tree roots CKRAW in two clkbuf_16). The squarer's load drops from 46 fF to 7.4 fF (make
 build/logic/clkready_ckraw.sp; benches/clkready_static.sp and the sustaining circuit's benches take
-it from there, so CI's osc, osc_twice, sustain_ac, load_curves and the trims see 7.4 fF; the
-routed design puts 14.8 fF on CKRAW). The flops see edges of the buffer at every corner, not
-CKRAW's (20 to 80 % fall 1.1 ns in the whole-circuit run at ff, against the Liberty's 1.5 ns
-limit; no ss figure was read). The at-rest decks
-leave out the clock root's current, about 1 uA (46 fF at 1.8 V and 12.8 MHz). The logic alone with
-the clock root at the 0.1 ns step, smooth CKRAW:
+it from there, so CI's osc, osc_twice, sustain_ac, load_curves and the trims see 7.4 fF; the two
+clkbuf_16 inputs of the routed design are 14.8 fF). The flops see the buffer's edges at every
+corner, not CKRAW's (20 to 80 % fall 1.1 ns in the whole-circuit run at ff, against the Liberty's
+1.5 ns limit; no ss figure was read). The at-rest decks leave out the clock root's current, about
+1 uA (46 fF at 1.8 V and 12.8 MHz). The logic alone with the clock root at the 0.1 ns step, smooth
+CKRAW:
 
 | corner | release after the last CKRAW rise | READY on rise | count seen | READY falls |
 |---|---|---|---|---|
@@ -521,6 +524,12 @@ the clock root at the 0.1 ns step, smooth CKRAW:
 | ff | 6.6 ns | 19 | 1 to 16 | no |
 | ff | 26.1 ns | 19 | 1 to 16 | no |
 | ff | 45.7 ns | 19 | 1 to 16 | no |
+| ff | 65.2 ns | 19 | 1 to 16 | no |
+| ff | 0 ns: RST_N and CKRAW cross vdd/2 together | 19, counting that rise | 1 to 16 | no |
+
+In the last run the flops, behind the root's delay, took the release on the rise it coincided
+with; from the first rise after it READY came on the 18th. The RTL's 19 holds for a release clear
+of a rise, as the whole-circuit bench makes it (half a cycle away).
 
 Not mended: the whole-circuit bench's step. tools/osc.py runs the kit-cell logic at a largest step of
 0.39 ns (1/200 of a period), where these flops miscount at any clock edge; its kit run needs 0.1 ns
