@@ -187,6 +187,19 @@ def test_clock_ready_counts_a_runt_and_an_early_pulse():
         assert (got["short_pulses"], got["early_pulses"], got["runts"]) == (0, 1, 1)
 
 
+def test_clock_ready_counts_the_drops_of_ready():
+    t, ck, out, ready, release = gated_run()
+    assert envelope.clock_ready(t, ck, out, ready, 0.9, release)["ready_drops"] == 0
+    # READY low for a tenth of a cycle twice after its rise
+    rise = t[np.argmax(ready > 0.9)]
+    holes = [(rise + 5.3 * T, rise + 5.4 * T), (rise + 9.3 * T, rise + 9.4 * T)]
+    cut = ready.copy()
+    for a, b in holes:
+        cut[(t >= a) & (t < b)] = 0.0
+    got = envelope.clock_ready(t, ck, out, cut, 0.9, release)
+    assert (got["ready_drops"], got["ready_cycles"]) == (2, 19)
+
+
 def test_clock_ready_follows_a_settling_duty():
     """CKRAW's high time is 0.2 of a cycle until cycle 45, then 0.5 (the median); CLK_OUT passes
     each phase whole, so no pulse is short, though those before cycle 45 are under 0.8 of the median."""

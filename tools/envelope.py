@@ -144,9 +144,10 @@ def clock_ready(t, ckraw, clk_out, ready, level, release):
     which READY rises, the one nearest to it (a slow CKRAW may cross the level after READY);
     short_pulses are CLK_OUT high pulses after the release shorter than 0.8 of the CKRAW high phase
     that they gate (the last CKRAW rise before theirs, to its next fall), early_pulses those that
-    end while READY is still low."""
+    end while READY is still low; ready_drops the falls of READY after its rise, where the logic holds
+    it until RST_N."""
     ck_rise, ck_fall = crossings(t, ckraw, level)
-    rdy_rise, _ = crossings(t, ready, level)
+    rdy_rise, rdy_fall = crossings(t, ready, level)
     out_rise, out_fall = crossings(t, clk_out, level)
     if ready[0] > level or clk_out[0] > level:
         raise ClockReadyFailure("READY or CLK_OUT is high at the start of the run, in reset")
@@ -170,6 +171,7 @@ def clock_ready(t, ckraw, clk_out, ready, level, release):
     early = sum(1 for r, f in pulses if f < t_ready)
     return {"ready_cycles": on + 1, "short_pulses": short, "early_pulses": early,
             "runts": short + early, "ckraw_high_ns": high * 1e9,
+            "ready_drops": int(np.sum(rdy_fall > t_ready)),
             "release_margin_ns": (ck_rise[ck_rise > release][0] - release) * 1e9}
 
 
