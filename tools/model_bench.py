@@ -203,7 +203,9 @@ def main():
     d = os.environ["SIGNOFF_DIR"]
     # trim, then the block runs that fill the model
     start = time.time()
-    r = trim.run()
+    # the model is compared at trimmed codes, not at the trim's best: two verified passes (0.39 and
+    # 0.57 ppm at tt in CI of f353a78) where five set the bench's length
+    r = trim.run(passes=2)
     say(f"trim done in {(time.time() - start) / 60:.1f} min")
     stage = time.time()
     gen = generator_tables(characterise(r))

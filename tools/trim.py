@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """trim: frequency error after trim over temperature and supply."""
 import argparse
+import copy
 import itertools
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -207,7 +209,30 @@ def cl_tables(cap):
             for r in RANGES}
 
 
-def run(arcmin=None, between=False):
+def trim_range(chain, rng, xt, cl_needed, passes=PASSES):
+    """One range's codes: the search, then verified passes; (codes, errors) of the best pass."""
+    target = target_vctrl(chain.cl[rng], cl_needed)
+    chain.offset, chain.ppm_offsets = 0.0, [0.0]
+    predicted, codes = search(chain, rng, xt, target)
+    say(f"{rng} range: codes ofs {codes[0]} lin {codes[1]} cub {codes[2]} t0 {codes[3]}, predicted {predicted:.3f} ppm")
+    # each pass reads the best verified codes into the model and measures new codes beside them
+    tried = []
+    for attempt in range(1, passes + 1):
+        errs = verify(chain, rng, codes, xt, f"trim_verify_{rng}_{attempt}")
+        tried.append((max(errs[v] for v in VDDS), attempt, codes, errs))
+        if attempt == passes:
+            break
+        _, _, best, best_errs = keep(tried)
+        chain.correct(rng, best, xt, best_errs)
+        predicted, codes = search(chain, rng, xt, target, around=best, exclude={t[2] for t in tried})
+        say(f"{rng} range, corrected at pass {keep(tried)[1]}: codes ofs {codes[0]} lin {codes[1]} "
+            f"cub {codes[2]} t0 {codes[3]}, predicted {predicted:.3f} ppm")
+    _, attempt, codes, errs = keep(tried)
+    say(f"{rng} range: the codes of pass {attempt} are kept")
+    return codes, errs
+
+
+def run(arcmin=None, between=False, passes=PASSES):
     """Search and verify the codes of both ranges; returns the figures and the data behind them.
 
     arcmin replaces the bench crystal's cut-angle offset; between moves its 25 C frequency by half a
@@ -255,31 +280,17 @@ def run(arcmin=None, between=False):
     say(f"TRIM_CAP {cap}")
     if cap != first:
         chain = Chain(parts, cl_tables(cap), cap)
-    tables = chain.cl
 
     out = dict(chain=chain, cap=cap, vts=vts[0], xt=xt, codes={}, curves={}, vctrl={})
     figs = {"trim_cap": cap, "cube_fit_mv": chain.cube_fit_mv, "xtal_offset_ppm": offset_ppm,
             "vts_slope_mv_per_k": float(np.polyfit(TEMPS, vts[0], 1)[0]) * 1e3}
+    # the ranges side by side, each with its own copy of the chain's corrections
+    with ThreadPoolExecutor(len(RANGES)) as pool:
+        ranges = pool.map(lambda r: trim_range(copy.copy(chain), r, xt, cl_needed, passes), RANGES)
+        kept = dict(zip(RANGES, ranges))
     worst = 0.0
     for rng in RANGES:
-        target = target_vctrl(tables[rng], cl_needed)
-        chain.offset, chain.ppm_offsets = 0.0, [0.0]
-        predicted, codes = search(chain, rng, xt, target)
-        say(f"{rng} range: codes ofs {codes[0]} lin {codes[1]} cub {codes[2]} t0 {codes[3]}, predicted {predicted:.3f} ppm")
-        # each pass reads the best verified codes into the model and measures new codes beside them
-        tried = []
-        for attempt in range(1, PASSES + 1):
-            errs = verify(chain, rng, codes, xt, f"trim_verify_{rng}_{attempt}")
-            tried.append((max(errs[v] for v in VDDS), attempt, codes, errs))
-            if attempt == PASSES:
-                break
-            _, _, best, best_errs = keep(tried)
-            chain.correct(rng, best, xt, best_errs)
-            predicted, codes = search(chain, rng, xt, target, around=best, exclude={t[2] for t in tried})
-            say(f"{rng} range, corrected at pass {keep(tried)[1]}: codes ofs {codes[0]} lin {codes[1]} "
-                f"cub {codes[2]} t0 {codes[3]}, predicted {predicted:.3f} ppm")
-        _, attempt, codes, errs = keep(tried)
-        say(f"{rng} range: the codes of pass {attempt} are kept")
+        codes, errs = kept[rng]
         for vdd in VDDS:
             figs[f"err_{rng}_{vdd:.2f}_ppm"] = errs[vdd]
         figs[f"err_{rng}_ppm"] = max(errs[v] for v in VDDS)
@@ -307,7 +318,7 @@ def verify(chain, rng, codes, xt, name):
     ofs, lin, cub, t0 = codes
     settings = [dict(vdd=v, rng=rng, cap=chain.cap, ofs=ofs, lin=lin, cub=cub, t0=t0) for v in VDDS]
     say(f"{rng} range: whole macro at DC with the codes, {len(VDDS)} supplies x {len(TEMPS)} temperatures")
-    # one run a supply: ten passes a range in turn set the trim's length
+    # one run a supply: five passes a range, one after another, set the trim's length
     vc, _ = macro.vctrl(settings, f"{name}_dc", least=1)
     bases = [dict(rng=rng, vdd=v, tc=chain.cap, vctrl=float(vc[i, j]), temp=float(t))
              for i, v in enumerate(VDDS) for j, t in enumerate(TEMPS)]
