@@ -54,37 +54,37 @@ Drive the static pins from your supply rails; the benches drive each through 1 k
 Corners: tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V,
 85 C, resistors and capacitors low), as signoff/vanxo.limits.toml sets them; a bench that sweeps
 temperature or supply does so at each corner's process. "Extracted" is xo_core and xo_varcap
-extracted from their layouts with the rest of the macro as schematic. The per-corner cells of the
-final CI run read TBD-CI until the lead fills them; the column "CI 7c69324" gives the worst of the
-last CI run (`.ci/run` on a clean clone of commit 7c69324), with its corner.
+extracted from their layouts with the rest of the macro as schematic. The per-corner cells and
+the worst come from the CI run on a clean clone of commit 275aa0d (`.ci/run`, empty HOME), where
+every row was met.
 
-| figure | limit | tt | ss | ff | CI 7c69324, worst (where) | from |
+| figure | limit | tt | ss | ff | worst (where) | from |
 |---|---|---|---|---|---|---|
-| Rn, low range, worst over VCTRL and TRIM_CAP (sustain_ac) | >= 250 ohm | TBD-CI | TBD-CI | TBD-CI | 267 ohm (ff) | extracted |
-| Rn, high range (sustain_ac) | >= 700 ohm | TBD-CI | TBD-CI | TBD-CI | 781 ohm (ff) | extracted |
-| Rn over 10 mismatch samples, low and high (rn_*_mc) | >= 250, 700 ohm | TBD-CI | | | 261.0, 779.7 ohm (samples 2, 1) | extracted |
-| pulling span, worst code and range (sustain_ac) | >= 80 ppm | TBD-CI | TBD-CI | TBD-CI | 84.1 ppm (ss) | extracted |
-| pulling span over 10 mismatch samples | >= 80 ppm | TBD-CI | | | 86.8 ppm (sample 6) | extracted |
-| overlap of neighbouring TRIM_CAP windows, low and high | >= 66 ppm | TBD-CI | TBD-CI | TBD-CI | 82.2, 82.2 ppm (ss) | extracted |
-| error after trim, both ranges, 1.62 to 1.98 V (trim) | <= 2 ppm (stretch 1 ppm) | TBD-CI | | | 0.56 ppm | extracted core, schematic compensation |
-| error after trim over 5 mismatch samples, each trimmed | <= 2 ppm | TBD-CI | | | 1.52 ppm (sample 1) | extracted |
-| error after trim, crystals of 0 and 8 arcmin half a coarse step off (trim_0arcmin, trim_8arcmin) | <= 2 ppm | TBD-CI | | | 1.30, 1.21 ppm | extracted |
-| frequency shift over 1.62 to 1.98 V, trim fixed (supply) | <= 1 ppm | TBD-CI | TBD-CI | TBD-CI | 0.46 ppm (ff) | extracted |
-| supply current, low range (osc) | <= 160 uA | TBD-CI | | | 104.6 uA | extracted |
-| envelope ratio from half the regulated amplitude, low and high (osc) | >= 1 | TBD-CI | TBD-CI | TBD-CI | 1.081, 1.152 (ff) | extracted |
-| envelope ratio from twice, low and high (osc_twice) | <= 1 | TBD-CI | TBD-CI | TBD-CI | 0.966, 0.936 (ff) | extracted |
-| regulated XI swing, mid codes and the load's extremes (osc) | <= 300 mVpp | TBD-CI | TBD-CI | TBD-CI | 283 mVpp (ff) | extracted |
-| least regulated XS swing (osc) | >= 80 mVpp | TBD-CI | TBD-CI | TBD-CI | 89.7 mVpp (ss) | extracted |
-| CLK_OUT duty (stretch) | 45 to 55 % | TBD-CI | TBD-CI | TBD-CI | 46.4 % (ff), 52.4 % (ss) | extracted |
-| CKRAW edges in 16 cycles at 80 mVpp, 10 samples (sq_cycles_mc) | >= 16 | TBD-CI | TBD-CI | TBD-CI | 16 in every sample | schematic |
-| squarer start-up from the supply ramp (start_sq) | <= 50 us | TBD-CI | TBD-CI | TBD-CI | 1.52 us (ss) | schematic |
-| sensor nonlinearity after a gain and offset fit (sensor_dc) | <= 1.0 C | TBD-CI | TBD-CI | TBD-CI | 0.14 C (ff) | schematic |
-| phase margin, sensor and generator loops (stab_sensor, stab_gen) | >= 45 deg | TBD-CI | TBD-CI | TBD-CI | 65.0, 52.6 deg (ff) | schematic |
-| model against transistors, f(T) after trim (model) | <= 0.5 ppm | TBD-CI | | | 0.65 ppm, missed | model against extracted |
-| clock-ready logic: failures, unknowns (logic) | 0 | TBD-CI | | | 0, 0 | RTL with the model |
-| routed logic: violations, setup and hold slack (flow) | 0, >= 0 | TBD-CI | | | 0, 37.4 ns, 0.107 ns | routed netlist |
-| xo_core alone: core current low and high (signoff/xo_core.toml) | <= 70, 400 uA | TBD-CI | TBD-CI | TBD-CI | 67.5, 257.3 uA (ss; CI ec33d66) | extracted |
-| xo_varcap alone: fine swing (signoff/xo_varcap.toml) | >= 10 pF | TBD-CI | TBD-CI | TBD-CI | 10.73 pF (ff; CI ec33d66) | extracted |
+| Rn, low range, worst over VCTRL and TRIM_CAP (sustain_ac) | | >= 250 ohm | 269.7 ohm | 277.4 ohm | 267.1 ohm | 267.1 ohm (ff) | extracted |
+| Rn, high range (sustain_ac) | | >= 700 ohm | 785.3 ohm | 813.9 ohm | 780.8 ohm | 780.8 ohm (ff) | extracted |
+| Rn over 10 mismatch samples, low and high (rn_*_mc) | | >= 250, 700 ohm | 260.9, 779.7 ohm | | | 260.9, 779.7 ohm (sample 1) | extracted |
+| pulling span, worst code and range (sustain_ac) | | >= 80 ppm | 86.9 ppm | 84.1 ppm | 88.7 ppm | 84.1 ppm (ss) | extracted |
+| pulling span over 10 mismatch samples | | >= 80 ppm | 86.85 ppm | | | 86.85 ppm (sample 6) | extracted |
+| overlap of neighbouring TRIM_CAP windows, low and high | | >= 66 ppm | 84.9, 85.4 ppm | 82.2, 82.2 ppm | 86.6, 87.9 ppm | 82.2, 82.2 ppm (ss) | extracted |
+| error after trim, both ranges, 1.62 to 1.98 V (trim) | | <= 2 ppm (stretch 1 ppm) | 0.47 ppm (low 0.27) | | | 0.47 ppm | extracted core, schematic compensation |
+| error after trim over 5 mismatch samples, each trimmed | | <= 2 ppm | 0.56 to 1.76 ppm | | | 1.76 ppm (sample 5) | extracted |
+| error after trim, crystals of 0 and 8 arcmin half a coarse step off (trim_0arcmin, trim_8arcmin) | | <= 2 ppm | 1.25, 1.26 ppm | | | 1.26 ppm | extracted |
+| frequency shift over 1.62 to 1.98 V, trim fixed (supply) | | <= 1 ppm | 0.28 ppm | 0.29 ppm | 0.44 ppm | 0.44 ppm (ff) | extracted |
+| supply current, low range (osc) | | <= 160 uA | 104.1 uA | | | 104.1 uA | extracted |
+| envelope ratio from half the regulated amplitude, low and high (osc) | | >= 1 | 1.084, 1.182 | 1.145, 1.250 | 1.081, 1.152 | 1.081, 1.152 (ff) | extracted |
+| envelope ratio from twice, low and high (osc_twice) | | <= 1 | 0.945, 0.915 | 0.957, 0.926 | 0.966, 0.936 | 0.966, 0.936 (ff) | extracted |
+| regulated XI swing, mid codes and the load's extremes (osc) | | <= 300 mVpp | 248.7 mVpp | 201.5 mVpp | 283.0 mVpp | 283.0 mVpp (ff) | extracted |
+| least regulated XS swing (osc) | | >= 80 mVpp | 107.7 mVpp | 89.8 mVpp | 123.3 mVpp | 89.8 mVpp (ss) | extracted |
+| CLK_OUT duty (stretch) | | 45 to 55 % | 48.5 % | 52.3 % | 46.3 % | 46.3 % (ff) | extracted, read on CKRAW |
+| CKRAW edges in 16 cycles at 80 mVpp, 10 samples (sq_cycles_mc) | | >= 16 | 16 | 16 | 16 | 16 in every sample | schematic |
+| squarer start-up from the supply ramp (start_sq) | | <= 50 us | 1.42 us | 1.52 us | 1.32 us | 1.52 us (ss) | schematic |
+| sensor nonlinearity after a gain and offset fit (sensor_dc) | | <= 1.0 C | 0.11 C | 0.09 C | 0.14 C | 0.14 C (ff) | schematic |
+| phase margin, sensor and generator loops (stab_sensor, stab_gen) | | >= 45 deg | 66.9, 57.5 deg | 68.6, 64.2 deg | 65.0, 52.6 deg | 65.0, 52.6 deg (ff) | schematic |
+| model against transistors, f(T) after trim (model) | | <= 0.5 ppm | 0.25 ppm | | | 0.25 ppm | model against extracted |
+| clock-ready logic: failures, unknowns (logic) | | 0 | 0, 0 | | | 0, 0 | RTL with the model |
+| routed logic: violations, setup and hold slack (flow) | | 0, >= 0 | 0, 37.4 ns, 0.107 ns | | | 0, 37.4 ns, 0.107 ns | routed netlist |
+| xo_core alone: core current low and high (signoff/xo_core.toml) | <= 70, 400 uA | 67.5, 257.2 uA | 67.5, 257.3 uA | 67.5, 257.2 uA | 67.5, 257.3 uA (ss) | extracted |
+| xo_varcap alone: fine swing (signoff/xo_varcap.toml) | >= 10 pF | 12.10 pF | 13.55 pF | 10.73 pF | 10.73 pF (ff) | extracted |
 | time from power-up to the squarer's threshold, low and high range (not a row) | | 2.27, 0.76 ms | 2.85, 0.84 ms | 1.91, 0.69 ms | | model, Rn extracted (model records, a39dd25) |
 | time from power-up to settled, low and high range (not a row) | | 3.33, 1.11 ms | 4.17, 1.23 ms | 2.79, 1.01 ms | | model, Rn extracted (model records, a39dd25) |
 | error after trim, low and high range, 1.62 to 1.98 V (the model bench's trim; a row at tt only) | <= 2 ppm at tt | 0.56, 0.44 ppm | 0.57, 0.38 ppm | 1.23, 1.04 ppm | | extracted core, schematic compensation (model records, a39dd25) |
@@ -196,16 +196,22 @@ If your crystal's ESR or your start-up conditions lie outside these, take RDY_SE
 - After release, CLK_OUT stays low for 2^(RDY_SEL+4) + 2 cycles of CKRAW. Its first pulse is whole,
   and READY rises with it.
 - The count runs from 16 cycles (1.25 us at RDY_SEL 0) to 524,288 cycles (41 ms at RDY_SEL 15).
-- The logic acts in the model and the routed flow. Yosys maps rtl/clkready.sv to sky130_fd_sc_hd
-  cells with a clkbuf_16 clock root, as the routed clock tree has (`make layout` writes
-  build/logic/clkready.sp), for the whole-circuit transistor run with the logic, `make osc-logic`:
-  RST_N released 30.1 cycles into the run at RDY_SEL 0, READY rose on the 19th CKRAW rise with no
-  runt pulse in both ranges at tt and ss, but not at ff (READY on the 16th rise in the low range,
-  and falling again in the high range; a run before the clock root). That run's 0.39 ns step is too
-  coarse for the kit flops; the logic alone at 0.1 ns counts as the RTL at tt, ss and ff
-  (signoff/pending osc_logic, doc/design-notes.md). The whole-circuit benches of CI (DC, osc,
-  osc_twice) hold the logic at rest as its CKRAW pin load (7.4 fF, the clock root's input in the
-  kit's Liberty) and read the duty on CKRAW.
+- The logic acts in the model, the routed flow and the whole-circuit transistor run. Yosys maps
+  rtl/clkready.sv to sky130_fd_sc_hd cells with a clkbuf_16 clock root, as the routed clock tree
+  has (`make layout` writes build/logic/clkready.sp). `make osc-logic` runs the whole macro with
+  those cells for 80 cycles at a 0.1 ns step, RST_N released 30.1 cycles in at RDY_SEL 0:
+
+  | corner | READY on CKRAW rise, low / high range | runt CLK_OUT pulses | READY falls after rising |
+  |---|---|---|---|
+  | tt | 19 / 19 | 0 | 0 |
+  | ss | 19 / 19 | 0 | 0 |
+  | ff | 19 / 19 | 0 | 0 |
+
+  (records' rows osc_ready, osc_runts and osc_ready_held, commit becad87, schematic: the
+  records' configuration has no layout). At the 0.39 ns step of the 300-cycle runs the kit flops
+  miscount at ff, so the kit-cell run takes 0.1 ns (doc/design-notes.md). CI's whole-circuit benches (DC, osc, osc_twice)
+  hold the logic at rest as its CKRAW pin load (7.4 fF, the clock root's input in the kit's
+  Liberty) and read the duty on CKRAW.
 
 ## Amplitude regulation
 
@@ -267,7 +273,6 @@ From signoff/pending, as of this version, and the model records' check of the co
 
 | item | state |
 |---|---|
-| model_dev | missed: the model misses the transistors' f(T) by 0.65 ppm at tt in CI 7c69324 against 0.5 ppm (0.65, 0.89 and 1.94 ppm at tt, ss and ff in the model records' run of a39dd25); the model reads the generator as ideal line and cube terms fitted to block runs |
 | compare_gap | not met: the running oscillator's frequency lies 1.5 to 4.6 ppm above the AC sustaining-point figure that the trim uses, and the gap spreads 0.22 to 2.54 ppm over -40 to 85 C against 0.1 ppm (make compare, commit fe15284); its cause is not found yet, so the error after trim is met by the AC definition only |
 | squarer_mismatch | not met: CLK_OUT's duty at 80 mVpp on XS spreads 36 to 59 % over mismatch against 45 to 55 % |
 | squarer_headroom | not met: at twice the regulated swing CLK_OUT stops at ss (duty 0 %) |
@@ -277,3 +282,4 @@ From signoff/pending, as of this version, and the model records' check of the co
 | cfg_cube_shape | not met (plan): the cube's shape error 1.1 to 3.0 % of its swing against about 1 % |
 | code LSB (R9) | not met in the model at tt: the largest step of f over -40..85 C is 0.72 to 0.75 ppm for TRIM_OFS, 0.89 to 0.93 ppm for TRIM_LIN, 0.29 to 0.32 ppm for TRIM_CUB and 1.5 to 1.7 ppm for TRIM_T0, and 0.27 to 0.71 ppm at the trimmed codes, against 0.2 ppm; the varactor's steepest slope sets it (doc/model-records.md) |
 | TRIM_CAP sweep | not made: the model's parameter file holds the load table of the trimmed TRIM_CAP only, so the records sweep the four fine codes alone |
+| review R27, R29, R31, R33 to R38 | open findings of the design review, each with its issue (doc/design_review.rst): the AC sustaining point's bias, CI's length and its stop at the first failing configuration, the layout pictures' script, the transient's gap to the AC figure, the detector's margin at rest, osc read in regulation, the blocks' bench loads |

@@ -531,10 +531,19 @@ In the last run the flops, behind the root's delay, took the release on the rise
 with; from the first rise after it READY came on the 18th. The RTL's 19 holds for a release clear
 of a rise, as the whole-circuit bench makes it (half a cycle away).
 
-Not mended: the whole-circuit bench's step. tools/osc.py runs the kit-cell logic at a largest step of
-0.39 ns (1/200 of a period), where these flops miscount at any clock edge; its kit run needs 0.1 ns
-or less (about four times the points of its hour-long run), or a step held short around each CKRAW
-edge. tools/osc.py is being changed elsewhere; `make osc-logic` was not run again.
+Fix in the whole-circuit run: tools/osc.py runs the kit-cell logic for 80 cycles at a largest step
+of 0.098 ns (1/800 of a period; the release at cycle 30.1, READY near cycle 49, 30 cycles after
+it), and reads READY's falls after its rise (osc_ready_held) beside the count and the runts.
+`make osc-logic` (commit becad87, KLU, schematic, three corners side by side beside CI's run of f353a78):
+
+| corner | READY on CKRAW rise, low / high | short and early CLK_OUT pulses | READY falls after its rise | release before the next rise, low / high |
+|---|---|---|---|---|
+| tt | 19 / 19 | 0 | 0 | 38.0 / 39.0 ns |
+| ss | 19 / 19 | 0 | 0 | 48.4 / 42.9 ns |
+| ff | 19 / 19 | 0 | 0 | 38.0 / 37.8 ns |
+
+CI's osc and osc_twice keep the logic at rest (its clock root's 7.4 fF on CKRAW), as the whole
+macro in kit cells runs four to five times slower; the kit-cell run stays the record.
 
 ## CI of commit 5c4e4d1: the trims past their time-out, the model's squarer deck without its buffer
 Seen: `.ci/run` on a clean clone of 5c4e4d1 ended the spec stage after 6417 s with 31 of 34 rows
@@ -571,3 +580,18 @@ the frequency by 0.006 ppm at most near the sustaining points and VCTRL by 10 nV
 cores) took 22.8 minutes: err 0.469 ppm at tt (0.270 low, 0.469 high; 0.559 before), 0.56 to 1.76
 ppm over the five samples. Its ten verified passes a range now set the trim's length (about 90 s
 each beside the others), so each pass's DC deck runs a supply a run.
+
+## CI of commit f353a78: every row met, 7233 s
+Seen: `.ci/run` on a clean clone of f353a78 (the secant search, before the clock root) passed
+every configuration: vanxo.toml's spec 34 of 34 rows in 6366 s and its four faults in 796 s,
+xo_core and xo_varcap. It took 7233 s in all, past the 120 minutes, with `make osc-logic` (six
+ngspice runs for about 70 minutes) and a trim at tt on the same eight cores. The model bench set
+the spec stage's length: the lock's row order started it 51 minutes in, after every trim, supply
+and osc run, and it took 55.3 minutes (its trim 39.2, the generator's 30 codes 11.5, start-up 4.5).
+Fix: the trim's two ranges run side by side, each with a copy of the chain's corrections (the
+same figures: err 0.468753 ppm at tt before and after); the model bench, which compares the model
+at trimmed codes, trims with two verified passes (0.39 and 0.57 ppm at tt in that run's model
+bench) instead of five.
+`.ci/run` on a clean clone of 275aa0d (these two changes and the clock root) passed every
+configuration in 5230 s: spec 34 of 34 rows in 4582 s, the four faults in 573 s; the model bench
+started 41 minutes into the spec stage and model_dev read 0.25 ppm at tt.
