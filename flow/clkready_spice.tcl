@@ -24,6 +24,7 @@ while {[gets $spice line] >= 0} {
 }
 close $spice
 set blackboxes [open $out/kit_cells.v w]
+set inputs {}
 foreach subckt $subckts {
   set direction input
   set ports {}
@@ -33,6 +34,7 @@ foreach subckt $subckts {
       set direction output
     } else {
       lappend ports "$direction $pin"
+      if {$direction eq "input"} {lappend inputs $pin}
     }
   }
   puts $blackboxes "(* blackbox *) module [lindex $subckt 0] ([join $ports {, }]); endmodule"
@@ -64,15 +66,7 @@ hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__c
 # not the 46 fF of 24 flops, the latch and the gate's AND.
 yosys cd clkready
 add -wire clock 1
-# kit input pin names
-set inputs {}
-foreach subckt $subckts {
-  foreach pin [lrange $subckt 1 end] {
-    if {$pin in {VGND VNB VPB VPWR}} break
-    lappend inputs $pin
-  }
-}
-# every pin on CKRAW to the root's output
+# every kit input pin on CKRAW to the root's output
 foreach pin [lsort -unique $inputs] {
   foreach cell [split [tee -q -s result.string select -list w:CKRAW %co:+\[$pin\] t:sky130_fd_sc_hd__* %i] "\n"] {
     if {$cell eq ""} continue

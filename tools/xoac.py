@@ -210,16 +210,12 @@ def search(bases, guesses, name, folder, runner=None):
             else:
                 state[j] = "grid"
                 requests += [(j, k) for k in COARSE]
-    out = []
-    for j, b in enumerate(bases):
-        ks, rs, cs = zip(*tried[j])
-        out.append(settle(b, ks, rs, cs))
-    return out
+    return [settle(b, t) for b, t in zip(bases, tried)]
 
 
-def settle(b, ks, rs, cs):
+def settle(b, tried):
     """(CL, f, k) at Rn = R1 from the scales tried: power law in k, CL log-linear between them."""
-    ks, rs, cs = ordered(zip(ks, rs, cs))
+    ks, rs, cs = ordered(tried)
     k = xtal.sustain_scale(ks, rs, R1[b["rng"]])
     c = xtal.interp_at(ks, cs, k)
     return c, float(xtal.pulled(xtal.F_NOM, c)), k
