@@ -16,7 +16,7 @@ build/layout/%.gds: layout/%.tcl
 # The drawn core as the macro's benches simulate it: Magic's extraction (signoff extract) with its
 # 269 parallel MOS fingers merged into 15 devices, all of its capacitance kept; six times faster.
 layout: build/merged/xo_core.spice
-build/merged/xo_core.spice: build/layout/xo_core.gds tools/merge_fingers.py
+build/merged/xo_core.spice: build/layout/xo_core.gds tools/merge_fingers.py ip/xo_core.sp signoff/xo_core.toml
 	signoff extract signoff/xo_core.toml xo_core
 	mkdir -p build/merged
 	$(PYTHON) tools/merge_fingers.py build/extracted/xo_core.spice $@
@@ -39,15 +39,30 @@ run: layout
 	signoff sim signoff/vanxo.toml osc --corner tt
 
 # pytest (measurement code, the passive-crystal decay), then signoff run on each configuration.
-test: pytest signoff
+# pytest's failure does not keep the configurations from running; either fails the make at the end
+test:
+	@status=0; $(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs, the drawn cells' first; each verdict (the last line) and time is printed
+# and kept in build/signoff-times.txt; the make fails at the end if any configuration failed.
+DRAWN := $(filter-out signoff/vanxo.toml %.limits.toml,$(CONFIGS))
 signoff: layout
 	@cat signoff/pending
-	@for c in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@failed=0; : > build/signoff-times.txt; \
+	for c in $(DRAWN) signoff/vanxo.toml; do \
+	  name=$$(basename $$c .toml); start=$$(date +%s); \
+	  echo "== signoff run $$c"; \
+	  signoff run $$c 2>&1 | tee build/signoff-$$name.log; rc=$${PIPESTATUS[0]}; \
+	  verdict=$$(tail -n 1 build/signoff-$$name.log); \
+	  line="$$c: $${verdict:-no verdict} (exit $$rc) in $$(( $$(date +%s) - start )) s"; \
+	  echo "== $$line"; echo "$$line" >> build/signoff-times.txt; \
+	  [ $$rc -eq 0 ] || failed=1; done; \
+	echo "== signoff, every configuration:"; cat build/signoff-times.txt; \
+	[ $$failed -eq 0 ] || { echo "== signoff: a configuration failed"; exit 1; }
 
 # One bench at one corner while designing: make sim BENCH=sustain_ac CORNER=tt
 BENCH ?= sustain_ac

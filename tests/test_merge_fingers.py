@@ -1,4 +1,5 @@
-"""Tests of tools/merge_fingers.py: known sums, flipped fingers, other lines kept, bad input."""
+"""Tests of tools/merge_fingers.py: known sums, flipped fingers, unequal fingers apart, other lines
+kept, bad input."""
 import os
 import subprocess
 import sys
@@ -41,8 +42,34 @@ def test_garbled_or_empty_input_fails(tmp_path):
         merge_fingers.merge([".subckt c A", "X0 A G B VSS sky130_fd_pr__nfet_01v8 w=ten l=1", ".ends"])
     with pytest.raises(ValueError, match="no w"):
         merge_fingers.merge([".subckt c A", "X0 A G B VSS sky130_fd_pr__nfet_01v8 l=1 ad=1", ".ends"])
+    with pytest.raises(ValueError, match="whole number"):
+        merge_fingers.merge([".subckt c A", "X0 A G B VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1.5", ".ends"])
     with pytest.raises(ValueError, match="no MOS"):
         merge_fingers.merge(["* nothing", ".subckt c A", ".ends"])
     r = subprocess.run([sys.executable, os.path.join(HERE, "..", "tools", "merge_fingers.py"),
                         str(tmp_path / "none.spice"), str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert r.returncode != 0 and "none.spice" in r.stderr
+
+
+def test_unequal_fingers_stay_apart():
+    lines = [".subckt c A B G VSS",
+             "X0 A G B VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=10 l=1",
+             "X1 A G B VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=1 l=1",
+             "X2 A G B VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=10 l=1",
+             "X3 A G B VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=20 l=1 nf=2",
+             "X4 A G B VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=20 l=1 nf=2", ".ends"]
+    out, fingers, devices = merge_fingers.merge(lines)
+    mos = [ln for ln in out if "fet" in ln]
+    assert (fingers, devices) == (5, 3)
+    # 10 and 1 um never become w=21 nf=3: each width keeps its own device
+    assert mos[0].endswith("w=20 l=1 nf=2") and mos[0].startswith("X0 ")
+    assert mos[1].endswith("w=1 l=1 nf=1") and mos[1].startswith("X1 ")
+    # two devices of two 10 um fingers each: four fingers of 10 um
+    assert mos[2].endswith("w=40 l=1 nf=4") and mos[2].startswith("X3 ")
+
+
+def test_a_parameter_it_does_not_merge_is_refused():
+    for extra in ("m=2", "mult=2", "sa=0.3"):
+        line = f"X0 A G B VSS sky130_fd_pr__nfet_01v8 w=2 l=1 {extra}"
+        with pytest.raises(ValueError, match="is not merged"):
+            merge_fingers.merge([".subckt c A", line, ".ends"])

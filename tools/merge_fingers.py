@@ -7,6 +7,8 @@ import sys
 PARAM = re.compile(r"^([a-z]+)=([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 SUMMED = ("ad", "as", "pd", "ps", "w")
+# every parameter the merge understands; another (m=, mult=, sa=, ...) would be lost or summed wrong
+KNOWN = SUMMED + ("l", "nf")
 
 
 def parse_mos(fields):
@@ -17,7 +19,10 @@ def parse_mos(fields):
         m = PARAM.match(text)
         if not m:
             raise ValueError(f"device {name}: cannot read '{text}'")
-        params[m.group(1).lower()] = float(m.group(2)) * SCALE.get((m.group(3) or "").lower(), 1.0)
+        key = m.group(1).lower()
+        if key not in KNOWN:
+            raise ValueError(f"device {name}: parameter {key}= is not merged (only {', '.join(KNOWN)})")
+        params[key] = float(m.group(2)) * SCALE.get((m.group(3) or "").lower(), 1.0)
     for key in ("w", "l"):
         if key not in params:
             raise ValueError(f"device {name}: no {key}")
@@ -25,8 +30,9 @@ def parse_mos(fields):
 
 
 def merge(lines):
-    """Lines of a flat extracted subcircuit: MOS fingers with the same nets, model and L become one
-    device of summed W, areas and perimeters and nf fingers; every other line is kept as it is."""
+    """Lines of a flat extracted subcircuit: MOS fingers with the same nets, model, L, finger width and
+    fingers a device become one device of summed W, areas and perimeters and nf fingers; every other
+    line is kept as it is."""
     out, groups, order = [], {}, []
     inside = False
     for line in lines:
@@ -41,14 +47,19 @@ def merge(lines):
             if d != a:
                 for x, y in (("ad", "as"), ("pd", "ps")):
                     params[x], params[y] = params.get(y, 0.0), params.get(x, 0.0)
-            key = (a, g, c, b, model, params["l"])
+            # W is the device's total over its nf fingers: only equal fingers share one device
+            nf = params.get("nf", 1.0)
+            if nf != int(nf) or nf < 1:
+                raise ValueError(f"device {name}: nf={nf:g} is not a whole number of fingers")
+            nf = int(nf)
+            key = (a, g, c, b, model, params["l"], round(params["w"] / nf, 6), nf)
             if key not in groups:
                 groups[key] = dict(name=name, count=0, sums={k: 0.0 for k in SUMMED}, nf=0)
                 order.append(key)
                 out.append(key)
             grp = groups[key]
             grp["count"] += 1
-            grp["nf"] += int(params.get("nf", 1))
+            grp["nf"] += nf
             for k in SUMMED:
                 grp["sums"][k] += params.get(k, 0.0)
             continue
@@ -60,7 +71,7 @@ def merge(lines):
     result = []
     for item in out:
         if isinstance(item, tuple):
-            a, g, c, b, model, length = item
+            a, g, c, b, model, length, _, _ = item
             grp = groups[item]
             s = grp["sums"]
             result.append(f"{grp['name']} {a} {g} {c} {b} {model} ad={s['ad']:.6g} pd={s['pd']:.6g} "

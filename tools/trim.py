@@ -292,7 +292,8 @@ def run(arcmin=None, between=False, passes=PASSES):
     for rng in RANGES:
         codes, errs = kept[rng]
         for vdd in VDDS:
-            figs[f"err_{rng}_{vdd:.2f}_ppm"] = errs[vdd]
+            # plain names (err_low_vdd162_ppm): signoff reads no point inside a figure's name
+            figs[f"err_{rng}_vdd{round(vdd * 100)}_ppm"] = errs[vdd]
         figs[f"err_{rng}_ppm"] = max(errs[v] for v in VDDS)
         figs[f"ofs_{rng}"], figs[f"lin_{rng}"], figs[f"cub_{rng}"], figs[f"t0_{rng}"] = codes
         worst = max(worst, figs[f"err_{rng}_ppm"])

@@ -259,9 +259,11 @@ Start-up envelope of each range at tt (model, `make model-records`):
 xo_core and xo_varcap are drawn in Magic from the kit's device generators (layout/xo_core.tcl,
 layout/xo_varcap.tcl; `make layout`): M1 in an isolated p-well over deep n-well with its body tied to
 XS, the mirror and sink interdigitated with dummies, CA in two halves mirrored about M1 with CB below
-it, each MIM's top-plate contact over a fifth of its plate. In the varcap the fine segments sit in
-the middle, the equal MIMs of the third and fourth segments mirror images across the centre line,
-and the coarse bank takes the ends; each MIM sits above its switch. The core measures 214 x 209 um,
+it and the 20 pF hold of the cascode gates at the bottom, each MIM's top-plate contact over a fifth
+of its plate. The varcap has seven columns, left to right CC2, CF2, CF3, CF4, CF1, CC1, CC0, each MIM
+above its switch: the fine segments in the middle, the coarse bank at the ends. It is not mirrored:
+one coarse column lies left of the fine ones and two right, and only CF3 and CF4, whose MIMs are
+equal, stand side by side as mirror images. The core measures 214 x 209 um,
 the varcap 258 x 107 um. The pictures come from the GDS by tools/layout_png.py (`make layout-png`).
 
 ![xo_core](xo_core.png)
