@@ -50,18 +50,19 @@ pytest:
 # Every configuration runs, the drawn cells' first; each verdict (the last line) and time is printed
 # and kept in build/signoff-times.txt; the make fails at the end if any configuration failed.
 DRAWN := $(filter-out signoff/vanxo.toml %.limits.toml,$(CONFIGS))
+LOGS ?= build
 signoff: layout
 	@cat signoff/pending
-	@failed=0; : > build/signoff-times.txt; \
+	@failed=0; mkdir -p $(LOGS); : > $(LOGS)/signoff-times.txt; \
 	for c in $(DRAWN) signoff/vanxo.toml; do \
 	  name=$$(basename $$c .toml); start=$$(date +%s); \
 	  echo "== signoff run $$c"; \
-	  signoff run $$c 2>&1 | tee build/signoff-$$name.log; rc=$${PIPESTATUS[0]}; \
-	  verdict=$$(tail -n 1 build/signoff-$$name.log); \
+	  signoff run $$c 2>&1 | tee $(LOGS)/signoff-$$name.log; rc=$${PIPESTATUS[0]}; \
+	  verdict=$$(tail -n 1 $(LOGS)/signoff-$$name.log); \
 	  line="$$c: $${verdict:-no verdict} (exit $$rc) in $$(( $$(date +%s) - start )) s"; \
-	  echo "== $$line"; echo "$$line" >> build/signoff-times.txt; \
+	  echo "== $$line"; echo "$$line" >> $(LOGS)/signoff-times.txt; \
 	  [ $$rc -eq 0 ] || failed=1; done; \
-	echo "== signoff, every configuration:"; cat build/signoff-times.txt; \
+	echo "== signoff, every configuration:"; cat $(LOGS)/signoff-times.txt; \
 	[ $$failed -eq 0 ] || { echo "== signoff: a configuration failed"; exit 1; }
 
 # One bench at one corner while designing: make sim BENCH=sustain_ac CORNER=tt

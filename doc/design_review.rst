@@ -184,8 +184,11 @@ the benches simulate xo_core and xo_varcap extracted from their layouts, the res
    * - R29
      - make test stops at the first configuration that fails
      - high
-     - open, issue 12: every configuration run, each verdict printed, failure at the end
-     - signoff/pending review_R29; .ci/run's output
+     - make test runs pytest and then `signoff run` on every configuration, the drawn cells
+       (xo_core, xo_varcap) before vanxo.toml; each verdict and time is printed and kept in
+       build/signoff-times.txt, which .ci/run prints with the total; the make fails at the end
+     - tests/test_make_signoff.py (a stand-in signoff that fails vanxo.toml: all three run, drawn
+       cells first, the failure at the end; a crash without a verdict fails); .ci/run's output
    * - R30
      - Rn below its bound at two crossing corners (ff, 85 C, high capacitance)
      - high
@@ -210,8 +213,14 @@ the benches simulate xo_core and xo_varcap extracted from their layouts, the res
      - doc/xo_core.png predates the MIM contacts; merge_fingers groups fingers of unequal width and
        drops m=
      - low
-     - pictures redrawn by script (tools/layout_png.py, make layout-png); merge_fingers open, issue 12
-     - signoff/pending review_R33; make layout-png
+     - pictures redrawn by script (tools/layout_png.py, make layout-png; the same pictures came out of
+       the current GDS), the datasheet's layout words as drawn (the varcap is not mirrored);
+       merge_fingers groups by finger width and fingers as well as nets, model and L, and refuses
+       any parameter but w, l, nf, ad, as, pd, ps (m= among them); the merged core depends on
+       ip/xo_core.sp and signoff/xo_core.toml in the Makefile. The drawn core merges as before
+       (269 fingers into 15 devices, the same netlist)
+     - tests/test_merge_fingers.py (10 and 1 um fingers stay apart, m=, mult=, sa= refused);
+       make layout-png
    * - R34
      - the error after trim is met by the AC definition only; the trimmed transient runs 1.8 to 5.7 ppm
        high
