@@ -24,7 +24,7 @@ build/merged/xo_core.spice: build/layout/xo_core.gds tools/merge_fingers.py
 # The clock-ready logic as the transistor benches simulate it: rtl/clkready.sv mapped to kit cells
 # by Yosys, written as the SPICE subcircuit clkready (never committed)
 KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-layout: build/logic/clkready.sp build/logic/clkready_ckraw.sp
+layout: build/logic/clkready.sp build/logic/clkready_ckraw.sp build/logic/clkready_clock.sp
 build/logic/clkready.sp: rtl/clkready.sv flow/clkready_spice.tcl
 	mkdir -p build/logic
 	yosys -q -l build/logic/clkready_spice.log -c flow/clkready_spice.tcl
@@ -33,6 +33,13 @@ build/logic/clkready.sp: rtl/clkready.sv flow/clkready_spice.tcl
 build/logic/clkready_ckraw.sp: build/logic/clkready.sp tools/ckraw_load.py
 	$(PYTHON) tools/ckraw_load.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
 	  $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $@
+
+# The clock root's load but the root and the gate, which the held-ready decks draw in kit cells
+# (benches/clkready_held.sp)
+build/logic/clkready_clock.sp: build/logic/clkready.sp tools/ckraw_load.py
+	$(PYTHON) tools/ckraw_load.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
+	  $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $@ clock \
+	  sky130_fd_sc_hd__clkbuf_16 sky130_fd_sc_hd__and2_0
 
 # The whole macro oscillating in both ranges at the typical corner.
 run: layout

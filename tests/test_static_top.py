@@ -29,7 +29,7 @@ def test_stand_in_has_the_instance_pins():
 
 
 def test_level_lines_with_logic_include_the_top_as_is(tmp_path):
-    lines = macro.level_lines(str(tmp_path), logic=True)
+    lines = macro.level_lines(str(tmp_path), "kit")
     assert lines[-1].endswith("ip/vanxo.sp")
     assert not list(tmp_path.iterdir())
 

@@ -11,8 +11,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import compare  # noqa: E402
 import envelope  # noqa: E402
 import osc  # noqa: E402
-import xoac  # noqa: E402
-import xtal  # noqa: E402
 
 STARTS = (0.8, 1.2)
 VCTRL = 0.7
@@ -61,16 +59,12 @@ def main():
     jobs = []
     for rng in ("low", "high"):
         say(f"{rng} range: sustaining point and regulated state at VCTRL {VCTRL} V")
-        (_, _, k), = xoac.sustaining([dict(rng=rng, vdd=vdd, tc=osc.CAP, vctrl=VCTRL)], f"settle_{rng}_sustain")
-        point = osc.regulated(rng, vdd, VCTRL, k, name=f"settle_{rng}_point")
-        a_xs = osc.probe_amplitude(rng, vdd, point, name=f"settle_{rng}_probe")
-        zp = 1 / (1 / point["zc"] + 1j * xtal.omega(12.8e6) * xtal.C0)
-        im_reg = a_xs / point["h_mag"] / abs(zp)
-        say(f"{rng} range: regulated motional current {im_reg * 1e6:.1f} uA")
+        state = osc.regulated_state(rng, vdd, VCTRL, prefix=f"settle_{rng}_")
+        say(f"{rng} range: regulated motional current {state['im'] * 1e6:.1f} uA")
         for share in STARTS:
             # names without a point: signoff reads "name = number" with a plain name
             jobs.append((f"settle_{rng}_{round(share * 100)}", os.path.join(base, f"{rng}_{share:g}"), temp, rng, vdd,
-                         point["vbs_reg"], osc.burst_for(share * im_reg, temp), args.cycles))
+                         state["vbs_reg"], osc.burst_for(share * state["im"], temp), args.cycles))
     say(f"{len(jobs)} runs of {args.cycles} cycles")
     with multiprocessing.Pool(len(jobs)) as pool:
         results = pool.map(run, jobs)

@@ -8,6 +8,9 @@ import sys
 # netlist: its 1370 transistors make each AC operating point about 25 times slower. At the AC
 # operating point CKRAW rests at a rail, where a gate's input is this capacitance.
 NET = "CKRAW"
+# With a net and cells named, the same for another net, leaving out the pins of those cells: the
+# clock root's output without the root and the gate, which the held-ready decks draw in kit cells
+# (benches/clkready_held.sp)
 
 
 def fail(text):
@@ -39,8 +42,8 @@ def subckt_pins(text):
     return pins
 
 
-def pins_on(netlist, kit, net=NET):
-    """(cell, pin) of every instance pin on net inside the netlist's subcircuits."""
+def pins_on(netlist, kit, net=NET, skip=()):
+    """(cell, pin) of every instance pin on net inside the netlist's subcircuits, but of cells in skip."""
     found = []
     for line in netlist.splitlines():
         words = line.split()
@@ -49,6 +52,8 @@ def pins_on(netlist, kit, net=NET):
         cell, nodes = words[-1], words[1:-1]
         if cell not in kit:
             fail(f"cell {cell} of '{line}' is not in the kit's SPICE")
+        if cell in skip:
+            continue
         if len(nodes) != len(kit[cell]):
             fail(f"'{line}' has {len(nodes)} nodes, {cell} has {len(kit[cell])} pins")
         found += [(cell, pin) for node, pin in zip(nodes, kit[cell]) if node == net]
@@ -76,22 +81,30 @@ def capacitance(liberty, cell, pin):
 
 
 def main(argv):
-    if len(argv) != 5:
-        sys.exit("usage: ckraw_load.py NETLIST KIT_SPICE LIBERTY OUT")
-    netlist, kit_spice, liberty, out = argv[1:]
+    if len(argv) < 5 or len(argv) == 6:
+        sys.exit("usage: ckraw_load.py NETLIST KIT_SPICE LIBERTY OUT [NET SKIP_CELL...]")
+    netlist, kit_spice, liberty, out = argv[1:5]
+    net, skip = (argv[5], argv[6:]) if len(argv) > 5 else (NET, [])
+    name = f"clkready_{net.lower()}"
     kit = subckt_pins(read(kit_spice, "kit's SPICE"))
-    pins = pins_on(read(netlist, "netlist"), kit)
+    text = read(netlist, "netlist")
+    # a skipped cell must be there: a renamed cell would otherwise be counted twice
+    for cell in skip:
+        if not any(line.split() and line.split()[-1] == cell and net in line.split()[1:-1]
+                   for line in text.splitlines()):
+            fail(f"no {cell} on {net} to leave out")
+    pins = pins_on(text, kit, net, skip)
     lib = read(liberty, "Liberty")
     total = sum(capacitance(lib, cell, pin) for cell, pin in pins)
     counts = {}
     for cell, pin in pins:
         counts[f"{cell} {pin}"] = counts.get(f"{cell} {pin}", 0) + 1
     with open(out, "w") as fh:
-        fh.write("* clkready's load on CKRAW, from tools/ckraw_load.py (generated, never committed)\n")
-        for name, count in sorted(counts.items()):
-            fh.write(f"* {count} x {name}\n")
-        fh.write(f".subckt clkready_ckraw {NET} VSS\nC1 {NET} VSS {total * 1e3:.4g}f\n.ends clkready_ckraw\n")
-    print(f"ckraw_load: {len(pins)} pins on {NET}, {total * 1e3:.2f} fF")
+        fh.write(f"* clkready's load on {net}, from tools/ckraw_load.py (generated, never committed)\n")
+        for pin, count in sorted(counts.items()):
+            fh.write(f"* {count} x {pin}\n")
+        fh.write(f".subckt {name} {net} VSS\nC1 {net} VSS {total * 1e3:.4g}f\n.ends {name}\n")
+    print(f"ckraw_load: {len(pins)} pins on {net}, {total * 1e3:.2f} fF")
 
 
 if __name__ == "__main__":

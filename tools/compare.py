@@ -11,7 +11,6 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import envelope  # noqa: E402
 import osc  # noqa: E402
-import xoac  # noqa: E402
 import xtal  # noqa: E402
 
 CYCLES, FIRST = 1500, 300
@@ -91,22 +90,18 @@ def main():
         say(f"{tag}: {rng} range, {temp:g} C, VCTRL {vctrl} V, {vdd} V: AC sustaining point")
         os.environ["SIGNOFF_DIR"] = os.path.join(base, tag)
         os.makedirs(os.environ["SIGNOFF_DIR"], exist_ok=True)
-        (cl, _, k), = xoac.sustaining([dict(rng=rng, vdd=vdd, tc=osc.CAP, vctrl=vctrl, temp=temp)], "sustain")
-        f_ac = float(xtal.pulled(xtal.fs(temp, xt), cl))
-        point = osc.regulated(rng, vdd, vctrl, k, temp=temp, name="point")
-        a_xs = osc.probe_amplitude(rng, vdd, point, temp=temp, name="probe")
-        zp = 1 / (1 / point["zc"] + 1j * xtal.omega(12.8e6) * xtal.C0)
-        im_reg = a_xs / point["h_mag"] / abs(zp)
-        meta.append(dict(tag=tag, temp=temp, vctrl=vctrl, rng=rng, vdd=vdd, f_ac=f_ac, k=k,
-                         xi_mvpp=a_xs / point["h_mag"] * 2e3))
+        state = osc.regulated_state(rng, vdd, vctrl, temp=temp, prefix="")
+        f_ac = float(xtal.pulled(xtal.fs(temp, xt), state["cl"]))
+        meta.append(dict(tag=tag, temp=temp, vctrl=vctrl, rng=rng, vdd=vdd, f_ac=f_ac, k=state["k"],
+                         xi_mvpp=state["a_xi"] * 2e3))
         for share in BRACKET:
-            jobs.append((f"{tag}_{share:g}", os.environ["SIGNOFF_DIR"], temp, vctrl, rng, vdd, point["vbs_reg"],
-                         osc.burst_for(share * im_reg, temp), 1))
+            jobs.append((f"{tag}_{share:g}", os.environ["SIGNOFF_DIR"], temp, vctrl, rng, vdd, state["vbs_reg"],
+                         osc.burst_for(share * state["im"], temp), 1))
         if n == 0:
             # warping confirmed: the first case again at half the step
             for share in BRACKET:
                 jobs.append((f"{tag}_{share:g}_half", os.environ["SIGNOFF_DIR"], temp, vctrl, rng, vdd,
-                             point["vbs_reg"], osc.burst_for(share * im_reg, temp), 2))
+                             state["vbs_reg"], osc.burst_for(share * state["im"], temp), 2))
     say(f"{len(jobs)} transients of {CYCLES} cycles, {args.workers} at a time")
     with multiprocessing.Pool(args.workers) as pool:
         results = dict(zip((j[0] for j in jobs), pool.map(transient, jobs)))

@@ -117,12 +117,52 @@ def duty(t, y, level, start, stop):
     return high / (stop - start)
 
 
+def swing(t, y, first, count, f=F_NOM):
+    """Peak-to-peak of y in each of `count` whole cycles of 1/f from cycle `first`, averaged; each
+    cycle's ends interpolated as in cycle_phasors."""
+    period = 1.0 / f
+    if first < 0 or count < 1 or t[0] > first * period or (first + count) * period > t[-1] * (1 + 1e-12):
+        raise ValueError(f"cycles {first}..{first + count - 1} are outside the run of {t[-1] * f:.1f} cycles")
+    spans = []
+    for i in range(first, first + count):
+        a, b = i * period, (i + 1) * period
+        inside = (t > a) & (t < b)
+        yy = np.concatenate(([np.interp(a, t, y)], y[inside], [np.interp(b, t, y)]))
+        spans.append(float(np.max(yy) - np.min(yy)))
+    return float(np.mean(spans))
+
+
+def average(t, y, start, stop):
+    """Time average of y over [start, stop], trapezoidal over the simulator's own points."""
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError("the averaging window lies outside the run")
+    inside = (t > start) & (t < stop)
+    tt = np.concatenate(([start], t[inside], [stop]))
+    yy = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    return float(np.trapezoid(yy, tt) / (stop - start))
+
+
 def crossings(t, y, level):
     """Times at which y crosses level upward and downward, interpolated linearly: (rises, falls)."""
     above = y > level
     i = np.nonzero(above[1:] != above[:-1])[0]
     at = t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
     return at[above[i + 1]], at[~above[i + 1]]
+
+
+def rises(t, y, level, start, cycles, f=F_NOM):
+    """Rises of a clock y through level in `cycles` periods of 1/f from its first fall after start.
+
+    Started at a fall, the window's ends lie half a period from any rise, so a running clock gives
+    exactly `cycles`; a clock that never falls after start gives 0.
+    """
+    if not (t[0] <= start and start + (cycles + 1) / f <= t[-1] * (1 + 1e-12)):
+        raise ValueError(f"{cycles + 1} cycles from {start * f:.1f} lie outside the run of {t[-1] * f:.1f} cycles")
+    up, down = crossings(t, y, level)
+    down = down[down > start]
+    if len(down) == 0:
+        return 0
+    return int(np.sum((up > down[0]) & (up <= down[0] + cycles / f)))
 
 
 class ClockReadyFailure(ValueError):

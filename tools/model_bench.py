@@ -73,10 +73,9 @@ def generator_tables(parts):
 
 def regulated_swing(rng, cap):
     """The regulated XS amplitude and XS's DC level at 27 C, VCTRL 0.7 V: the sustaining point, then the
-    amplitude at which the amplitude loop holds its VBS (tools/osc.py)."""
-    (_, _, k), = xoac.sustaining([dict(rng=rng, vdd=1.8, tc=cap, vctrl=0.7, temp=27.0)], f"model_{rng}_sustain")
-    point = osc.regulated(rng, 1.8, 0.7, k, temp=27.0, name=f"model_{rng}_point", cap=cap)
-    return osc.probe_amplitude(rng, 1.8, point, temp=27.0, name=f"model_{rng}_probe"), point["xs_dc"]
+    amplitude at which the amplitude loop holds its VBS (tools/osc.py regulated_state)."""
+    state = osc.regulated_state(rng, 1.8, 0.7, cap=cap, temp=27.0, prefix=f"model_{rng}_")
+    return state["a_xs"], state["xs_dc"]
 
 
 def squarer_deck(xs_dc, amps):
