@@ -85,3 +85,20 @@ def test_missing_file_fails(tmp_path):
     paths = write(tmp_path)
     with pytest.raises(ValueError, match="cannot read the netlist"):
         ckraw_load.main(["ckraw_load.py", str(tmp_path / "absent.sp")] + paths[1:])
+
+
+def test_another_net_without_the_drawn_cells(tmp_path):
+    netlist = NETLIST.replace("X0 CKRAW D", "X0 clk D").replace("X1 CKRAW q0", "X1 clk q0").replace(
+        "X2 q1 CKRAW", "X2 clk q1")
+    paths = write(tmp_path, netlist)
+    ckraw_load.main(["ckraw_load.py"] + paths + ["clk", "and2"])
+    text = open(paths[-1]).read()
+    # the flops' two CLK pins, 1.8 fF each; with the AND's A left in it would read 5.1 fF
+    assert ".subckt clkready_clk clk VSS" in text and "C1 clk VSS 3.6f" in text
+    assert "and2" not in text
+
+
+def test_a_skipped_cell_not_on_the_net_fails(tmp_path):
+    paths = write(tmp_path)
+    with pytest.raises(ValueError, match="no or2 on CKRAW"):
+        ckraw_load.main(["ckraw_load.py"] + paths + ["CKRAW", "or2"])

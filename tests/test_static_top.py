@@ -41,3 +41,47 @@ def test_missing_instance_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(macro, "ROOT", str(root))
     with pytest.raises(RuntimeError, match="not there once"):
         macro.static_top(str(tmp_path))
+
+
+def test_held_stand_in_has_the_instance_pins():
+    with open(os.path.join(macro.ROOT, "benches", "clkready_held.sp")) as fh:
+        text = fh.read()
+    header = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    assert header.split()[2:] == macro.LOGIC.split()[1:-1]
+    # the clock path as the check expects it, the gate's second input high
+    assert "CKRAW VSS VSS VDD VDD clock sky130_fd_sc_hd__clkbuf_16" in text
+    assert "clock VDD VSS VSS VDD VDD CLK_OUT sky130_fd_sc_hd__and2_0" in text
+
+
+def test_held_copy_and_the_clock_path(tmp_path, monkeypatch):
+    netlist = tmp_path / "clkready.sp"
+    netlist.write_text(".SUBCKT clkready CKRAW CLK_OUT VDD VSS\n"
+                       "X0 CKRAW VSS VSS VDD VDD clock sky130_fd_sc_hd__clkbuf_16\n"
+                       "X12 clock gate VSS VSS VDD VDD CLK_OUT sky130_fd_sc_hd__and2_0\n.ENDS\n")
+    macro.clock_path(str(netlist))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    monkeypatch.setattr(macro, "clock_path", lambda: None)
+    lines = macro.level_lines(str(folder), "ready")
+    assert lines[-2].endswith("benches/clkready_held.sp") and lines[-1].endswith("vanxo_held.sp")
+    assert macro.LOGIC + "_held\n" in (folder / "vanxo_held.sp").read_text()
+
+
+@pytest.mark.parametrize("text, says", [
+    ("X0 CKRAW VSS VSS VDD VDD clock sky130_fd_sc_hd__clkbuf_8\n"
+     "X12 clock gate VSS VSS VDD VDD CLK_OUT sky130_fd_sc_hd__and2_0\n", "clkbuf_16' is not there once"),
+    ("X0 CKRAW VSS VSS VDD VDD clock sky130_fd_sc_hd__clkbuf_16\n"
+     "X12 gate clock VSS VSS VDD VDD CLK_OUT sky130_fd_sc_hd__and2_0\n", "and2_0' is not there once"),
+])
+def test_another_clock_path_fails(tmp_path, text, says):
+    netlist = tmp_path / "clkready.sp"
+    netlist.write_text(".SUBCKT clkready CKRAW CLK_OUT VDD VSS\n" + text + ".ENDS\n")
+    with pytest.raises(RuntimeError, match=says):
+        macro.clock_path(str(netlist))
+
+
+def test_no_mapped_logic_or_mode_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="make layout"):
+        macro.clock_path(str(tmp_path / "absent.sp"))
+    with pytest.raises(ValueError, match="no logic mode"):
+        macro.level_lines(str(tmp_path), "held")
