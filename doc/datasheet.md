@@ -209,9 +209,10 @@ If your crystal's ESR or your start-up conditions lie outside these, take RDY_SE
 
   (records' rows osc_ready, osc_runts and osc_ready_held, commit becad87, schematic: the
   records' configuration has no layout). At the 0.39 ns step of the 300-cycle runs the kit flops
-  miscount at ff, so the kit-cell run takes 0.1 ns (doc/design-notes.md). CI's whole-circuit benches (DC, osc, osc_twice)
-  hold the logic at rest as its CKRAW pin load (7.4 fF, the clock root's input in the kit's
-  Liberty) and read the duty on CKRAW.
+  miscount at ff, so the kit-cell run takes 0.1 ns (doc/design-notes.md). CI's whole-circuit DC benches hold the logic at
+  rest as its CKRAW pin load (7.4 fF, the clock root's input in the kit's Liberty); osc and
+  osc_twice hold it ready: CKRAW through the clock root and the gate in kit cells to CLK_OUT, the
+  flops and the latch as their pins' capacitance, and read the duty on CLK_OUT.
 
 ## Amplitude regulation
 

@@ -595,3 +595,62 @@ bench) instead of five.
 `.ci/run` on a clean clone of 275aa0d (these two changes and the clock root) passed every
 configuration in 5230 s: spec 34 of 34 rows in 4582 s, the four faults in 573 s; the model bench
 started 41 minutes into the spec stage and model_dev read 0.25 ppm at tt.
+
+## osc read in regulation (R36)
+Seen (review R36): osc started at half the regulated amplitude, where the detector is idle and VBS
+sits at VG2, so its envelope ratio is the small-signal growth; its duty was read at about 0.54 of
+the regulated swing and its idd with the sink at full current; agc_swing and sq_swing came from the
+amplitude loop driven alone by an ideal sine (probe_amplitude).
+Fix: tools/osc.py `--regulated` adds, per range, runs started at the regulated state: pre-charged
+at the regulated motional current, VBS's initial condition at its regulated value, the loop free;
+at mid-codes the whole macro, at the load's extremes (TRIM_CAP 7, VCTRL 1.2 V; TRIM_CAP 0, VCTRL
+0.2 V) the sustaining circuit alone with VCTRL from the bench, since the generator reaches those
+VCTRL only at its codes' ends. Each runs 100 cycles and is read over its last 30: XI's and XS's
+swing (mean peak-to-peak a cycle), CLK_OUT's duty, idd, and its drift (the motional current's
+envelope over those 30 cycles against cycles 25 to 54, just after the burst, and VBS's mean over
+the same two windows). agc_swing, sq_swing, duty and idd_low now come from these runs; the probe's
+figures are printed beside them as xi_probe_* and xs_probe_*. The half-amplitude run (sustain_*)
+and osc_twice are unchanged but for the logic.
+The logic is held ready in osc and osc_twice (`--logic ready`, benches/clkready_held.sp): CKRAW
+through the mapped netlist's clkbuf_16 clock root and the gate's and2_0 (second input high) to
+CLK_OUT with its 20 fF pin load; the flops and the latch on the root are their pins' Liberty
+capacitance, 44.7 fF (build/logic/clkready_clock.sp, tools/ckraw_load.py). Both read CLK_OUT, not
+CKRAW. osc_twice prints CLK_OUT's rises in its last 20 cycles (own row clk_twice, at least 20).
+One function, osc.regulated_state, holds the chain sustaining point, regulated VBS, probe
+amplitude, XI from the AC transfer, motional current through Zc || C0; osc, compare, agc_settle and
+model_bench.regulated_swing call it.
+
+Step: the regulated runs take T/100. `signoff sim` of a design bench (low range, mid-codes, tt, 100
+cycles, same state) read at T/200 and T/100: XI 190.88 and 190.76 mVpp, XS 115.26 and 115.19 mVpp,
+duty 49.025 and 49.059 %, idd 74.12 and 74.26 uA (at most 0.19 % apart), in 1.5 and 1.0 minutes.
+
+Runs: `signoff sim signoff/vanxo.toml osc --corner tt` and `... osc_twice --corner tt` at commit
+4db759a, drawn core and varcap extracted, the rest schematic. osc took 6 minutes (two 300-cycle
+runs of 299 and 308 s; the regulated runs 55 and 60 s for the whole macro, 12 to 14 s for xo
+alone, beside them on a third worker); osc_twice 5 minutes (291 and 281 s). The machine ran at most
+these two benches.
+
+| range, point | XI mVpp (probe) | XS mVpp (probe) | CLK_OUT duty | idd | motional uA (probe) | envelope, 45 cycles apart | VBS move |
+|---|---|---|---|---|---|---|---|
+| low, mid-codes | 190.8 (184.6) | 115.2 (107.7) | 49.06 % | 74.3 uA | 81.26 (80.74) | 1.0042 | -3.73 mV |
+| low, TRIM_CAP 7, 1.2 V | 251.8 (248.7) | 118.5 (113.7) | 49.69 % | 46.2 uA, xo alone | 132.19 (131.70) | 1.0027 | -3.21 mV |
+| low, TRIM_CAP 0, 0.2 V | 158.3 (156.8) | 120.7 (118.9) | 49.91 % | 33.0 uA, xo alone | 48.14 (47.91) | 1.0038 | +2.22 mV |
+| high, mid-codes | 195.0 (185.8) | 125.0 (113.7) | 49.12 % | 92.2 uA | 79.22 (78.45) | 1.0057 | -5.32 mV |
+| high, TRIM_CAP 7, 1.2 V | 244.2 (237.0) | 126.3 (115.9) | 48.61 % | 71.8 uA, xo alone | 124.27 (123.42) | 1.0042 | -5.49 mV |
+| high, TRIM_CAP 0, 0.2 V | 163.6 (158.7) | 127.6 (121.6) | 49.73 % | 45.6 uA, xo alone | 48.49 (47.99) | 1.0071 | +0.43 mV |
+
+The bench's figures at tt: xi_reg_max_mvpp 251.8 (probe 248.7), xs_reg_min_mvpp 115.2 (probe
+107.7), duty_pct 48.61 % (high range, TRIM_CAP 7), idd_low_ua 74.3 uA. The half-amplitude runs,
+unchanged: env 1.0838 and 1.1819; their duty on CLK_OUT 48.5 and 49.0 %, idd 106.8 and 169.3 uA
+with the sink still at full current. osc_twice: env 0.9447 and 0.9153, CLK_OUT's duty 43.2 and
+37.6 %, 20 rises in the last 20 cycles in both ranges.
+What the probe said against the oscillator: XI 1 to 5 % and XS 1.5 to 10 % below the running
+oscillator's peak-to-peak (XS carries harmonics that the probe's sine does not), the motional
+current within 1 %; the worst-of figures move by 1 % (XI) and 7 % (XS), both on the safe side of
+their rows. Open: the runs are not at rest. The envelope still grows 0.27 to 0.71 % over 45 cycles
+and VBS falls by up to 5.5 mV at four of the six points: the probe's state lies below the
+oscillator's own. make agc-settle at commit fe15284 ended 15 % above this run's low-range motional
+current at tt (92.7 uA at VCTRL 0.7 V, after 6,000 cycles; this run 81.3 uA at 0.65 V); if that
+still holds at this commit, the swing read here is low by a like share until the start comes from
+the oscillator's own rest (a longer run, or a start corrected from this run's growth). Not run yet:
+ss and ff.
