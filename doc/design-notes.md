@@ -647,10 +647,24 @@ with the sink still at full current. osc_twice: env 0.9447 and 0.9153, CLK_OUT's
 What the probe said against the oscillator: XI 1 to 5 % and XS 1.5 to 10 % below the running
 oscillator's peak-to-peak (XS carries harmonics that the probe's sine does not), the motional
 current within 1 %; the worst-of figures move by 1 % (XI) and 7 % (XS), both on the safe side of
-their rows. Open: the runs are not at rest. The envelope still grows 0.27 to 0.71 % over 45 cycles
-and VBS falls by up to 5.5 mV at four of the six points: the probe's state lies below the
-oscillator's own. make agc-settle at commit fe15284 ended 15 % above this run's low-range motional
-current at tt (92.7 uA at VCTRL 0.7 V, after 6,000 cycles; this run 81.3 uA at 0.65 V); if that
-still holds at this commit, the swing read here is low by a like share until the start comes from
-the oscillator's own rest (a longer run, or a start corrected from this run's growth). Not run yet:
-ss and ff.
+their rows.
+How far from rest: the envelope still grows 0.27 to 0.71 % over 45 cycles and VBS moves up to
+5.5 mV in those runs. Four of them (xo alone at both extremes of both ranges, tt, the decks osc.py
+wrote, the same start) were run on for 3,000 cycles as design decks (build/dev/settle, about 7
+minutes each). Each settles within about 1,500 cycles, and the growth in the short run comes from
+VBS, not from the amplitude: VBS starts at the AC sustaining point's value, 10 to 25 mV from its
+rest, and the loop's slow mode, set by the crystal's envelope, carries it there while the motional
+current moves by only 0.5 to 2.9 %. Settled against the 100-cycle figures:
+
+| point (tt, xo alone) | motional uA, start / settled | XI mVpp, 100 cycles / settled | VBS mV, start / settled |
+|---|---|---|---|
+| low, TRIM_CAP 7, 1.2 V | 132.2 / 132.9 | 251.8 / 251.6 | 511 / 521 |
+| low, TRIM_CAP 0, 0.2 V | 48.1 / 49.6 | 158.3 / 162.3 | 508 / 482 |
+| high, TRIM_CAP 7, 1.2 V | 124.3 / 126.0 | 244.2 / 243.2 | 513 / 501 |
+| high, TRIM_CAP 0, 0.2 V | 48.5 / 49.8 | 163.6 / 164.6 | 482 / 460 |
+
+So the 100-cycle reading of XI is within 2.5 % of the settled swing, and the largest XI (agc_swing)
+within 0.4 %. An earlier note that the swing might be 15 % low (make agc-settle at commit fe15284)
+does not hold at this commit. A secant on the envelope's growth over several 100-cycle runs was
+tried and dropped: the growth in so short a run follows VBS's start, not the amplitude, and the
+secant wandered from 93 to 169 uA. Not run yet: ss and ff.
