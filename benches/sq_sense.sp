@@ -1,19 +1,17 @@
 sq_sense: the squarer at the smallest regulated swing
-* XS at 80 mVpp, the amplitude loop's least (85 mVpp at ss, -40 C) less 6 %, at the core's level
+* XS at 60 mVpp: the least regulated swing is 85 mVpp (ss, -40 C), the amplitude loop's own mismatch
+* scales it by 0.82 at worst (its threshold ratio spread 0.82 to 1.00 over 10 samples at tt), less
+* 6 %: 65.5 mVpp; 60 mVpp is also 80 x 0.82 x 0.94 = 61.7 rounded down, from sq_swing's 80 mVpp
 Vdd vdd 0 {vdd}
-Vxs vxs 0 dc 0.59 sin(0.59 0.04 12.8e6)
+Vxs vxs 0 dc 0.59 sin(0.59 0.03 12.8e6)
+* about the core's output impedance
 Rxs vxs xs 1k
-* VBN from IREF's 5 uA in a copy of the core's self-cascoded diode (ip/xo_core.sp)
-Iref vdd iref 5u
-XMR iref iref vbn vbn sky130_fd_pr__nfet_01v8 w=36 l=1 nf=4
-XMX vbn vbn nm 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2
-XMD nm vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
-Xsq xs ckraw vbn vdd 0 xo_sq
+Xsq xs ckraw vdd 0 xo_sq
 Xbuf ckraw 0 0 vdd vdd clk_out sky130_fd_sc_hd__buf_2
 Cclk clk_out 0 20f
 .control
 set num_threads=1
-* 2.5 us to settle (XR's 0.78 us), then 16 cycles read
+* 2.5 us to settle (the input's 0.05 us and the local supplies' 0.1 us), then 16 cycles read
 tran 0.5n 3.75u 0 0.5n
 linearize v(clk_out) v(vdd)
 let vhalf = v(vdd)[0] / 2

@@ -4,7 +4,7 @@ Xcore XI XS IREF RANGE VBN VBS VDD VSS xo_core
 * amplitude loop: drives the sink's gate only
 Xagc XS VBN VBS RANGE VDD VSS xo_agc
 Xvar XS VCTRL TRIM_CAP0 TRIM_CAP1 TRIM_CAP2 VSS xo_varcap
-Xsq XS CKRAW VBN VDD VSS xo_sq
+Xsq XS CKRAW VDD VSS xo_sq
 * p-well to deep n-well junction of M1, about 70 x 14 um: 0.315 pF at 1.2 V reverse (the kit's
 * pw2dn by AC), of which Magic extracts 0.12 pF from the drawn xo_core as a plain overlap
 * The kit's pw2dn, a D element inside a subcircuit, adds a false negative conductance at XS (Re Zc
