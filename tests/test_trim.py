@@ -243,7 +243,7 @@ def test_squarer_deck_repeats_the_bench_reading(tmp_path, monkeypatch):
     assert "Vxs vxs 0 dc 0.545 sin(0.545 {amp} 12.8e6)" in deck
     assert deck.count("tran ") == 3 and deck.count("alterparam amp=") == 3
     assert 'echo "cycles_2 =' in deck and 'echo "duty_pct_0 =' in deck and 'echo "cycles =' not in deck
-    assert "0.04 12.8e6)" not in deck
+    assert "0.03 12.8e6)" not in deck
     bad = tmp_path / "sq_sense.sp"
     bad.write_text("title\nVdd vdd 0 1.8\n.control\ntran 1n 1u\n.endc\n.end\n")
     monkeypatch.setattr(model_bench, "ROOT", str(tmp_path.parent))
