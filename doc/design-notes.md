@@ -595,3 +595,65 @@ bench) instead of five.
 `.ci/run` on a clean clone of 275aa0d (these two changes and the clock root) passed every
 configuration in 5230 s: spec 34 of 34 rows in 4582 s, the four faults in 573 s; the model bench
 started 41 minutes into the spec stage and model_dev read 0.25 ppm at tt.
+
+## xo_sq: the self-biased squarer of the specification (R28; design decks of xo_sq alone, sq_sense, start_sq, osc_twice)
+Seen: the comparator biased from VBN was not the specified block, spread CLK_OUT's duty 36 to 61 %
+over mismatch and stopped at twice the regulated swing at ss (sections above).
+Design: XS through a 7 x 7 um MIM (bottom plate on XS) into an lvt inverter of 0.42/0.84 at L = 2,
+held at its own trip point by a complementary pseudo-resistor from its output (nfet 0.42/8 and pfet
+0.84/8, both lvt, in weak inversion). Their gates come from a replica inverter (L = 20) whose stack
+carries both bias diodes (8/1), so the pair's gates sit a diode drop either side of the trip point
+at every corner. The pair conducts as a sinh of V(O1) - V(IN): the nfet takes O1's low swings and the
+pfet its high ones, so a large swing leaves IN within millivolts of its trip point; one device alone
+rectifies it into tens of mV. A twin inverter follows (it trips where the first one is biased),
+then a Schmitt inverter (input devices L = 0.5, feedback L = 4) and an output inverter. Each
+inverter runs from VDD through 200 kohm of res_high_po with 0.5 pF of MIM: unlimited, these
+inverters draw 6 uA each at ff; limited, about 2 uA there and still about 0.5 uA at ss. No VBN.
+Failures on the way (design decks build/sqdev/, schematic):
+- L = 4 inverters (2.8 uA each at ff unlimited) gave a gain of only 2.8 at 12.8 MHz at ss into the
+  twin's gate, and the chain stopped at 60 mVpp at ss. Cause: gm/C falls as 1/L^2 at minimum width.
+  Fix: L = 2 with the supply resistors for the current.
+- A pseudo-resistor of L = 12 to 20 (about 5 times the resistance of L = 8) made the self-bias loop
+  ring: the input alternated 100 mV from cycle to cycle (CKRAW at half the frequency, 5 to 13 edges
+  in 16 cycles). Cause: the loop has two low poles, the input node through the element and the
+  inverter's own output pole, and a slower element moves its crossover towards the second.
+  A 2 x 2 um MIM from O1 to IN damped it but moved the duty to 56 to 60 % at tt and ff. Fix: L = 8,
+  which holds at every case below; L = 4 loads O1 and skews the duty to 59 % at ff.
+- Stage 2 twice as wide, or its pfet 0.94 to 1.1 um wide, moved the duty by 3 to 12 % (its trip and
+  its edge rates change together); the twin at equal size holds the corners within 5 %.
+- A Schmitt with input devices at L = 0.25 or 0.5 and feedback devices at L = 1 or 2 drew 16 to
+  29 uA (a DC sweep of its input) while O2 rested inside its hysteresis; feedback devices at L = 4
+  bound it near 9 uA at ff.
+Figures (schematic, commit cfe1749; budget deck build/sqdev/budget.sp, nominal and 10 fixed-seed
+mismatch samples a corner):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| current, XS still (nominal; over 10 samples) | 2.80; 2.74 to 9.35 uA | 1.03; 1.00 to 1.08 uA | 5.22; 4.85 to 8.19 uA |
+| current, XS at 300 mVpp, level 0.5 or 0.9 V (nominal; samples) | 2.84; 2.82 to 2.91 uA | 1.74; 1.72 to 1.76 uA | 4.74; 4.71 to 5.02 uA |
+| capacitance at XS, AC at 12.8 MHz (nominal; samples) | 12.2; 11.2 to 13.7 fF | 14.3; 12.7 to 16.2 fF | 5.6; 4.1 to 7.1 fF |
+| coupling time constant | 0.034 us | 0.041 us | 0.031 us |
+| duty at 60 mVpp, level 0.59 V (nominal; samples) | 52.6; 51.8 to 53.1 % | 47.8; 46.1 to 49.2 % | 52.0; 51.0 to 52.7 % |
+| duty at 60 mVpp, level moving +-4 mV/us (samples) | 51.9 to 53.2 % | 45.7 to 49.4 % | 51.1 to 52.9 % |
+| duty at 300 mVpp, level 0.9 or 0.5 V (samples) | 50.2 to 51.5 % | 49.9 to 50.7 % | 48.1 to 48.8 % |
+| least XS amplitude that toggles (nominal) | 3 mV | 2 mV | 3 mV |
+
+The coupling time constant is the time in which the inverter's input returns to 1/e of its jump
+after a 20 mV step of XS's level with XS still. The capacitance at XS leaves out the MIM's bottom
+plate to substrate, which the kit's model does not carry. CKRAW rests at a rail in every sample.
+Runs: `signoff sim signoff/vanxo.toml sq_sense --corner tt` (ss, ff) with `--samples 10` at commit
+cfe1749: 16 edges in 16 cycles in every sample (sq_cycles_mc), duty 51.84 to 53.24 % at tt, 45.84
+to 49.16 % at ss, 51.2 to 52.68 % at ff (sq_duty_mc, stretch). start_sq: 2.25, 3.09 and 1.82 us at
+tt, ss and ff, CKRAW resting at VDD. `signoff sim signoff/vanxo.toml osc_twice --corner ss` at
+cfe1749: CLK_OUT's duty 49.3 % in both ranges (0 % with the comparator), decay_low 0.956 and
+decay_high 0.926, XS regulated at 89.9 and 96.8 mVpp.
+Open: with the crystal still the chain's gain puts the first inverter's noise on O2. A .noise run
+(build/sqdev/noise.sp, noise2.sp, 1 kHz to 1 GHz) gives 3.2 to 4.9 mV rms at O1 and 200 to 236 mV
+rms at O2 when O2 rests mid-rail, against the Schmitt's hysteresis of about 90 mV at tt, 350 mV at ss
+and 70 mV at ff; in 4 to 5 of 10 samples at tt and ff O2 rests inside the hysteresis (the still
+current rises to 3.7 to 9.4 uA). ngspice's transient is noiseless, so there CKRAW holds a rail; in
+silicon it may toggle at rest (R11). An offset of 20 to 40 mV of the twin's trip above the first
+inverter's would hold O2 at its upper rail: with an ideal source in series with the twin's input
+(design deck only) the duty read 53.6 to 54.8 % at tt, 50.7 to 54.1 % at ss and 53.1 to 53.9 % at ff;
+a device that gives that offset without changing the twin's edge rates is not found yet (the
+pfet's body tied to its source gives about 5 to 10 mV). signoff/pending squarer_rest_noise.
