@@ -647,6 +647,8 @@ to 49.16 % at ss, 51.2 to 52.68 % at ff (sq_duty_mc, stretch). start_sq: 2.25, 3
 tt, ss and ff, CKRAW resting at VDD. `signoff sim signoff/vanxo.toml osc_twice --corner ss` at
 cfe1749: CLK_OUT's duty 49.3 % in both ranges (0 % with the comparator), decay_low 0.956 and
 decay_high 0.926, XS regulated at 89.9 and 96.8 mVpp.
+The same bench at tt and ff (the squarer of cfe1749): duty 51.1 % in both ranges at tt, 48.9 and
+49.1 % at ff; decay_low 0.944 and 0.966, decay_high 0.914 and 0.936.
 Open: with the crystal still the chain's gain puts the first inverter's noise on O2. A .noise run
 (build/sqdev/noise.sp, noise2.sp, 1 kHz to 1 GHz) gives 3.2 to 4.9 mV rms at O1 and 200 to 236 mV
 rms at O2 when O2 rests mid-rail, against the Schmitt's hysteresis of about 90 mV at tt, 350 mV at ss
