@@ -9,7 +9,7 @@ over -40 to 85 C from 1.62 to 1.98 V.
 ```
  IREF ─► xo_core (Colpitts M1, body at XS; nfet mirror, cascoded sink with RANGE leg) ◄─► XI ── crystal ── VSS
             VBN ─► xo_agc (weak-inversion detector on XS, own mirror stage) ─VBS─► the sink's gate only
-                 XS ─► xo_sq (comparator of XS against its mean, hysteresis) ─► CKRAW ─► clkready ─► CLK_OUT
+                 XS ─► xo_sq (AC-coupled self-biased inverter, twin, Schmitt) ─► CKRAW ─► clkready ─► CLK_OUT
                  XS ─► xo_varcap (staggered fine segments on VCTRL + 3-bit coarse bank TRIM_CAP)
  VBN ─► bias ─► ts_ptat ─VTS, VREF─► cfg (V-to-I, class-AB split, log/exp cubers, DACs) ─VCTRL─► xo_varcap
  CKRAW ─► clkready (rtl/clkready.sv: the model, the flow, kit cells in the macro's runs) ─► CLK_OUT, READY
@@ -23,7 +23,8 @@ its own configuration (signoff/xo_core.toml, signoff/xo_varcap.toml), and every 
 signoff/vanxo.toml simulates them extracted: the core as Magic's netlist with its parallel fingers
 merged (tools/merge_fingers.py, all capacitance kept), the rest of the macro as schematic. The
 clock-ready logic (rtl/clkready.sv) runs in the real-number model, through the stock flow, and in
-kit cells in the whole-circuit record `make osc-logic`; CI's whole-circuit benches hold it at rest.
+kit cells in the whole-circuit record `make osc-logic`; in CI, osc and osc_twice hold it ready
+(CKRAW through its clock root and gate in kit cells to CLK_OUT), the DC benches at rest.
 Rows still missed and parts not built stand in `signoff/pending` with their reasons. The datasheet
 is doc/datasheet.md; design failures and their fixes are in doc/design-notes.md; the review
 findings in doc/design_review.rst.

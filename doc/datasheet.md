@@ -13,7 +13,7 @@ to 1.98 V supply.
 ```
  IREF ─► xo_core (Colpitts M1, body at XS; nfet mirror, cascoded sink with RANGE leg) ◄─► XI ── crystal ── VSS
             VBN ─► xo_agc (weak-inversion detector on XS, own mirror stage) ─VBS─► the sink's gate only
-                 XS ─► xo_sq (comparator of XS against its mean, hysteresis) ─► CKRAW ─► clkready ─► CLK_OUT
+                 XS ─► xo_sq (AC-coupled self-biased inverter, twin, Schmitt) ─► CKRAW ─► clkready ─► CLK_OUT
                  XS ─► xo_varcap (staggered fine segments on VCTRL + 3-bit coarse bank TRIM_CAP)
  VBN ─► bias ─► ts_ptat ─VTS, VREF─► cfg (V-to-I, class-AB split, log/exp cubers, DACs) ─VCTRL─► xo_varcap
  CKRAW ─► clkready (rtl/clkready.sv, in the model and the flow) ─► CLK_OUT, READY
@@ -24,7 +24,7 @@ to 1.98 V supply.
 | xo_core | ip/xo_core.sp | M1 (480/1) in an isolated p-well with its body at XS; CA 16 pF from XI to XS, CB 3.75 pF from XS to VSS; a self-cascoded nfet mirror from IREF sinks 67.5 uA (low range) or 257.5 uA (high range) at rest |
 | xo_agc | ip/xo_agc.sp | a weak-inversion pfet detector on XS that lowers the sink's gate VBS through its own mirror stage, so no other bias moves with the oscillation |
 | xo_varcap | ip/xo_varcap.sp | four fine segments (1.52, 3.04, 3.8, 3.8 pF MIMs, each over a triode nfet with a staggered threshold) on VCTRL, and a binary coarse bank of 0.55 pF units on TRIM_CAP |
-| xo_sq | ip/xo_sq.sp | a comparator of XS against its own mean with about 4 mV of hysteresis, a second stage and an inverter: CKRAW |
+| xo_sq | ip/xo_sq.sp | XS AC-coupled into a self-biased lvt inverter (L = 2) held at its trip point by a complementary pseudo-resistor, its twin, a Schmitt inverter and an output inverter: CKRAW; no bias from VBN |
 | ts_ptat | ip/ts_ptat.sp, ip/ts_core.sp, ip/ota.sp | a weak-inversion nfet pair of area ratio 8, its gates held equal by an OTA; a gain divider and a follower give VTS |
 | cfg | ip/cfg.sp and its leaves | V-to-I of VTS - VT0, class-AB split, log and exponential arrays that cube each half, current DACs for the offset, the line and the cube, summed into a transimpedance output VCTRL (0.2 to 1.2 V) |
 | bias | ip/bias.sp | 1 uA legs mirrored from the core's reference diode |
@@ -228,13 +228,31 @@ commit fe15284, doc/design-notes.md).
 
 ## Clock squarer
 
-CKRAW comes from a comparator of XS against its own mean (a 0.2 us RC), biased from the core's
-mirror, with about 4 mV of hysteresis each way: while the crystal is still, CKRAW holds one rail,
-never mid-rail. It toggles in every mismatch sample from 80 mVpp on XS (own row sq_cycles_mc); it
-draws 5 to 9 uA and puts 31 to 38 fF on XS. The duty of CLK_OUT is 46.4 to 52.4 % at the regulated
-swing over tt, ss and ff (osc, CI run of commit 7c69324), but it spreads 36 to 59 % over mismatch
-samples at 80 mVpp. Far above the regulated swing, as after a disturbance, the loop cuts the core's
-sink, XS's level rises and at ss the comparator stops.
+XS reaches the squarer through a 100 fF MIM. The first inverter (lvt, 0.42/0.84 at L = 2) is held at
+its own trip point by a complementary pair of long lvt devices in weak inversion from its output,
+whose gates a replica inverter biases a diode drop either side of that trip point; the pair is
+about 10 Mohm for small signals with under 2 fF at either end, and conducts harder as the swing
+grows, so a large swing leaves the bias within millivolts. A twin inverter, a Schmitt inverter and
+an output inverter square the signal into CKRAW. Each inverter takes its supply through 200 kohm,
+which holds the current near 2 uA at ff. Nothing is biased from VBN, and XS's DC level does not
+matter, so the squarer keeps running when the loop cuts the core's sink at twice the regulated
+swing. From its design decks and benches (schematic, doc/design-notes.md):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| current with the crystal still, nominal (10 samples) | 2.8 uA (2.7 to 9.4) | 1.0 uA (1.0 to 1.1) | 5.2 uA (4.9 to 8.2) |
+| capacitance at XS, 12.8 MHz | 12.2 fF | 14.3 fF | 5.6 fF |
+| coupling time constant | 0.034 us | 0.041 us | 0.031 us |
+| least XS amplitude that toggles | 3 mV | 2 mV | 3 mV |
+
+Its rows are sq_cycles_mc (16 CKRAW edges in 16 cycles at 60 mVpp on XS in 10 mismatch samples),
+sq_duty_mc (CLK_OUT's duty there, a stretch row), start_sq (the supply ramp until the first
+inverter's input and output are within 20 mV, stricter than 20 mV from the trip point) and
+clk_twice (CLK_OUT's rises at twice the regulated swing). 60 mVpp is the least regulated XS swing,
+85 mVpp at ss, -40 C, times the amplitude loop's mismatch (0.82 at worst) less 6 %, rounded down.
+With the crystal still, CKRAW rests at a rail in every noiseless run; in silicon the first
+inverter's noise, amplified by the twin, may make it toggle at rest (signoff/pending
+squarer_rest_noise).
 
 ## Plots
 
@@ -277,12 +295,11 @@ From signoff/pending, as of this version, and the model records' check of the co
 | item | state |
 |---|---|
 | compare_gap | not met: the running oscillator's frequency lies 1.5 to 4.6 ppm above the AC sustaining-point figure that the trim uses, and the gap spreads 0.22 to 2.54 ppm over -40 to 85 C against 0.1 ppm (make compare, commit fe15284); its cause is not found yet, so the error after trim is met by the AC definition only |
-| squarer_mismatch | not met: CLK_OUT's duty at 80 mVpp on XS spreads 36 to 59 % over mismatch against 45 to 55 % |
-| squarer_headroom | not met: at twice the regulated swing CLK_OUT stops at ss (duty 0 %) |
+| squarer_rest_noise | not met (plan R11): with the crystal still, the twin's output may rest inside the Schmitt's hysteresis with 200 to 236 mV rms of noise on it, so CKRAW may toggle at rest in silicon (the transient is noiseless) |
 | crossings_rn | not met at two crossing corners: rn_low 215 ohm at ff, 85 C, 1.62 V, and 180 ohm (rn_high 656 ohm) at ff, 85 C, 1.98 V with resistors and capacitors high (make crossings, doc/crossings.md) |
 | coarse_reach | not met (plan): the TRIM_CAP bank moves the window 92 ppm against 140 to 190 ppm |
 | cfg_psrr | not met (plan): the generator's supply rejection 53.6 to 56.5 dB against 55 dB; the frequency shift over the supply is met |
 | cfg_cube_shape | not met (plan): the cube's shape error 1.1 to 3.0 % of its swing against about 1 % |
 | code LSB (R9) | not met in the model at tt: the largest step of f over -40..85 C is 0.72 to 0.75 ppm for TRIM_OFS, 0.89 to 0.93 ppm for TRIM_LIN, 0.29 to 0.32 ppm for TRIM_CUB and 1.5 to 1.7 ppm for TRIM_T0, and 0.27 to 0.71 ppm at the trimmed codes, against 0.2 ppm; the varactor's steepest slope sets it (doc/model-records.md) |
 | TRIM_CAP sweep | not made: the model's parameter file holds the load table of the trimmed TRIM_CAP only, so the records sweep the four fine codes alone |
-| review R27, R29, R31, R33 to R38 | open findings of the design review, each with its issue (doc/design_review.rst): the AC sustaining point's bias, CI's length and its stop at the first failing configuration, the layout pictures' script, the transient's gap to the AC figure, the detector's margin at rest, osc read in regulation, the blocks' bench loads |
+| review R27, R31, R34, R35, R37, R38 | open findings of the design review, each with its issue (doc/design_review.rst): the AC sustaining point's bias, CI's length, the transient's gap to the AC figure, the detector's margin at rest, the blocks' bench loads |
