@@ -179,8 +179,15 @@ the benches simulate xo_core and xo_varcap extracted from their layouts, the res
      - xo_sq is a comparator biased from VBN, not the specified self-biased inverter; stops at ss at
        twice the swing, duty spreads 36 to 59 % over mismatch
      - high
-     - open, issue 12: an AC-coupled self-biased long-channel inverter and a Schmitt stage
-     - signoff/pending squarer_mismatch and squarer_headroom; sq_sense, osc_twice
+     - ip/xo_sq.sp rebuilt: XS through 100 fF into a self-biased lvt inverter (L = 2) held at its
+       trip point by a complementary weak-inversion pseudo-resistor (under 2 fF at either end), its
+       twin, a Schmitt inverter; no VBN; 1.0 to 9.4 uA, 4 to 16 fF on XS, coupling time constant
+       0.03 to 0.04 us (design decks). sq_sense at 60 mVpp (the least regulated swing with the
+       loop's mismatch, less 6 %); duty over mismatch the stretch row sq_duty_mc; CLK_OUT's rises
+       at twice the swing the row clk_twice; start_sq reads the self-bias start-up. Open: noise at
+       rest (signoff/pending squarer_rest_noise)
+     - sq_cycles_mc and sq_duty_mc (sq_sense, 10 samples at tt, ss, ff), clk_twice (osc_twice at
+       every corner), start_sq
    * - R29
      - make test stops at the first configuration that fails
      - high
@@ -206,8 +213,10 @@ the benches simulate xo_core and xo_varcap extracted from their layouts, the res
    * - R32
      - the model's start-up and squarer figures are constants; its VCTRL clamps are 0 and 1.8 V
      - medium
-     - amp_ss, amp_sq and duty read from the same run's osc and sq_sense circuits per range; VCTRL
-       clamped at 0.2 and 1.2 V; amp_start stays a stated estimate
+     - amp_ss, amp_sq and duty read from the same run's osc and sq_sense circuits per range (the
+       regulated state through osc.regulated_state, the one chain that osc, compare and agc_settle
+       also call; the squarer's threshold searched from 0.5 mV); VCTRL clamped at 0.2 and 1.2 V;
+       amp_start stays a stated estimate
      - model bench (doc/attempts/model_dev-2.md)
    * - R33
      - doc/xo_core.png predates the MIM contacts; merge_fingers groups fingers of unequal width and
@@ -236,8 +245,11 @@ the benches simulate xo_core and xo_varcap extracted from their layouts, the res
      - osc starts at half the regulated amplitude, so duty, idd and the swings are not read in
        regulation
      - medium
-     - open, issue 12
-     - signoff/pending review_R36
+     - osc adds 100-cycle runs started at the regulated state with the loop free, at mid-codes
+       (whole macro) and the load's two extremes, both ranges; agc_swing, sq_swing, duty (CLK_OUT,
+       through the clock path held ready in kit cells) and idd_low come from them. 3,000-cycle runs
+       of four points at tt settle within 2.5 % of the 100-cycle XI (doc/design-notes.md)
+     - osc at tt, ss, ff (agc_swing, sq_swing, duty, idd_low); tests/test_regulated.py
    * - R37
      - benches load blocks with something other than their next stage; IREF's compliance not stated
      - low
