@@ -667,7 +667,12 @@ So the 100-cycle reading of XI is within 2.5 % of the settled swing, and the lar
 within 0.4 %. An earlier note that the swing might be 15 % low (make agc-settle at commit fe15284)
 does not hold at this commit. A secant on the envelope's growth over several 100-cycle runs was
 tried and dropped: the growth in so short a run follows VBS's start, not the amplitude, and the
-secant wandered from 93 to 169 uA. Not run yet: ss and ff.
+secant wandered from 93 to 169 uA.
+At ss and ff (`signoff sim signoff/vanxo.toml osc --corner ss,ff -j 2`, commit 07286cf, the new
+squarer): XI at most 204.8 mVpp at ss and 286.8 mVpp at ff (low range, TRIM_CAP 7, VCTRL 1.2 V;
+probe 283.4), XS at least 96.2 mVpp at ss (low range, mid-codes; probe 89.9) and 129.5 at ff; duty
+of CLK_OUT 48.46 to 50.15 %; idd_low 56.7 and 67.1 uA; the envelope still grows 0.2 to 0.8 % over
+45 cycles. Both corners took 17 minutes side by side.
 
 ## xo_sq: the self-biased squarer of the specification (R28; design decks of xo_sq alone, sq_sense, start_sq, osc_twice)
 Seen: the comparator biased from VBN was not the specified block, spread CLK_OUT's duty 36 to 61 %
