@@ -63,17 +63,26 @@ def test_cl_at_and_target_vctrl_known_answers():
     assert trim.target_vctrl(table, 5e-12 + 3e-12 * v) == pytest.approx(v, abs=1e-9)
 
 
-def synthetic_chain():
-    """A generator of ideal parts: base 0.7 V, 0.2 V an offset step, a line and its cube."""
+def synthetic_cube(line, ratio):
+    """line cubed, its negative half scaled by ratio: one cube half stronger than the other."""
+    return np.where(line > 0, line**3, ratio * line**3)
+
+
+def synthetic_parts(ratio=1.0):
+    """Ideal parts: base 0.7 V, 0.2 V an offset step, a line and its cube, whose negative half is
+    ratio times as strong as its positive half."""
     vts = 0.615 + 1.9e-3 * (T - 27)
     x64 = vts - 0.60
     x0 = vts - 0.64  # VT0 at code T0_ALT
     # the base holds a fixed cube of 15 V/V^3 on the line, as the generator's fixed exponential units
-    base, base_t0 = 0.7 + 15.0 * (2.0 * x64) ** 3, 0.7 + 15.0 * (2.0 * x0) ** 3
-    parts = {"base": base, "ofs": base + 0.2, "lin_pos": base + 2.0 * x64,
-             "lin_neg": base - 2.0 * x64, "cub": base + 30.0 * (2.0 * x64) ** 3,
-             "lin_t0": base_t0 + 2.0 * x0, "base_t0": base_t0}
-    return trim.Chain(parts, {"low": plane(3e-12)}, cap=4)
+    base, base_t0 = 0.7 + 15.0 * synthetic_cube(2.0 * x64, ratio), 0.7 + 15.0 * synthetic_cube(2.0 * x0, ratio)
+    return {"base": base, "ofs": base + 0.2, "lin_pos": base + 2.0 * x64,
+            "lin_neg": base - 2.0 * x64, "cub": base + 30.0 * synthetic_cube(2.0 * x64, ratio),
+            "lin_t0": base_t0 + 2.0 * x0, "base_t0": base_t0}
+
+
+def synthetic_chain(ratio=1.0):
+    return trim.Chain(synthetic_parts(ratio), {"low": plane(3e-12)}, cap=4)
 
 
 def test_chain_reads_back_its_parts():
@@ -88,6 +97,39 @@ def test_chain_reads_back_its_parts():
     assert c.vctrl((256, 256, 0, 64)) == pytest.approx(c.parts["lin_pos"])
     assert c.vctrl((256, 512 + 256, 0, 64)) == pytest.approx(c.parts["lin_neg"])
     assert c.vctrl((256, 256, 0, trim.T0_ALT)) == pytest.approx(c.parts["lin_t0"])
+
+
+def test_fit_halves_reads_each_half_in_both_orders():
+    line = np.linspace(-0.4, 0.6, 14)
+    for ratio in (3.0, 1 / 3.0):
+        positive, negative = trim.fit_halves(line, 0.5 * synthetic_cube(line, ratio))
+        assert positive == pytest.approx(0.5, rel=1e-9)
+        assert negative == pytest.approx(0.5 * ratio, rel=1e-9)
+
+
+def test_fit_halves_refuses_a_half_it_cannot_read():
+    line = np.linspace(-0.04, 0.6, 14)  # one temperature below zero
+    with pytest.raises(ValueError, match="negative half"):
+        trim.fit_halves(line, line**3)
+    with pytest.raises(ValueError, match="positive half"):
+        trim.fit_halves(-line, line**3)
+
+
+def test_chain_reads_unequal_cube_halves():
+    for ratio in (2.9, 0.32):
+        c = synthetic_chain(ratio)
+        assert c.kappa == pytest.approx(30.0)
+        assert c.ratio == pytest.approx(ratio)
+        assert c.kappa_zero == pytest.approx(15.0)
+        assert c.rest == pytest.approx(0.7)
+        assert c.cube_fit_mv == pytest.approx(0.0, abs=1e-6)
+        # a code away from the characterisation's: cube 20 codes at T0 code 50
+        x = 0.615 + 1.9e-3 * (T - 27) - (0.60 + (50 - 64) * (0.64 - 0.60) / (trim.T0_ALT - 64))
+        want = 0.7 + (15.0 + 20 / 64 * 30.0) * synthetic_cube(2.0 * x, ratio)
+        assert c.vctrl((256, 0, 20, 50)) == pytest.approx(want, abs=1e-9)
+    # one cube for both halves reads a ratio-2.9 generator wrong by tens of millivolts at -40 C
+    bent = synthetic_chain(2.9)
+    assert trim.fit(bent.lin_pos**3, bent.parts["cub"] - bent.parts["base"]) != pytest.approx(30.0, rel=0.1)
 
 
 def test_search_finds_codes_that_null_a_known_drift():

@@ -20,7 +20,9 @@ R1 = {"low": 50.0, "high": 140.0}
 CAP = 4
 CYCLES, EARLY, LATE, COUNT = 300, 40, 280, 20
 NBURST = 20
-STEP = 1 / (12.8e6 * 200)
+# T/100: at tt, osc_twice's decay moved by 4e-5 (low) and 1e-5 (high) against T/200, at half the
+# cost (doc/design-notes.md)
+STEP = 1 / (12.8e6 * 100)
 # the regulated runs start at rest (R36): pre-charged at the regulated motional current, VBS at its
 # regulated value, so 100 cycles read over the last 30 show the state and how far it still drifts
 REG_CYCLES, REG_EARLY, REG_COUNT = 100, 25, 30
@@ -29,8 +31,9 @@ REG_CYCLES, REG_EARLY, REG_COUNT = 100, 25, 30
 REG_STEP = 1 / (12.8e6 * 100)
 # CLK_OUT's rises read over the last cycles of each run
 RISES = 20
-# the transients of a corner side by side, longest first: the two 300-cycle runs set the length
-WORKERS = 3
+# the transients of a corner side by side, longest first: the two 300-cycle runs, then the
+# regulated runs over two workers
+WORKERS = 4
 # the run with the logic in kit cells: a flop's internal race fits inside one 0.39 ns step, and at
 # ff the count went wrong at that step; at 0.1 ns it counts as the RTL (doc/design-notes.md).
 # 80 cycles hold the release, READY and 30 cycles after it

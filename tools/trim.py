@@ -52,16 +52,24 @@ class Chain:
         self.lin_neg = p["lin_neg"] - p["base"]
         self.lin_per_t0 = ((p["lin_t0"] - p["base_t0"]) - self.lin_pos) / (T0_ALT - 64)
         cube = p["cub"] - p["base"]
-        # the cube's gain per 64 codes against the line's cube (both grow with x = VTS - VT0)
-        self.kappa = fit(self.lin_pos**3, cube)
-        self.cube_fit_mv = float(np.max(np.abs(cube - self.kappa * self.lin_pos**3))) * 1e3
+        # each half of the cube has its own gain: I+ and I- have their own log device, summer and
+        # exponential array, and with mismatch one half's cube was 0.3 to 2.9 times the other's
+        # (doc/design-notes.md); the cube's gain per 64 codes on the line's positive half, and the
+        # negative half's gain as a ratio of it
+        self.kappa, negative = fit_halves(self.lin_pos, cube)
+        self.ratio = negative / self.kappa if self.kappa != 0 else 1.0
+        self.cube_fit_mv = float(np.max(np.abs(cube - self.kappa * self.cubed(self.lin_pos)))) * 1e3
         # the cube left at code 0 (the exponential array's fixed units), read from the move of the
         # base between two T0 codes; the rest level is the base without it
-        self.kappa_zero = fit(self.line(T0_ALT)**3 - self.lin_pos**3, p["base_t0"] - p["base"])
-        self.rest = p["base"] - self.kappa_zero * self.lin_pos**3
+        self.kappa_zero = fit(self.cubed(self.line(T0_ALT)) - self.cubed(self.lin_pos), p["base_t0"] - p["base"])
+        self.rest = p["base"] - self.kappa_zero * self.cubed(self.lin_pos)
         self.offset = 0.0
         # measured minus predicted ppm at each supply, read from the last verified pass
         self.ppm_offsets = [0.0]
+
+    def cubed(self, line):
+        """The line cubed, the negative half scaled by the halves' gain ratio."""
+        return np.where(line > 0, line**3, self.ratio * line**3)
 
     def correct(self, rng, codes, xt, measured):
         """Read a verified pass into the model: VCTRL at 1.80 V, then ppm at each supply.
@@ -83,13 +91,26 @@ class Chain:
         mag, negative = lin & 511, lin >> 9
         signed = self.lin_neg - (line - self.lin_pos) if negative else line
         v = self.rest + self.offset + (ofs - 256) / 128 * (self.parts["ofs"] - self.parts["base"])
-        return v + mag / 256 * signed + (self.kappa_zero + cub / 64 * self.kappa) * line**3
+        return v + mag / 256 * signed + (self.kappa_zero + cub / 64 * self.kappa) * self.cubed(line)
 
 
 def fit(basis, data):
     """Least-squares gain of data on one basis vector; zero for a null basis."""
     norm = float(np.dot(basis, basis))
     return float(np.dot(basis, data)) / norm if norm > 0 else 0.0
+
+
+def fit_halves(line, cube):
+    """Gains of the cube on the line's positive and negative halves: (positive, negative).
+
+    Each half needs two temperatures or more: with fewer its gain is not read, and the trim stops.
+    """
+    positive = line > 0
+    for name, half in (("positive", positive), ("negative", ~positive)):
+        if np.count_nonzero(half) < 2:
+            raise ValueError(f"the line has {np.count_nonzero(half)} temperatures on its {name} half; "
+                             "the cube's gain there cannot be read")
+    return (fit(np.where(positive, line**3, 0.0), cube), fit(np.where(positive, 0.0, line**3), cube))
 
 
 def cl_at(table, v):
@@ -124,8 +145,8 @@ def search(chain, rng, xt, target_v, around=None, exclude=()):
         line = chain.line(t0)
         for negative in (0, 1):
             signed = chain.lin_neg - (line - chain.lin_pos) if negative else line
-            a = np.stack([dofs, signed, chain.kappa * line**3], axis=1)
-            rhs = target_v - chain.rest - chain.offset - chain.kappa_zero * line**3
+            a = np.stack([dofs, signed, chain.kappa * chain.cubed(line)], axis=1)
+            rhs = target_v - chain.rest - chain.offset - chain.kappa_zero * chain.cubed(line)
             x, *_ = np.linalg.lstsq(a, rhs, rcond=None)
             ofs = int(np.clip(round(256 + 128 * x[0]), 0, 511))
             mag = int(np.clip(round(256 * x[1]), 0, 511))
@@ -282,7 +303,7 @@ def run(arcmin=None, between=False, passes=PASSES):
         chain = Chain(parts, cl_tables(cap), cap)
 
     out = dict(chain=chain, cap=cap, vts=vts[0], xt=xt, codes={}, curves={}, vctrl={})
-    figs = {"trim_cap": cap, "cube_fit_mv": chain.cube_fit_mv, "xtal_offset_ppm": offset_ppm,
+    figs = {"trim_cap": cap, "cube_fit_mv": chain.cube_fit_mv, "cube_ratio": chain.ratio, "xtal_offset_ppm": offset_ppm,
             "vts_slope_mv_per_k": float(np.polyfit(TEMPS, vts[0], 1)[0]) * 1e3}
     # the ranges side by side, each with its own copy of the chain's corrections
     with ThreadPoolExecutor(len(RANGES)) as pool:
