@@ -118,17 +118,20 @@ XLN  LOGN LOGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=16 mult=16 ad=1.16 as=1
 XLU  LOGU LOGU VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Iu log buffered: the summers' resistors draw current. nst = 4: at nst = 1 they took half
 * of stage 2, and the offset moved 0.7 uV per 20 mV of VDD
-XBU  LOGU LOGUB LOGUB IB_CFG0 VDD VSS cfg_ota nst=4 cs=50
+* li = 3, wl = 4 here and in the summers: each offset reaches the exponential gates two or three
+* times, and at the unit OTA's size one cube half was 0.34 to 2.5 times the other over 10
+* mismatch samples (0.60 to 1.24 at this size; doc/design-notes.md)
+XBU  LOGU LOGUB LOGUB IB_CFG0 VDD VSS cfg_ota nst=4 cs=50 li=3 wl=4
 
 * ---- summers: 3 VG(I+-) - 2 VG(Iu), resistors 2 Ru and 4 Ru; Cc 10 pF for up to 7 pF of exp gates
-XSP  LOGP SPM EXPP IB_CFG0 VDD VSS cfg_ota nst=1 cs=71
+XSP  LOGP SPM EXPP IB_CFG0 VDD VSS cfg_ota nst=1 cs=71 li=3 wl=4
 XRSP1 LOGUB SPM1 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRSP2 SPM1 SPM VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRSP3 SPM SPM3 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRSP4 SPM3 SPM4 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRSP5 SPM4 SPM5 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRSP6 SPM5 EXPP VSS sky130_fd_pr__res_high_po_0p35 l=250
-XSN  LOGN SNM EXPN IB_CFG0 VDD VSS cfg_ota nst=1 cs=71
+XSN  LOGN SNM EXPN IB_CFG0 VDD VSS cfg_ota nst=1 cs=71 li=3 wl=4
 XRSN1 LOGUB SNM1 VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRSN2 SNM1 SNM VSS sky130_fd_pr__res_high_po_0p35 l=250
 XRSN3 SNM SNM3 VSS sky130_fd_pr__res_high_po_0p35 l=250

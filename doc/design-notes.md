@@ -737,3 +737,44 @@ inverter's would hold O2 at its upper rail: with an ideal source in series with 
 (design deck only) the duty read 53.6 to 54.8 % at tt, 50.7 to 54.1 % at ss and 53.1 to 53.9 % at ff;
 a device that gives that offset without changing the twin's edge rates is not found yet (the
 pfet's body tied to its source gives about 5 to 10 mV). signoff/pending squarer_rest_noise.
+
+## CI of commit 67ca5fe: osc past its time-out at tt and ss, a trim sample at 2.76 ppm
+Seen: `.ci/run` on a clean clone of 67ca5fe took 7106 s: xo_core and xo_varcap passed; vanxo.toml's
+spec met 27 of 35 rows. osc at tt and ss had not finished after 60 minutes: its two 300-cycle
+whole-macro runs at T/200 took about 43 minutes beside 20 to 30 other runs on eight cores, and the
+six regulated runs (33 minutes) queued behind them on the third worker. ferr_trim_mc read 2.76 ppm
+in sample 1 (0.65 to 2.76 over five samples, two outside), the section below.
+Fix (osc): the pre-charged 300-cycle runs at T/100, and four workers, so that the regulated runs
+share two. `signoff sim signoff/vanxo.toml osc_twice --corner tt` at T/100 read decay 0.943842 (low)
+and 0.914491 (high) against 0.943884 and 0.914500 at T/200 in that CI, 20 CLK_OUT rises in both.
+
+## trim with mismatch: one cube half up to 2.9 times the other (ferr_trim_mc)
+Seen (CI of 67ca5fe): in sample 1 the first verified pass read 24 to 28 ppm where the chain model
+predicted 0.5; its VCTRL lay 82 mV below the model's at -40 C, the passes went 2.76, 6.8, 6.1 ppm,
+and sample 5 kept TRIM_CUB at 127. The model's cube, one gain on the line cubed, missed the
+characterisation by 46 mV (cube_fit_mv). Cause: the cube's halves, I+ and I- with a summer and an
+exponential array each, had gains in the ratio 2.85 (sample 1) and 0.32 (sample 5). A design deck
+of cfg alone (the cube's gain at x = +-0.15 V, 27 C, 10 samples at tt) put it in the OTAs before
+the exponential gates: the summers' error, EXPP - (3 LOGP - 2 LOGUB), spread with a sigma of
+14.1 mV (20.4 mV on the I- side) and the Iu buffer's offset 5.25 mV; the halves' ratio spread 0.34
+to 2.48.
+Fix 1 (tools/trim.py): the chain model gives each half its own gain, read from the same
+characterisation (fit_halves). On that CI's data the model's VCTRL at every verified code came
+within 3 mV of the transistors' (up to 110 mV before). `signoff sim signoff/vanxo.toml trim
+--corner tt --samples 5` with it: 0.56 to 2.18 ppm over the samples (sample 1 1.02, sample 5 2.18
+with TRIM_CUB at 127), 0.617 ppm at tt.
+Fix 2 (ip/cfg.sp, ip/cfg_ota.sp): the two summers and the Iu buffer with input pair and mirror load
+three and four times as wide and as long (cfg_ota's li and wl, 30/6 and 4/8; the other OTAs keep
+the unit). Same deck: the halves' ratio 0.60 to 1.24, the summers' error sigma 3.8 and 4.4 mV, the
+buffer's 1.32 mV. A first try with eight parallel pair units (mi = 8) matched as well (0.64 to
+1.39) but cut the generator's supply rejection at ff to 36.3 dB (cfg_dc, against 54.4): the wide
+pair's smaller VSG left it little VSD above the load. With the pair's W/L kept (li = 3) it read
+55.7 dB at ff.
+`signoff sim signoff/vanxo.toml trim --samples 5` with fix 1 and the mi = 8 try (schematic core):
+ferr_trim 0.615 ppm at tt, ferr_trim_mc 0.56 to 1.09 ppm (sample 3), the halves' ratio 0.95 to
+1.36, TRIM_CUB 42 to 118. The trim with li = 3 was run in CI only (below).
+With li = 3: `signoff sim signoff/vanxo.toml stab_gen` gave the summers 86.7/83.8, 87.6/84.3 and
+85.8/83.6 deg and the buffer 93.1, 96.2 and 90.7 deg at tt, ss and ff; pm_gen 52.6 deg at ff (the
+current turn's loop). cfg_dc (design deck of cfg alone): supply rejection 64.6, 62.9 and 55.7 dB at
+tt, ss and ff against the plan's 55 dB (56.5, 53.6 and 54.4 before), so cfg_psrr leaves the pending
+list; the cube's shape error 0.91, 2.97 and 2.14 % (cfg_cube_shape stays open).
