@@ -141,7 +141,9 @@ at 1.80 V:
    VCTRL (21 points, 0.2 to 1.2 V) and the 14 temperatures for both ranges at that code.
 4. The generator's parts: VCTRL of the whole macro at DC over the 14 temperatures at seven code
    settings (a base, an offset step, the line of each sign, the cube, and the line and base at a
-   second TRIM_T0).
+   second TRIM_T0). The cube is read as two gains, one for each sign of x: each half has its own
+   summer and exponential array, and their mismatch leaves one half 0.60 to 1.24 times the
+   other (design deck of cfg alone, 10 samples at tt; doc/design-notes.md).
 5. The coarse code of least predicted error, from the first code's tables moved by the windows; its
    own tables if it differs.
 6. Per range, the fine codes of least predicted error (a least-squares start at every TRIM_T0, then
