@@ -102,17 +102,25 @@ def test_chain_reads_back_its_parts():
 def test_fit_halves_reads_each_half_in_both_orders():
     line = np.linspace(-0.4, 0.6, 14)
     for ratio in (3.0, 1 / 3.0):
-        positive, negative = trim.fit_halves(line, 0.5 * synthetic_cube(line, ratio))
+        positive, negative, halves = trim.fit_halves(line, 0.5 * synthetic_cube(line, ratio))
+        assert halves == 2
         assert positive == pytest.approx(0.5, rel=1e-9)
         assert negative == pytest.approx(0.5 * ratio, rel=1e-9)
 
 
-def test_fit_halves_refuses_a_half_it_cannot_read():
-    line = np.linspace(-0.04, 0.6, 14)  # one temperature below zero
-    with pytest.raises(ValueError, match="negative half"):
-        trim.fit_halves(line, line**3)
-    with pytest.raises(ValueError, match="positive half"):
-        trim.fit_halves(-line, line**3)
+def test_fit_halves_takes_one_gain_where_a_half_is_not_read():
+    # one temperature below zero (a broken sensor's line), then a line of one sign only
+    for line in (np.linspace(-0.04, 0.6, 14), -np.linspace(0.1, 0.6, 14)):
+        positive, negative, halves = trim.fit_halves(line, 0.5 * synthetic_cube(line, 3.0))
+        assert halves == 1
+        assert positive == negative
+        assert positive == pytest.approx(trim.fit(line**3, 0.5 * synthetic_cube(line, 3.0)), rel=1e-12)
+    one_sign = -np.linspace(0.1, 0.6, 14)
+    assert trim.fit_halves(one_sign, 0.5 * one_sign**3)[0] == pytest.approx(0.5, rel=1e-9)
+    # a cube that is not there reads a zero gain, and the chain's ratio stays 1
+    c = synthetic_chain()
+    flat = dict(c.parts, cub=c.parts["base"])
+    assert trim.Chain(flat, {}, cap=4).ratio == 1.0
 
 
 def test_chain_reads_unequal_cube_halves():

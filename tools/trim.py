@@ -56,7 +56,7 @@ class Chain:
         # exponential array, and with mismatch one half's cube was 0.3 to 2.9 times the other's
         # (doc/design-notes.md); the cube's gain per 64 codes on the line's positive half, and the
         # negative half's gain as a ratio of it
-        self.kappa, negative = fit_halves(self.lin_pos, cube)
+        self.kappa, negative, self.halves = fit_halves(self.lin_pos, cube)
         self.ratio = negative / self.kappa if self.kappa != 0 else 1.0
         self.cube_fit_mv = float(np.max(np.abs(cube - self.kappa * self.cubed(self.lin_pos)))) * 1e3
         # the cube left at code 0 (the exponential array's fixed units), read from the move of the
@@ -101,16 +101,16 @@ def fit(basis, data):
 
 
 def fit_halves(line, cube):
-    """Gains of the cube on the line's positive and negative halves: (positive, negative).
+    """Gains of the cube on the line's positive and negative halves: (positive, negative, halves read).
 
-    Each half needs two temperatures or more: with fewer its gain is not read, and the trim stops.
+    A half with fewer than two temperatures is not read: both halves then take one gain on the
+    whole line cubed, and the verified passes measure what that model misses.
     """
     positive = line > 0
-    for name, half in (("positive", positive), ("negative", ~positive)):
-        if np.count_nonzero(half) < 2:
-            raise ValueError(f"the line has {np.count_nonzero(half)} temperatures on its {name} half; "
-                             "the cube's gain there cannot be read")
-    return (fit(np.where(positive, line**3, 0.0), cube), fit(np.where(positive, 0.0, line**3), cube))
+    if min(np.count_nonzero(positive), np.count_nonzero(~positive)) < 2:
+        gain = fit(line**3, cube)
+        return gain, gain, 1
+    return fit(np.where(positive, line**3, 0.0), cube), fit(np.where(positive, 0.0, line**3), cube), 2
 
 
 def cl_at(table, v):
@@ -291,6 +291,8 @@ def run(arcmin=None, between=False, passes=PASSES):
     vc, vts = macro.vctrl(settings, "trim_parts")
     parts = dict(zip(CHARACTERISE, vc))
     chain = Chain(parts, tables, first)
+    if chain.halves == 1:
+        say("the line keeps one sign over -40..85 C: one cube gain for both halves")
 
     # coarse code of least predicted error: a 54 ppm drift trims best where the varactor is steepest,
     # not where the mean load sits mid-span
@@ -303,7 +305,8 @@ def run(arcmin=None, between=False, passes=PASSES):
         chain = Chain(parts, cl_tables(cap), cap)
 
     out = dict(chain=chain, cap=cap, vts=vts[0], xt=xt, codes={}, curves={}, vctrl={})
-    figs = {"trim_cap": cap, "cube_fit_mv": chain.cube_fit_mv, "cube_ratio": chain.ratio, "xtal_offset_ppm": offset_ppm,
+    figs = {"trim_cap": cap, "cube_fit_mv": chain.cube_fit_mv, "cube_ratio": chain.ratio, "cube_halves": chain.halves,
+            "xtal_offset_ppm": offset_ppm,
             "vts_slope_mv_per_k": float(np.polyfit(TEMPS, vts[0], 1)[0]) * 1e3}
     # the ranges side by side, each with its own copy of the chain's corrections
     with ThreadPoolExecutor(len(RANGES)) as pool:

@@ -778,3 +778,12 @@ With li = 3: `signoff sim signoff/vanxo.toml stab_gen` gave the summers 86.7/83.
 current turn's loop). cfg_dc (design deck of cfg alone): supply rejection 64.6, 62.9 and 55.7 dB at
 tt, ss and ff against the plan's 55 dB (56.5, 53.6 and 54.4 before), so cfg_psrr leaves the pending
 list; the cube's shape error 0.91, 2.97 and 2.14 % (cfg_cube_shape stays open).
+
+## CI of commit 24e4a89: spec met, the sensor fault's trim stopped
+Seen: `.ci/run` on a clean clone of 24e4a89 took 4963 s: xo_core and xo_varcap passed, vanxo.toml's
+spec met 35 of 35 rows in 4687 s (ferr_trim_mc 0.62 to 1.72 ppm, osc at tt 36 minutes), and the
+faults stage failed: under the planted sensor_ratio fault the line kept one sign over -40..85 C,
+fit_halves stopped the trim ("0 temperatures on its positive half"), and ferr_trim gave no value
+where it must read a failing one. Fix: a half with fewer than two temperatures takes one gain on
+the whole line cubed (cube_halves = 1), and the verified passes measure the rest, as before the
+two-gain model.
