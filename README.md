@@ -29,42 +29,46 @@ Rows still missed and parts not built stand in `signoff/pending` with their reas
 is doc/datasheet.md; design failures and their fixes are in doc/design-notes.md; the review
 findings in doc/design_review.rst.
 
-Figures below come from the CI run on a clean clone of commit 275aa0d (`.ci/run`, empty HOME,
-5230 s), where every configuration ended SIGNOFF PASS, except where another run is named.
-"Extracted" is the drawn core and varcap extracted, with the rest of the macro as schematic.
+Figures below come from the CI run on a clean clone of commit 24e4a89 (`.ci/run`, empty HOME,
+4963 s: xo_core 16 s, xo_varcap 11 s, vanxo.toml 4879 s with its spec stage 4687 s), where xo_core
+and xo_varcap ended SIGNOFF PASS and vanxo.toml met all 35 rows; its faults stage failed on
+sensor_ratio (the trim stopped instead of reading a failing figure), mended in the next commit
+(doc/design-notes.md). "Extracted" is the drawn core and varcap extracted, with the rest of the
+macro as schematic.
 
 | figure | limit | worst | where | run, netlist | status |
 |---|---|---|---|---|---|
-| sustain_low, sustain_high (envelope ratio from half the regulated amplitude) | >= 1 | 1.081, 1.152 | ff | CI 275aa0d, extracted | met |
-| decay_low, decay_high (own rows, from twice) | <= 1 | 0.966, 0.936 | ff | CI 275aa0d, extracted | met |
-| idd_low | <= 160 uA | 104.1 uA | tt | CI 275aa0d, extracted | met |
-| rn_low, rn_high | >= 250, 700 ohm | 267.1, 780.8 ohm | ff | CI 275aa0d, extracted | met |
-| rn_low_mc, rn_high_mc, pull_span_mc (10 samples) | >= 250, 700 ohm, 80 ppm | 260.9 ohm, 779.7 ohm, 86.85 ppm | tt samples 1, 1, 6 | CI 275aa0d, extracted | met |
-| pull_span (8 TRIM_CAP codes, both ranges) | >= 80 ppm | 84.1 ppm | ss | CI 275aa0d, extracted | met |
-| sensor_nl, sensor_nl_mc | <= 1.0 C | 0.14 C, 0.14 C | ff, tt sample 5 | CI 275aa0d, schematic | met |
-| ferr_trim (both ranges, 1.62 to 1.98 V) | <= 2 ppm | 0.47 ppm | tt | CI 275aa0d, extracted core, schematic compensation | met |
-| ferr_trim_mc (5 samples, each trimmed) | <= 2 ppm | 1.76 ppm | tt sample 5 | CI 275aa0d, extracted | met |
-| ferr_trim_1ppm (stretch) | <= 1 ppm | 0.47 ppm | tt | CI 275aa0d, extracted | met |
-| trim_0arcmin, trim_8arcmin (own rows, R15) | <= 2 ppm | 1.25, 1.26 ppm | tt | CI 275aa0d, extracted | met |
-| fsupply | <= 1 ppm | 0.44 ppm | ff | CI 275aa0d, extracted | met |
-| pm_sensor, pm_gen | >= 45 deg | 65.0, 52.6 deg | ff | CI 275aa0d, schematic | met |
-| start_sq | <= 50 us | 1.52 us | ss | CI 275aa0d, schematic | met |
-| duty (stretch, read on CKRAW) | 45 to 55 % | 46.3 % (52.3 % at ss) | ff | CI 275aa0d, extracted | met |
-| sq_cycles_mc (own row: CKRAW edges in 16 cycles at 80 mVpp, 10 samples at tt, ss, ff) | >= 16 | 16 | every sample | CI 275aa0d, schematic | met |
-| agc_swing (own row: regulated XI, mid-codes and the load's extremes) | <= 300 mVpp | 283.0 mVpp | ff | CI 275aa0d, extracted | met |
-| sq_swing (own row: least regulated XS) | >= 80 mVpp | 89.8 mVpp | ss | CI 275aa0d, extracted | met |
-| model_dev (model against transistors) | <= 0.5 ppm | 0.25 ppm | tt | CI 275aa0d, model against extracted | met |
-| logic failures, unknowns (RTL) | 0 | 0, 0 | | CI 275aa0d | met |
-| flow violations, setup and hold slack (routed) | 0, >= 0 | 0, 37.4 ns, 0.107 ns | | CI 275aa0d | met |
-| coarse_overlap_low, _high (own rows, R15) | >= 66 ppm | 82.2, 82.2 ppm | ss | CI 275aa0d, extracted | met |
+| sustain_low, sustain_high (envelope ratio from half the regulated amplitude) | >= 1 | 1.080, 1.151 | ff | CI 24e4a89, extracted | met |
+| decay_low, decay_high (own rows, from twice) | <= 1 | 0.966, 0.936 | ff | CI 24e4a89, extracted | met |
+| clk_twice (own row: CLK_OUT rises in the last 20 cycles from twice) | >= 20 | 20 | tt, ss, ff | CI 24e4a89, extracted | met |
+| idd_low (regulated run, mid-codes) | <= 160 uA | 68.6 uA | tt | CI 24e4a89, extracted | met |
+| rn_low, rn_high | >= 250, 700 ohm | 268.6, 783.9 ohm | ff | CI 24e4a89, extracted | met |
+| rn_low_mc, rn_high_mc, pull_span_mc (10 samples) | >= 250, 700 ohm, 80 ppm | 261.9 ohm, 781.9 ohm, 87.07 ppm | tt samples 1, 1, 6 | CI 24e4a89, extracted | met |
+| pull_span (8 TRIM_CAP codes, both ranges) | >= 80 ppm | 84.3 ppm | ss | CI 24e4a89, extracted | met |
+| sensor_nl, sensor_nl_mc | <= 1.0 C | 0.14 C, 0.14 C | ff, tt sample 5 | CI 24e4a89, schematic | met |
+| ferr_trim (both ranges, 1.62 to 1.98 V) | <= 2 ppm | 0.61 ppm | tt | CI 24e4a89, extracted core, schematic compensation | met |
+| ferr_trim_mc (5 samples, each trimmed) | <= 2 ppm | 1.72 ppm | tt sample 3 | CI 24e4a89, extracted | met |
+| ferr_trim_1ppm (stretch) | <= 1 ppm | 0.61 ppm | tt | CI 24e4a89, extracted | met |
+| trim_0arcmin, trim_8arcmin (own rows, R15) | <= 2 ppm | 1.37, 1.18 ppm | tt | CI 24e4a89, extracted | met |
+| fsupply | <= 1 ppm | 0.47 ppm | ff | CI 24e4a89, extracted | met |
+| pm_sensor, pm_gen | >= 45 deg | 65.0, 52.6 deg | ff | CI 24e4a89, schematic | met |
+| start_sq (supply ramp until the inverter's input is within 20 mV of its trip point) | <= 50 us | 3.09 us | ss | CI 24e4a89, schematic | met |
+| duty (stretch, CLK_OUT in the regulated runs) | 45 to 55 % | 48.5 % (51.6 % at tt) | ss | CI 24e4a89, extracted | met |
+| sq_cycles_mc (own row: CKRAW edges in 16 cycles at 60 mVpp, 10 samples at tt, ss, ff) | >= 16 | 16 | every sample | CI 24e4a89, schematic | met |
+| sq_duty_mc (own stretch row: CLK_OUT duty in those samples) | 45 to 55 % | 45.84 % | ss sample 1 | CI 24e4a89, schematic | met |
+| agc_swing (own row: regulated XI, mid-codes and the load's extremes) | <= 300 mVpp | 286.8 mVpp | ff | CI 24e4a89, extracted | met |
+| sq_swing (own row: least regulated XS) | >= 80 mVpp | 96.2 mVpp | ss | CI 24e4a89, extracted | met |
+| model_dev (model against transistors) | <= 0.5 ppm | 0.25 ppm | tt | CI 24e4a89, model against extracted | met |
+| logic failures, unknowns (RTL) | 0 | 0, 0 | | CI 24e4a89 | met |
+| flow violations, setup and hold slack (routed) | 0, >= 0 | 0, 37.4 ns, 0.107 ns | | CI 24e4a89 | met |
+| coarse_overlap_low, _high (own rows, R15) | >= 66 ppm | 82.4, 82.3 ppm | ss | CI 24e4a89, extracted | met |
 | osc_ready, osc_runts, osc_ready_held (records: whole macro, logic in kit cells) | 19, 0, 0 | 19, 0, 0 | tt, ss, ff | make osc-logic, commit becad87, schematic | met |
-| xo_core: core_low, core_high | <= 70, 400 uA | 67.5, 257.3 uA | ss | signoff/xo_core.toml, CI 275aa0d, extracted | met |
-| xo_varcap: fine_swing | >= 10 pF | 10.73 pF | ff | signoff/xo_varcap.toml, CI 275aa0d, extracted | met |
+| xo_core: core_low, core_high | <= 70, 400 uA | 67.5, 257.3 uA | ss | signoff/xo_core.toml, CI 24e4a89, extracted | met |
+| xo_varcap: fine_swing | >= 10 pF | 10.73 pF | ff | signoff/xo_varcap.toml, CI 24e4a89, extracted | met |
 
-The four planted faults were caught in that run: gate_open_high (logic_bench 7), logic_reset
-(4883), range_leg_open (rn_high 267.1 ohm at ff) and sensor_ratio (ferr_trim 6.21 ppm). Regulated
-XI swing (osc): 131 to 138 mVpp at ss, 185 at tt, 253 at ff at mid-codes, at most 283 mVpp with
-the heaviest load.
+Regulated swing (osc, runs started at the regulated state): XI at most 252.1, 204.8 and 286.8 mVpp
+at tt, ss and ff, XS at least 115.4, 96.2 and 129.5 mVpp. The planted faults: see the faults run
+named in doc/design-notes.md.
 
 Moved by extraction (sustain_ac at tt, schematic against drawn): rn_low 281 to 263 ohm before the
 MIM contacts were cut to a fifth of each plate, 270 ohm after; pull_span 94 to 86 ppm; the code-000
