@@ -787,3 +787,6 @@ fit_halves stopped the trim ("0 temperatures on its positive half"), and ferr_tr
 where it must read a failing one. Fix: a half with fewer than two temperatures takes one gain on
 the whole line cubed (cube_halves = 1), and the verified passes measure the rest, as before the
 two-gain model.
+`signoff run signoff/vanxo.toml --only faults` on 7f0cfcd: sensor_ratio's trim read one gain
+("the line keeps one sign") and ferr_trim 6.34 ppm; gate_open_high, logic_reset and range_leg_open
+failed their rows as before (logic_bench 7, logic_reset 4883, rn_high 268.6 ohm at ff).
