@@ -67,8 +67,9 @@ macro as schematic.
 | xo_varcap: fine_swing | >= 10 pF | 10.73 pF | ff | signoff/xo_varcap.toml, CI 24e4a89, extracted | met |
 
 Regulated swing (osc, runs started at the regulated state): XI at most 252.1, 204.8 and 286.8 mVpp
-at tt, ss and ff, XS at least 115.4, 96.2 and 129.5 mVpp. The four planted faults were caught by
-`signoff run signoff/vanxo.toml --only faults` on commit 7f0cfcd: gate_open_high (logic_bench 7),
+at tt, ss and ff, XS at least 115.4, 96.2 and 129.5 mVpp. Under
+`signoff run signoff/vanxo.toml --only faults` on commit 7f0cfcd each planted fault failed its row
+(the run's clean baseline had not ended when these figures were read): gate_open_high (logic_bench 7),
 logic_reset (4883), range_leg_open (rn_high 268.6 ohm at ff) and sensor_ratio (ferr_trim 6.34 ppm).
 
 Moved by extraction (sustain_ac at tt, schematic against drawn): rn_low 281 to 263 ohm before the

@@ -789,4 +789,5 @@ the whole line cubed (cube_halves = 1), and the verified passes measure the rest
 two-gain model.
 `signoff run signoff/vanxo.toml --only faults` on 7f0cfcd: sensor_ratio's trim read one gain
 ("the line keeps one sign") and ferr_trim 6.34 ppm; gate_open_high, logic_reset and range_leg_open
-failed their rows as before (logic_bench 7, logic_reset 4883, rn_high 268.6 ohm at ff).
+failed their rows as before (logic_bench 7, logic_reset 4883, rn_high 268.6 ohm at ff). The run's
+clean baseline had not ended when this was written; its trims read as in CI of 24e4a89.
