@@ -54,6 +54,39 @@ module logic_reset;
                  ready, ckraw, rst_n);
     end
 
+  // A fourth copy in reset from time zero
+  // RST_N is low from the start, with no edge, and CKRAW is still, as at power-up before the
+  // crystal starts; its unknowns are counted from time zero.
+  logic held_rst_n = 1'b0;
+  logic held_running = 1'b0;
+  wire  held_ckraw = held_running ? phase : 1'b0;
+  logic held_clk_out, held_ready;
+  clkready held (
+      .CKRAW  (held_ckraw),
+      .RST_N  (held_rst_n),
+      .RDY_SEL(rdy_sel),
+      .CLK_OUT(held_clk_out),
+      .READY  (held_ready)
+  );
+
+  always #0.5 begin
+    samples++;
+    if ($isunknown(held_clk_out) || $isunknown(held_ready)) begin
+      unknowns++;
+      if (unknowns <= 10)
+        $display("unknown at %0.1f ns in the copy reset from time zero: CLK_OUT %b READY %b",
+                 $realtime, held_clk_out, held_ready);
+    end
+  end
+
+  always @(held_clk_out or held_ready)
+    if ($isunknown(held_clk_out) || $isunknown(held_ready)) begin
+      unknowns++;
+      if (unknowns <= 10)
+        $display("unknown at %0.1f ns in the copy reset from time zero: CLK_OUT %b READY %b",
+                 $realtime, held_clk_out, held_ready);
+    end
+
   // Start stopped clocks without an edge
   task automatic start_all();
     @(posedge phase);
@@ -81,6 +114,30 @@ module logic_reset;
       $display("FAIL %0s: CLK_OUT %b READY %b", when, clk_out, ready);
     end
   endtask
+
+  // Copy in reset from time zero: still, then started, then released
+  initial begin
+    #1000;
+    if (held_clk_out !== 1'b0 || held_ready !== 1'b0) begin
+      failures++;
+      $display("FAIL in reset from time zero, CKRAW still: CLK_OUT %b READY %b", held_clk_out,
+               held_ready);
+    end
+    @(posedge phase);
+    held_running = 1'b1;
+    $display("copy reset from time zero: CKRAW started at %0.1f ns", $realtime);
+    #400;
+    @(negedge phase);
+    #(HALF / 2);
+    held_rst_n = 1'b1;
+    $display("copy reset from time zero: released at %0.1f ns", $realtime);
+    repeat (30) @(posedge phase);
+    #1;
+    if (held_ready !== 1'b1) begin
+      failures++;
+      $display("FAIL READY not high in the copy reset from time zero: %b", held_ready);
+    end
+  end
 
   initial begin
     // Power-up unknown, CKRAW stopped high (0), low (1), toggling (2)
