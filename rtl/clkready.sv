@@ -8,10 +8,16 @@ module clkready (
     output logic       READY
 );
 
+  // Reset for the flops
+  // A reset already low at time zero gives RST_N no edge. always_comb runs once at time zero, so
+  // reset_n falls from unknown then and clears the flops; synthesis keeps it a wire.
+  logic reset_n;
+  always_comb reset_n = RST_N;
+
   // Release synchroniser
   logic [1:0] sync;
-  always_ff @(posedge CKRAW or negedge RST_N)
-    if (!RST_N) sync <= 2'b00;
+  always_ff @(posedge CKRAW or negedge reset_n)
+    if (!reset_n) sync <= 2'b00;
     else        sync <= {sync[0], 1'b1};
 
   wire running = sync[1];
@@ -22,12 +28,12 @@ module clkready (
   wire  [19:0] count_next = count + 20'd1;
   wire  [4:0]  done_bit   = {1'b0, RDY_SEL} + 5'd4;
 
-  always_ff @(posedge CKRAW or negedge RST_N)
-    if (!RST_N)                 count <= '0;
+  always_ff @(posedge CKRAW or negedge reset_n)
+    if (!reset_n)                 count <= '0;
     else if (running && !enable) count <= count_next;
 
-  always_ff @(posedge CKRAW or negedge RST_N)
-    if (!RST_N)                 enable <= 1'b0;
+  always_ff @(posedge CKRAW or negedge reset_n)
+    if (!reset_n)                 enable <= 1'b0;
     else if (running && !enable) enable <= count_next[done_bit];
 
   // Gate latch, open while CKRAW is low
@@ -51,8 +57,8 @@ module clkready (
   assign CLK_OUT = CKRAW & gate;
 
   // Ready at the first gated edge
-  always_ff @(posedge CKRAW or negedge RST_N)
-    if (!RST_N) READY <= 1'b0;
+  always_ff @(posedge CKRAW or negedge reset_n)
+    if (!reset_n) READY <= 1'b0;
     else        READY <= gate;
 
 endmodule

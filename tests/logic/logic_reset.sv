@@ -79,8 +79,9 @@ module logic_reset;
     end
   end
 
+  // Time zero's own deltas are left out: every net starts unknown there, before its first update.
   always @(held_clk_out or held_ready)
-    if ($isunknown(held_clk_out) || $isunknown(held_ready)) begin
+    if ($realtime > 0 && ($isunknown(held_clk_out) || $isunknown(held_ready))) begin
       unknowns++;
       if (unknowns <= 10)
         $display("unknown at %0.1f ns in the copy reset from time zero: CLK_OUT %b READY %b",
