@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-Each finding of the plan's reviews (R1 to R38) and of the second review of the plan (issue 4, cases
-S1 to S4), with what covers it. Runs are ``signoff sim signoff/vanxo.toml BENCH --corner C``
+Each finding of the plan's reviews (R1 to R38), of the second review of the plan (issue 4, cases
+S1 to S4) and of the faults filed as issues 21 and 22 (I21, I22), with what covers it. Runs are ``signoff sim signoff/vanxo.toml BENCH --corner C``
 unless said otherwise; CI runs every bench at tt, ss and ff through ``signoff run``. Since issue 6
 the benches simulate xo_core and xo_varcap extracted from their layouts, the rest as schematic.
 
@@ -281,3 +281,8 @@ the benches simulate xo_core and xo_varcap extracted from their layouts, the res
      - medium
      - trim takes the largest error at 1.62, 1.80 and 1.98 V with codes fixed at 1.80 V
      - trim err_ppm
+   * - I22
+     - RST_N low from time zero, with no edge and CKRAW still, left READY unknown in the RTL
+     - low
+     - the flops clear on reset_n, set by always_comb at time zero (rtl/clkready.sv)
+     - logic bench: the reset test's copy in reset from time zero

@@ -197,6 +197,8 @@ If your crystal's ESR or your start-up conditions lie outside these, take RDY_SE
 
 - Asserting RST_N clears CLK_OUT and READY at once. A high phase of CLK_OUT in progress is cut
   short; this happens only at reset entry.
+- With RST_N low from power-up, CLK_OUT and READY are 0 before CKRAW moves (the logic bench's
+  reset test holds one copy of the RTL so from time zero).
 - After release, CLK_OUT stays low for 2^(RDY_SEL+4) + 2 cycles of CKRAW. Its first pulse is whole,
   and READY rises with it.
 - The count runs from 16 cycles (1.25 us at RDY_SEL 0) to 524,288 cycles (41 ms at RDY_SEL 15).

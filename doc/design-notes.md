@@ -791,3 +791,21 @@ two-gain model.
 ("the line keeps one sign") and ferr_trim 6.34 ppm; gate_open_high, logic_reset and range_leg_open
 failed their rows as before (logic_bench 7, logic_reset 4883, rn_high 268.6 ohm at ff). The run's
 clean baseline had not ended when this was written; its trims read as in CI of 24e4a89.
+
+## clkready: READY unknown while RST_N is held low from time zero (the reset test, Icarus)
+Seen: with RST_N low from time zero (a variable declared low, no edge) and CKRAW still, READY was
+unknown from 0 until CKRAW's first rising edge; with RST_N going from unknown to low it was 0 at
+once. The kit-cell netlist clears on the reset's level and read 0 in both cases. Cause: every flop's
+reset was written only as an edge (`always_ff @(posedge CKRAW or negedge RST_N)`), and a level that
+is already low at time zero gives no edge, so the flops kept their unknown start until a clock edge.
+The reset test only counted unknowns after a falling edge of RST_N, and the logic bench samples at
+CKRAW's edges, so neither saw it.
+Fix: the flops take `reset_n`, which `always_comb` sets from RST_N. always_comb runs once at time
+zero, so reset_n falls from unknown then and clears the flops; synthesis keeps it a wire. The reset
+test has a fourth copy, in reset from time zero with CKRAW still for 1 us, then started and released,
+its unknowns counted from time zero (time zero's own update deltas left out). On the old RTL it read
+2031 unknown samples and one failed check; on the new, 0 and 0 (logic bench, `signoff sim
+signoff/vanxo.toml logic flow`). Yosys and ABC map the counter's gates in another order (121 cells
+against 122); the pins on CKRAW that the transistor benches load (build/logic/clkready_ckraw.sp,
+clkready_clock.sp) are unchanged, and the routed flow reads no violation, setup slack 37.377 ns and
+hold slack 0.107 ns, as before.
