@@ -15,8 +15,8 @@ XMBD NB VG2 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=
 XMBX VG2 VG2 NB VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * ---- loop filter
-* VBS is the filter node: VBS = VG2 - RD*IA, one pole of RD with the sink's gates and CF
-* (tau_f 2.7 us low, 3.5 us high at tt); benches .ic it to start regulated (R22)
+* VBS is the filter node: VBS = VG2 - RD*IA, one pole of RD with the sink's gates and CF;
+* benches .ic it to start regulated (R22)
 XRD1 VG2 RM VSS sky130_fd_pr__res_high_po w=0.35 l=500
 XRD2 RM VBS VSS sky130_fd_pr__res_high_po w=0.35 l=500
 * high range: RD halved, for its larger dRn/dI and sink gates (R25)
@@ -57,10 +57,11 @@ XMNT6 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 
 XMNT7 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNT8 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * excess over the threshold, mirrored onto VBS
-* 1.75/1: 32/7 of the excess, the loop gain that 4 units and 8/1 gave
+* 1.75/1: 48/7 of the excess; at 32/7 VBS's longer travel from the sink's 20.5 x IREF at rest
+* raised the regulated XI above 300 mVpp at ff
 XMNA NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=1 ad=0.51 as=0.51 pd=4.08 ps=4.08
-XMNB VBS NA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNB VBS NA VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * high range: twice the excess, so that RD halved keeps the swing
-XMNB2 NB2 NA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNB2 NB2 NA VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XSWB VBS RANGE NB2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends xo_agc

@@ -2,7 +2,7 @@
 .subckt xo_core XI XS IREF RANGE VBN VBS VDD VSS
 
 * ---- sustaining device
-* 480/1: 1.5 mS at 67.5 uA, 5.0 mS at 257.5 uA; wider only adds gate capacitance
+* 480/1 at 102.5 uA low and 322.5 uA high; wider only adds gate capacitance
 XM1 VDD XI XS XS sky130_fd_pr__nfet_01v8 w=480 l=1 nf=48 ad=72 as=72 pd=576 ps=576
 * The well junction (XS to VDD, about 0.3 pF) is in ip/xo.sp as a capacitance.
 
@@ -14,8 +14,8 @@ XCA2 XI XS sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2
 XCB XS VSS sky130_fd_pr__cap_mim_m3_1 w=43.3 l=43.3
 
 * ---- gate bias replica
-* M1 / 13.5: XS = VBN at equal current density
-XMR IREF IREF VBN VBN sky130_fd_pr__nfet_01v8 w=36 l=1 nf=4 ad=5.4 as=5.4 pd=43.2 ps=43.2
+* M1 / 20: XS = VBN at equal current density in the low range
+XMR IREF IREF VBN VBN sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.6 as=3.6 pd=28.8 ps=28.8
 * reference diode, self-cascoded
 XMX VBN VBN NM VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=3 as=3 pd=24 ps=24
 XMD NM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=3 as=3 pd=24 ps=24
@@ -34,12 +34,14 @@ XCBC VBC VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * ---- current sink at XS
 * Its gate VBS comes from the amplitude loop's own mirror stage, never from VBN (R24).
-* low range: 13.5 x = 67.5 uA, budget 70 less the spread
-XMS1 NS1 VBS VSS VSS sky130_fd_pr__nfet_01v8 w=270 l=1 nf=27 ad=40.5 as=40.5 pd=324 ps=324
-XMC1 XS VBC NS1 VSS sky130_fd_pr__nfet_01v8_lvt w=270 l=0.5 nf=27 ad=40.5 as=40.5 pd=324 ps=324
-* RANGE leg: 38 x, 257.5 uA in all, at Rn's peak in gm
-XMS2 NS2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=760 l=1 nf=76 ad=114 as=114 pd=912 ps=912
-XMC2 XS VBC NS2 VSS sky130_fd_pr__nfet_01v8_lvt w=760 l=0.5 nf=76 ad=114 as=114 pd=912 ps=912
+* low range: 20.5 x = 102.5 uA
+* M1 runs near weak inversion at a fixed current, so its gm falls with absolute temperature; at
+* 13.5 x rn_low was 171 ohm at ss, 85 C.
+XMS1 NS1 VBS VSS VSS sky130_fd_pr__nfet_01v8 w=410 l=1 nf=41 ad=61.5 as=61.5 pd=492 ps=492
+XMC1 XS VBC NS1 VSS sky130_fd_pr__nfet_01v8_lvt w=410 l=0.5 nf=41 ad=61.5 as=61.5 pd=492 ps=492
+* RANGE leg: 44 x, 322.5 uA in all, rn_high 700 ohm at ss, 85 C with margin
+XMS2 NS2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=880 l=1 nf=88 ad=132 as=132 pd=1056 ps=1056
+XMC2 XS VBC NS2 VSS sky130_fd_pr__nfet_01v8_lvt w=880 l=0.5 nf=88 ad=132 as=132 pd=1056 ps=1056
 * switches: RANGE = 1 passes VBS to G2; RANGE = 0 grounds G2 (minimum-size, DC only).
 XSW1 G2 RANGE VBS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW2 G2 RANGEB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -230,14 +230,14 @@ rect via3 -7.5 [expr {$xs_y1 + 0.3}] 7.5 [expr {$xs_y2 - 0.3}]
 set cb_bottom [expr {$ycb + $by1}]
 
 puts "xo_core: cascode and sink rows"
-# ---- cascode row: MC1 27 and MC2 76 fingers of 10/0.5 lvt, one dummy
+# ---- cascode row: MC1 41 and MC2 88 fingers of 10/0.5 lvt, one dummy
 set yc [expr {$cb_bottom - 9.0}]
-set cas [mos sky130_fd_pr__nfet_01v8_lvt 0 $yc w 10 l 0.5 nf 104 guard 1 topc 1 botc 0 viagb 100]
-# sink row order: 52 drain stripes of two fingers, MD at stripe 26
-# MS1's 13 stripes sit so that, with its odd finger at the right end, its centroid falls on MD's.
-set order [lrepeat 52 MS2]
-lset order 26 MD
-foreach j {1 5 9 13 17 21 25 29 33 37 40 44 48} {lset order $j MS1}
+set cas [mos sky130_fd_pr__nfet_01v8_lvt 0 $yc w 10 l 0.5 nf 130 guard 1 topc 1 botc 0 viagb 100]
+# sink row order: 65 drain stripes of two fingers, MD at stripe 32
+# MS1's 20 stripes sit so that, with its odd finger at the right end, its centroid falls on MD's.
+set order [lrepeat 65 MS2]
+lset order 32 MD
+foreach j {0 3 7 10 13 16 20 23 26 29 33 36 39 42 46 49 53 56 60 63} {lset order $j MS1}
 # cascode source stripes follow the same order without MD
 set corder [lsearch -all -inline -not $order MD]
 lassign [stripe $cas 0] c0 cylo cyhi
@@ -275,9 +275,9 @@ foreach xd {-30 30} {
     rect via2 [expr {$xd - 0.8}] [expr {[lindex [dict get $cas_bar XS] 0] + 0.2}] [expr {$xd + 0.8}] [expr {[lindex [dict get $cas_bar XS] 1] - 0.2}]
 }
 
-# ---- sink row: MD 2, MS1 27, MS2 76 fingers of 10/1, dummies at both ends
+# ---- sink row: MD 2, MS1 41, MS2 88 fingers of 10/1, dummies at both ends
 set ys [expr {$yc - 5.75 - 1.5 - 9.3}]
-set snk [mos sky130_fd_pr__nfet_01v8 0 $ys w 10 l 1 nf 107 guard 1 topc 1 botc 0 viagb 100]
+set snk [mos sky130_fd_pr__nfet_01v8 0 $ys w 10 l 1 nf 133 guard 1 topc 1 botc 0 viagb 100]
 set sn [llength [dict get $snk stripes]]
 set snk_bar [dict create NS2 [list [expr {$ys + 2.0}] [expr {$ys + 4.6}]] NS1 [list [expr {$ys - 1.0}] [expr {$ys + 1.6}]] NM [list [expr {$ys - 4.9}] [expr {$ys - 1.4}]]]
 set gate_bar [dict create VBN [list [expr {$ys + 6.0}] [expr {$ys + 6.8}]] VBS [list [expr {$ys + 7.2}] [expr {$ys + 8.0}]] G2 [list [expr {$ys + 8.4}] [expr {$ys + 9.2}]]]
@@ -373,9 +373,9 @@ rect via2 [expr {$nm_x - 0.4}] [expr {[lindex $mxn 0] + 0.2}] [expr {$nm_x + 0.4
 lassign [dict get $snk_bar NM] b1 b2
 rect via2 [expr {$nm_x - 0.4}] [expr {$b1 + 0.2}] [expr {$nm_x + 0.4}] [expr {$b2 - 0.2}]
 
-# ---- MR: gate bias replica, 4 fingers of 9/1 in its own isolated p-well, body and source at VBN
+# ---- MR: gate bias replica, 4 fingers of 6/1 in its own isolated p-well, body and source at VBN
 set xmr [expr {$xmx - 15.0}]
-set mr [mos sky130_fd_pr__nfet_01v8 $xmr $yc w 9 l 1 nf 4 guard 1 topc 1 botc 0 viagb 100]
+set mr [mos sky130_fd_pr__nfet_01v8 $xmr $yc w 6 l 1 nf 4 guard 1 topc 1 botc 0 viagb 100]
 lassign [stripe $mr 0] r0 rylo ryhi
 set mri [list [expr {$yc + 1.0}] [expr {$ryhi - 0.1}]]
 set mrv [list [expr {$rylo + 0.1}] [expr {$yc - 1.0}]]
@@ -422,7 +422,8 @@ rect via1 [expr {$mxc - 1.8}] [expr {$h1 + 0.1}] [expr {$mxc + 1.8}] [expr {$h2 
 set rb [generate sky130_fd_pr__res_high_po_0p35 w 0.35 l 50 nx 40 guard 1 viagb 100]
 set rbe [columns $rb xpolycontact]
 lassign [bbox $rb {psubdiffcont}] q1 q2 q3 q4
-set xrb [expr {$a - 2.5 - $q3}]
+# left of MR's deep n-well and of the sink row, whichever reaches further
+set xrb [expr {min($a, [lindex [dict get $snk ring] 0]) - 2.5 - $q3}]
 set yrb [expr {$yc + 1.0 - [lindex [lindex [lsort -real -index 2 $rbe] end] 2]}]
 place $rb $xrb $yrb
 # ends: {x y1 y2} per bar, top and bottom
@@ -457,6 +458,9 @@ foreach i {1 3} {
 lassign [lindex $rbt end] xb b1 b2
 stack metal1 metal4 [expr {$xb - 0.3}] [expr {$b1 + 0.1}] [expr {$xb + 0.3}] [expr {$b2 - 0.1}]
 rect metal4 [expr {$xb - 0.6}] [expr {$b1 + 0.1}] [expr {$xb + 0.6}] [expr {$yca + $ty1 + 2.0}]
+# over to the left half's contact column where RB ends left of it
+set col_x [expr {-($xca + $tx2) + 1.0}]
+rect metal4 [expr {min($xb - 0.6, $col_x)}] [expr {$yca + $ty1 + 0.6}] [expr {max($xb + 0.6, $col_x)}] [expr {$yca + $ty1 + 2.0}]
 
 puts "xo_core: CBC"
 # ---- CBC: 20 pF hold on VBC, below the sink row
