@@ -19,7 +19,7 @@ the benches simulate xo_core and xo_varcap extracted from their layouts, the res
      - M1's body at VSS puts gmb loss at XS; no sizing meets rn_high
      - high
      - M1 in an isolated p-well, body at XS (ip/xo_core.sp)
-     - sustain_ac rn_high at every corner (777 to 821 ohm at tt, ss, ff)
+     - sustain_ac rn_high at every corner (794.7 to 847.9 ohm at tt, ss, ff)
    * - R2
      - frequency taken at the start-up bias
      - high
@@ -237,10 +237,10 @@ the benches simulate xo_core and xo_varcap extracted from their layouts, the res
      - open, issue 13
      - signoff/pending review_R34 and compare_gap; make compare
    * - R35
-     - the amplitude detector at rest runs near its threshold; about 1e-3 of parts lose the Rn margin
+     - the amplitude detector at rest runs at 0.90 to 0.92 of its threshold; an excess lowers VBS and Rn
      - high
-     - open, issue 14: keep the loop idle at rest, a detector margin row with 200 samples
-     - signoff/pending review_R35
+     - open, issue 14: no detector margin row yet; 24 samples at tt give rn_low 387 to 434 ohm
+     - signoff/pending review_R35; rn_low_mc
    * - R36
      - osc starts at half the regulated amplitude, so duty, idd and the swings are not read in
        regulation
@@ -281,6 +281,11 @@ the benches simulate xo_core and xo_varcap extracted from their layouts, the res
      - medium
      - trim takes the largest error at 1.62, 1.80 and 1.98 V with codes fixed at 1.80 V
      - trim err_ppm
+   * - I21
+     - rn_low 171 ohm, rn_high 662 ohm at ss, 85 C: M1's gm at a fixed current falls with temperature
+     - high
+     - the sink at 20.5 x IREF (low) and 64.5 x (high); the detector's mirror at 48/7
+     - rn_low_hot, rn_high_hot at tt and ss, 85 C, 1.62 and 1.98 V
    * - I22
      - RST_N low from time zero, with no edge and CKRAW still, left READY unknown in the RTL
      - low

@@ -29,55 +29,58 @@ Rows still missed and parts not built stand in `signoff/pending` with their reas
 is doc/datasheet.md; design failures and their fixes are in doc/design-notes.md; the review
 findings in doc/design_review.rst.
 
-Figures below come from the CI run on a clean clone of commit 24e4a89 (`.ci/run`, empty HOME,
-4963 s: xo_core 16 s, xo_varcap 11 s, vanxo.toml 4879 s with its spec stage 4687 s), where xo_core
-and xo_varcap ended SIGNOFF PASS and vanxo.toml met all 35 rows; its faults stage failed on
-sensor_ratio (the trim stopped instead of reading a failing figure), mended in the next commit
-(doc/design-notes.md). "Extracted" is the drawn core and varcap extracted, with the rest of the
-macro as schematic.
+Figures below come from the CI run on a clean clone of commit aafefd2 (`.ci/run`, empty HOME,
+4224 s: xo_core 18 s, xo_varcap 8 s, vanxo.toml 4152 s with its spec stage 3714 s and its faults
+437 s; for its first half hour it shared the machine with an agc_settle run and a 24-sample
+sustain_ac run). vanxo.toml met all 37 rows and each of its four planted faults failed its row;
+xo_varcap ended SIGNOFF PASS, and xo_core SIGNOFF OPEN, with core_low in signoff/pending.
+"Extracted" is the drawn core and varcap extracted, with the rest of the macro as schematic.
 
 | figure | limit | worst | where | run, netlist | status |
 |---|---|---|---|---|---|
-| sustain_low, sustain_high (envelope ratio from half the regulated amplitude) | >= 1 | 1.080, 1.151 | ff | CI 24e4a89, extracted | met |
-| decay_low, decay_high (own rows, from twice) | <= 1 | 0.966, 0.936 | ff | CI 24e4a89, extracted | met |
-| clk_twice (own row: CLK_OUT rises in the last 20 cycles from twice) | >= 20 | 20 | tt, ss, ff | CI 24e4a89, extracted | met |
-| idd_low (regulated run, mid-codes) | <= 160 uA | 68.6 uA | tt | CI 24e4a89, extracted | met |
-| rn_low, rn_high | >= 250, 700 ohm | 268.6, 783.9 ohm | ff | CI 24e4a89, extracted | met |
-| rn_low_mc, rn_high_mc, pull_span_mc (10 samples) | >= 250, 700 ohm, 80 ppm | 261.9 ohm, 781.9 ohm, 87.07 ppm | tt samples 1, 1, 6 | CI 24e4a89, extracted | met |
-| pull_span (8 TRIM_CAP codes, both ranges) | >= 80 ppm | 84.3 ppm | ss | CI 24e4a89, extracted | met |
-| sensor_nl, sensor_nl_mc | <= 1.0 C | 0.14 C, 0.14 C | ff, tt sample 5 | CI 24e4a89, schematic | met |
-| ferr_trim (both ranges, 1.62 to 1.98 V) | <= 2 ppm | 0.61 ppm | tt | CI 24e4a89, extracted core, schematic compensation | met |
-| ferr_trim_mc (5 samples, each trimmed) | <= 2 ppm | 1.72 ppm | tt sample 3 | CI 24e4a89, extracted | met |
-| ferr_trim_1ppm (stretch) | <= 1 ppm | 0.61 ppm | tt | CI 24e4a89, extracted | met |
-| trim_0arcmin, trim_8arcmin (own rows, R15) | <= 2 ppm | 1.37, 1.18 ppm | tt | CI 24e4a89, extracted | met |
-| fsupply | <= 1 ppm | 0.47 ppm | ff | CI 24e4a89, extracted | met |
-| pm_sensor, pm_gen | >= 45 deg | 65.0, 52.6 deg | ff | CI 24e4a89, schematic | met |
-| start_sq (supply ramp until the inverter's input is within 20 mV of its trip point) | <= 50 us | 3.09 us | ss | CI 24e4a89, schematic | met |
-| duty (stretch, CLK_OUT in the regulated runs) | 45 to 55 % | 48.5 % (51.6 % at tt) | ss | CI 24e4a89, extracted | met |
-| sq_cycles_mc (own row: CKRAW edges in 16 cycles at 60 mVpp, 10 samples at tt, ss, ff) | >= 16 | 16 | every sample | CI 24e4a89, schematic | met |
-| sq_duty_mc (own stretch row: CLK_OUT duty in those samples) | 45 to 55 % | 45.84 % | ss sample 1 | CI 24e4a89, schematic | met |
-| agc_swing (own row: regulated XI, mid-codes and the load's extremes) | <= 300 mVpp | 286.8 mVpp | ff | CI 24e4a89, extracted | met |
-| sq_swing (own row: least regulated XS) | >= 80 mVpp | 96.2 mVpp | ss | CI 24e4a89, extracted | met |
-| model_dev (model against transistors) | <= 0.5 ppm | 0.25 ppm | tt | CI 24e4a89, model against extracted | met |
-| logic failures, unknowns (RTL) | 0 | 0, 0 | | CI 24e4a89 | met |
-| flow violations, setup and hold slack (routed) | 0, >= 0 | 0, 37.4 ns, 0.107 ns | | CI 24e4a89 | met |
-| coarse_overlap_low, _high (own rows, R15) | >= 66 ppm | 82.4, 82.3 ppm | ss | CI 24e4a89, extracted | met |
-| osc_ready, osc_runts, osc_ready_held (records: whole macro, logic in kit cells) | 19, 0, 0 | 19, 0, 0 | tt, ss, ff | make osc-logic, commit becad87, schematic | met |
-| xo_core: core_low, core_high | <= 70, 400 uA | 67.5, 257.3 uA | ss | signoff/xo_core.toml, CI 24e4a89, extracted | met |
-| xo_varcap: fine_swing | >= 10 pF | 10.73 pF | ff | signoff/xo_varcap.toml, CI 24e4a89, extracted | met |
+| sustain_low, sustain_high (envelope ratio from half the regulated amplitude) | >= 1 | 1.120, 1.163 | ff | CI aafefd2, extracted | met |
+| decay_low, decay_high (own rows, from twice) | <= 1 | 0.966, 0.936 | ff | CI aafefd2, extracted | met |
+| clk_twice (own row: CLK_OUT rises in the last 20 cycles from twice) | >= 20 | 20 | tt, ss, ff | CI aafefd2, extracted | met |
+| idd_low (regulated run, mid-codes) | <= 160 uA | 70.4 uA | tt | CI aafefd2, extracted | met |
+| rn_low, rn_high | >= 250, 700 ohm | 409.2, 794.7 ohm | tt, ff | CI aafefd2, extracted | met |
+| rn_low_hot, rn_high_hot (own rows: 85 C at tt and at ss with res and cap high, 1.62 and 1.98 V) | >= 250, 700 ohm | 296.9, 731.6 ohm | ss, 85 C, 1.62 V | CI aafefd2, extracted | met |
+| rn_low_mc, rn_high_mc, pull_span_mc (10 samples) | >= 250, 700 ohm, 80 ppm | 391.6 ohm, 811.3 ohm, 85.20 ppm | tt samples 1, 3, 3 | CI aafefd2, extracted | met |
+| pull_span (8 TRIM_CAP codes, both ranges) | >= 80 ppm | 82.6 ppm | ss | CI aafefd2, extracted | met |
+| sensor_nl, sensor_nl_mc | <= 1.0 C | 0.14 C, 0.14 C | ff, tt sample 5 | CI aafefd2, schematic | met |
+| ferr_trim (both ranges, 1.62 to 1.98 V) | <= 2 ppm | 0.53 ppm | tt | CI aafefd2, extracted core, schematic compensation | met |
+| ferr_trim_mc (5 samples, each trimmed) | <= 2 ppm | 1.83 ppm | tt sample 3 | CI aafefd2, extracted | met |
+| ferr_trim_1ppm (stretch) | <= 1 ppm | 0.53 ppm | tt | CI aafefd2, extracted | met |
+| trim_0arcmin, trim_8arcmin (own rows, R15) | <= 2 ppm | 1.30, 1.03 ppm | tt | CI aafefd2, extracted | met |
+| fsupply | <= 1 ppm | 0.47 ppm | ff | CI aafefd2, extracted | met |
+| pm_sensor, pm_gen | >= 45 deg | 65.0, 52.6 deg | ff | CI aafefd2, schematic | met |
+| start_sq (supply ramp until the inverter's input is within 20 mV of its trip point) | <= 50 us | 3.09 us | ss | CI aafefd2, schematic | met |
+| duty (stretch, CLK_OUT in the regulated runs) | 45 to 55 % | 48.6 % (51.6 % at tt) | ss | CI aafefd2, extracted | met |
+| sq_cycles_mc (own row: CKRAW edges in 16 cycles at 60 mVpp, 10 samples at tt, ss, ff) | >= 16 | 16 | every sample | CI aafefd2, schematic | met |
+| sq_duty_mc (own stretch row: CLK_OUT duty in those samples) | 45 to 55 % | 45.84 % | ss sample 1 | CI aafefd2, schematic | met |
+| agc_swing (own row: regulated XI, mid-codes and the load's extremes) | <= 300 mVpp | 277.4 mVpp | ff | CI aafefd2, extracted | met |
+| sq_swing (own row: least regulated XS) | >= 80 mVpp | 94.8 mVpp | ss | CI aafefd2, extracted | met |
+| model_dev (model against transistors) | <= 0.5 ppm | 0.24 ppm | tt | CI aafefd2, model against extracted | met |
+| logic failures, unknowns (RTL) | 0 | 0, 0 | | CI aafefd2 | met |
+| flow violations, setup and hold slack (routed) | 0, >= 0 | 0, 37.4 ns, 0.107 ns | | CI aafefd2 | met |
+| coarse_overlap_low, _high (own rows, R15) | >= 66 ppm | 80.8, 80.7 ppm | ss | CI aafefd2, extracted | met |
+| osc_ready, osc_runts, osc_ready_held (records: whole macro, logic in kit cells) | 19, 0, 0 | 19, 0, 0 | tt, ss, ff | make osc-logic, commit becad87, schematic (before the sink's change) | met |
+| xo_core: core_low, core_high | <= 70, 400 uA | 102.5, 322.3 uA | ff, ss | signoff/xo_core.toml, CI aafefd2, extracted | core_low not met (signoff/pending) |
+| xo_varcap: fine_swing | >= 10 pF | 10.73 pF | ff | signoff/xo_varcap.toml, CI aafefd2, extracted | met |
 
-Regulated swing (osc, runs started at the regulated state): XI at most 252.1, 204.8 and 286.8 mVpp
-at tt, ss and ff, XS at least 115.4, 96.2 and 129.5 mVpp. Under
-`signoff run signoff/vanxo.toml --only faults` on commit 7f0cfcd each planted fault failed its row
-(the run's clean baseline had not ended when these figures were read): gate_open_high (logic_bench 7),
-logic_reset (4883), range_leg_open (rn_high 268.6 ohm at ff) and sensor_ratio (ferr_trim 6.34 ppm).
+Regulated swing (osc, runs started at the regulated state): XI at most 248.5, 198.9 and 277.4 mVpp
+at tt, ss and ff, XS at least 116.5, 94.8 and 128.2 mVpp. The planted faults in that CI:
+gate_open_high (logic_bench 7), logic_reset (4883), range_leg_open (rn_high 409.1 ohm at tt) and
+sensor_ratio (ferr_trim 6.38 ppm). At the four crossing corners of benches/records.toml,
+`signoff sim benches/records.toml sustain_ac` on aafefd2's netlists gave rn_low 296.8 ohm and
+rn_high 751.0 ohm at worst (doc/design-notes.md).
 
-Moved by extraction (sustain_ac at tt, schematic against drawn): rn_low 281 to 263 ohm before the
-MIM contacts were cut to a fifth of each plate, 270 ohm after; pull_span 94 to 86 ppm; the code-000
-fine span 169 to 164 ppm. Records outside CI: `make crossings` (doc/crossings.md, commit 8f8b785,
-before the comparator squarer and the AGC at 8/7), `make compare` and `make agc-settle`
-(doc/design-notes.md, commit fe15284), `make model-records` (doc/model-records.md: the model's
-start-up, RDY_SEL and code steps at tt, ss and ff), `make load-curves` and `make plots`.
+Moved by extraction (sustain_ac, schematic against drawn, aafefd2's core): rn_low 424.9 to 409.2
+ohm at tt, pull_span 89.6 to 82.6 ppm at ss. Records outside CI: `make crossings` (doc/crossings.md,
+commit 8f8b785, before the comparator squarer, the AGC at 8/7 and the sink at 20.5 x IREF),
+`make compare` (doc/design-notes.md, commit fe15284, before the sink's change), `make agc-settle`
+(doc/design-notes.md: tt and ss at fe15284, ff at aafefd2), `make model-records`
+(doc/model-records.md: the model's start-up, RDY_SEL and code steps at tt, ss and ff), `make
+load-curves` and `make plots`.
 
 ## Set-up
 

@@ -21,7 +21,7 @@ to 1.98 V supply.
 
 | block | file | what it does |
 |---|---|---|
-| xo_core | ip/xo_core.sp | M1 (480/1) in an isolated p-well with its body at XS; CA 16 pF from XI to XS, CB 3.75 pF from XS to VSS; a self-cascoded nfet mirror from IREF sinks 67.5 uA (low range) or 257.5 uA (high range) at rest |
+| xo_core | ip/xo_core.sp | M1 (480/1) in an isolated p-well with its body at XS; CA 16 pF from XI to XS, CB 3.75 pF from XS to VSS; a self-cascoded nfet mirror from IREF sinks 102.5 uA (low range) or 322.5 uA (high range) at rest |
 | xo_agc | ip/xo_agc.sp | a weak-inversion pfet detector on XS that lowers the sink's gate VBS through its own mirror stage, so no other bias moves with the oscillation |
 | xo_varcap | ip/xo_varcap.sp | four fine segments (1.52, 3.04, 3.8, 3.8 pF MIMs, each over a triode nfet with a staggered threshold) on VCTRL, and a binary coarse bank of 0.55 pF units on TRIM_CAP |
 | xo_sq | ip/xo_sq.sp | XS AC-coupled into a self-biased lvt inverter (L = 2) held at its trip point by a complementary pseudo-resistor, its twin, a Schmitt inverter and an output inverter: CKRAW; no bias from VBN |
@@ -55,37 +55,38 @@ Corners: tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) an
 85 C, resistors and capacitors low), as signoff/vanxo.limits.toml sets them; a bench that sweeps
 temperature or supply does so at each corner's process. "Extracted" is xo_core and xo_varcap
 extracted from their layouts with the rest of the macro as schematic. The per-corner cells and
-the worst come from the CI run on a clean clone of commit 24e4a89 (`.ci/run`, empty HOME), where
-every row was met (its faults stage failed on the sensor fault's trim, mended in the next commit).
+the worst come from the CI run on a clean clone of commit aafefd2 (`.ci/run`, empty HOME), where
+every row of signoff/vanxo.toml was met and each planted fault failed its row.
 
 | figure | limit | tt | ss | ff | worst (where) | from |
 |---|---|---|---|---|---|---|
-| Rn, low range, worst over VCTRL and TRIM_CAP (sustain_ac) | >= 250 ohm | 270.6 ohm | 278.1 ohm | 268.6 ohm | 268.6 ohm (ff) | extracted |
-| Rn, high range (sustain_ac) | >= 700 ohm | 787.6 ohm | 815.5 ohm | 783.9 ohm | 783.9 ohm (ff) | extracted |
-| Rn over 10 mismatch samples, low and high (rn_*_mc) | >= 250, 700 ohm | 261.9, 781.9 ohm | | | 261.9, 781.9 ohm (sample 1) | extracted |
-| pulling span, worst code and range (sustain_ac) | >= 80 ppm | 87.1 ppm | 84.3 ppm | 88.9 ppm | 84.3 ppm (ss) | extracted |
-| pulling span over 10 mismatch samples | >= 80 ppm | 87.07 ppm | | | 87.07 ppm (sample 6) | extracted |
-| overlap of neighbouring TRIM_CAP windows, low and high | >= 66 ppm | 85.1, 85.5 ppm | 82.4, 82.3 ppm | 86.9, 88.1 ppm | 82.4, 82.3 ppm (ss) | extracted |
-| error after trim, both ranges, 1.62 to 1.98 V (trim) | <= 2 ppm (stretch 1 ppm) | 0.61 ppm | | | 0.61 ppm | extracted core, schematic compensation |
-| error after trim over 5 mismatch samples, each trimmed | <= 2 ppm | 0.62 to 1.72 ppm | | | 1.72 ppm (sample 3) | extracted |
-| error after trim, crystals of 0 and 8 arcmin half a coarse step off (trim_0arcmin, trim_8arcmin) | <= 2 ppm | 1.37, 1.18 ppm | | | 1.37 ppm | extracted |
-| frequency shift over 1.62 to 1.98 V, trim fixed (supply) | <= 1 ppm | 0.30 ppm | 0.44 ppm | 0.47 ppm | 0.47 ppm (ff) | extracted |
-| supply current, low range, in regulation at mid-codes (osc) | <= 160 uA | 68.6 uA | | | 68.6 uA | extracted |
-| envelope ratio from half the regulated amplitude, low and high (osc) | >= 1 | 1.083, 1.180 | 1.147, 1.250 | 1.080, 1.151 | 1.080, 1.151 (ff) | extracted |
-| envelope ratio from twice, low and high (osc_twice) | <= 1 | 0.944, 0.914 | 0.956, 0.926 | 0.966, 0.936 | 0.966, 0.936 (ff) | extracted |
+| Rn, low range, worst over VCTRL and TRIM_CAP (sustain_ac) | >= 250 ohm | 409.2 ohm | 416.8 ohm | 410.9 ohm | 409.2 ohm (tt) | extracted |
+| Rn, high range (sustain_ac) | >= 700 ohm | 816.2 ohm | 847.9 ohm | 794.7 ohm | 794.7 ohm (ff) | extracted |
+| Rn at 85 C, 1.62 and 1.98 V, low and high (rn_low_hot, rn_high_hot; ss with res and cap high) | >= 250, 700 ohm | 351.2, 774.0 ohm | 296.9, 731.6 ohm | | 296.9, 731.6 ohm (ss, 1.62 V) | extracted |
+| Rn over 10 mismatch samples, low and high (rn_*_mc) | >= 250, 700 ohm | 391.6, 811.3 ohm | | | 391.6, 811.3 ohm (samples 1, 3) | extracted |
+| pulling span, worst code and range (sustain_ac) | >= 80 ppm | 85.2 ppm | 82.6 ppm | 86.7 ppm | 82.6 ppm (ss) | extracted |
+| pulling span over 10 mismatch samples | >= 80 ppm | 85.20 ppm | | | 85.20 ppm (sample 3) | extracted |
+| overlap of neighbouring TRIM_CAP windows, low and high | >= 66 ppm | 83.3, 83.7 ppm | 80.8, 80.7 ppm | 84.7, 86.1 ppm | 80.8, 80.7 ppm (ss) | extracted |
+| error after trim, both ranges, 1.62 to 1.98 V (trim) | <= 2 ppm (stretch 1 ppm) | 0.53 ppm | | | 0.53 ppm | extracted core, schematic compensation |
+| error after trim over 5 mismatch samples, each trimmed | <= 2 ppm | 0.64 to 1.83 ppm | | | 1.83 ppm (sample 3) | extracted |
+| error after trim, crystals of 0 and 8 arcmin half a coarse step off (trim_0arcmin, trim_8arcmin) | <= 2 ppm | 1.30, 1.03 ppm | | | 1.30 ppm | extracted |
+| frequency shift over 1.62 to 1.98 V, trim fixed (supply) | <= 1 ppm | 0.30 ppm | 0.43 ppm | 0.47 ppm | 0.47 ppm (ff) | extracted |
+| supply current, low range, in regulation at mid-codes (osc) | <= 160 uA | 70.4 uA | | | 70.4 uA | extracted |
+| envelope ratio from half the regulated amplitude, low and high (osc) | >= 1 | 1.133, 1.187 | 1.204, 1.268 | 1.120, 1.163 | 1.120, 1.163 (ff) | extracted |
+| envelope ratio from twice, low and high (osc_twice) | <= 1 | 0.945, 0.915 | 0.957, 0.927 | 0.966, 0.936 | 0.966, 0.936 (ff) | extracted |
 | CLK_OUT rises in the last 20 cycles from twice (osc_twice, clk_twice) | >= 20 | 20 | 20 | 20 | 20 | extracted |
-| regulated XI swing, mid codes and the load's extremes (osc, regulated runs) | <= 300 mVpp | 252.1 mVpp | 204.8 mVpp | 286.8 mVpp | 286.8 mVpp (ff) | extracted |
-| least regulated XS swing (osc, regulated runs) | >= 80 mVpp | 115.4 mVpp | 96.2 mVpp | 129.5 mVpp | 96.2 mVpp (ss) | extracted |
-| CLK_OUT duty in the regulated runs (stretch) | 45 to 55 % | 51.6 % | 48.5 % | 49.4 % | 48.5 % (ss) | extracted |
+| regulated XI swing, mid codes and the load's extremes (osc, regulated runs) | <= 300 mVpp | 248.5 mVpp | 198.9 mVpp | 277.4 mVpp | 277.4 mVpp (ff) | extracted |
+| least regulated XS swing (osc, regulated runs) | >= 80 mVpp | 116.5 mVpp | 94.8 mVpp | 128.2 mVpp | 94.8 mVpp (ss) | extracted |
+| CLK_OUT duty in the regulated runs (stretch) | 45 to 55 % | 51.6 % | 48.6 % | 49.4 % | 48.6 % (ss) | extracted |
 | CKRAW edges in 16 cycles at 60 mVpp, 10 samples (sq_cycles_mc) | >= 16 | 16 | 16 | 16 | 16 in every sample | schematic |
 | CLK_OUT duty in those samples (sq_duty_mc, stretch) | 45 to 55 % | 51.84 to 53.24 % | 45.84 to 49.16 % | 51.20 to 52.68 % | 45.84 % (ss sample 1) | schematic |
 | squarer start-up from the supply ramp (start_sq) | <= 50 us | 2.25 us | 3.09 us | 1.82 us | 3.09 us (ss) | schematic |
 | sensor nonlinearity after a gain and offset fit (sensor_dc) | <= 1.0 C | 0.11 C | 0.09 C | 0.14 C | 0.14 C (ff) | schematic |
 | phase margin, sensor and generator loops (stab_sensor, stab_gen) | >= 45 deg | 66.9, 57.5 deg | 68.6, 64.2 deg | 65.0, 52.6 deg | 65.0, 52.6 deg (ff) | schematic |
-| model against transistors, f(T) after trim (model) | <= 0.5 ppm | 0.25 ppm | | | 0.25 ppm | model against extracted |
+| model against transistors, f(T) after trim (model) | <= 0.5 ppm | 0.24 ppm | | | 0.24 ppm | model against extracted |
 | clock-ready logic: failures, unknowns (logic) | 0 | 0, 0 | | | 0, 0 | RTL with the model |
 | routed logic: violations, setup and hold slack (flow) | 0, >= 0 | 0, 37.4 ns, 0.107 ns | | | 0, 37.4 ns, 0.107 ns | routed netlist |
-| xo_core alone: core current low and high (signoff/xo_core.toml) | <= 70, 400 uA | 67.5, 257.2 uA | 67.5, 257.3 uA | 67.5, 257.2 uA | 67.5, 257.3 uA (ss) | extracted |
+| xo_core alone: core current at rest, low and high (signoff/xo_core.toml; 70 uA is the architecture's budget, not met) | <= 70, 400 uA | 102.5, 322.2 uA | 102.5, 322.3 uA | 102.5, 322.2 uA | 102.5 (ff), 322.3 uA (ss) | extracted |
 | xo_varcap alone: fine swing (signoff/xo_varcap.toml) | >= 10 pF | 12.10 pF | 13.55 pF | 10.73 pF | 10.73 pF (ff) | extracted |
 | time from power-up to the squarer's threshold, low and high range (not a row) | | 2.27, 0.76 ms | 2.85, 0.84 ms | 1.91, 0.69 ms | | model, Rn extracted (model records, a39dd25) |
 | time from power-up to settled, low and high range (not a row) | | 3.33, 1.11 ms | 4.17, 1.23 ms | 2.79, 1.01 ms | | model, Rn extracted (model records, a39dd25) |
@@ -222,15 +223,16 @@ If your crystal's ESR or your start-up conditions lie outside these, take RDY_SE
 
 ## Amplitude regulation
 
-The oscillator starts with the full core current (67.5 uA low range, 257.5 uA high range); as it
+The oscillator starts with the full core current (102.5 uA low range, 322.5 uA high range); as it
 grows, a weak-inversion detector on XS lowers the current of the core's sink through its own mirror
 stage, so the bias of the sensor and the generator never moves with the oscillation. The detector
-holds XS's swing in proportion to absolute temperature. In regulation XI swings 0.14 to 0.15 Vpp
-at ss, 0.19 to 0.20 Vpp at tt and 0.26 Vpp at ff at mid-codes, and at most 0.29 Vpp with the
-heaviest load (TRIM_CAP 7, VCTRL 1.2 V); XS swings at least 96 mVpp (osc's runs started at the
-regulated state, at each corner, CI run of commit 24e4a89). From 0.8 and 1.2 of its regulated amplitude the loop settles without overshoot at
-tt, ss and ff; at ff it still moves about 0.2 % a thousand cycles at cycle 6,000 (make agc-settle,
-commit fe15284, doc/design-notes.md).
+holds XS's swing in proportion to absolute temperature. In regulation XI swings 0.13 to 0.14 Vpp
+at ss, 0.19 Vpp at tt and 0.25 Vpp at ff at mid-codes, and at most 0.28 Vpp with the heaviest
+load (TRIM_CAP 7, VCTRL 1.2 V); XS swings at least 95 mVpp (osc's runs started at the regulated
+state, at each corner, CI run of commit aafefd2). From 0.8 and 1.2 of its regulated amplitude the
+loop settles without overshoot: at ff it moves at most 0.15 % a thousand cycles at cycle 6,000
+(make agc-settle's bench at ff, commit aafefd2); at tt and ss the record is from commit fe15284,
+before the sink's change (doc/design-notes.md).
 
 ## Clock squarer
 

@@ -809,3 +809,65 @@ signoff/vanxo.toml logic flow`). Yosys and ABC map the counter's gates in anothe
 against 122); the pins on CKRAW that the transistor benches load (build/logic/clkready_ckraw.sp,
 clkready_clock.sp) are unchanged, and the routed flow reads no violation, setup slack 37.377 ns and
 hold slack 0.107 ns, as before.
+
+## xo_core: Rn at 85 C with typical and slow transistors (rows rn_low_hot, rn_high_hot)
+Seen: `signoff sim signoff/vanxo.toml sustain_ac --corner tt,ss --at temp=85 --at vdd=1.62,1.98`
+(xo_core and xo_varcap extracted) on commit 1f89f90 gave rn_low 221.7 and 222.8 ohm at tt, 171.0
+and 172.2 ohm at ss with res and cap high, against 250; rn_high 720.0 and 721.8 ohm at tt, 661.8 and
+664.4 ohm at ss, against 700. The worst point was TRIM_CAP 0 at VCTRL 0.60 to 0.65 V. The sign-off
+corners put 85 C only with fast transistors and low capacitance, where rn_low read 268.6 ohm, and the
+crossing corners ran fast transistors alone at 85 C (crossings_rn listed those misses).
+Cause: M1 runs near weak inversion at the current the mirror fixes (67.5 uA low, 257.5 uA high at
+rest), so its gm falls with absolute temperature, and at ss the high MIM capacitance lowers Rn
+further. The loop is idle at rest, so the loss is the sustaining circuit's own.
+Trials on the schematic (the sink's fingers of 10/1, 2.5 uA each; tt and ss at 85 C, 1.62 V):
+
+| MS1, MS2 fingers | at rest, low and high | rn_low tt, ss | rn_high tt, ss |
+|---|---|---|---|
+| 27, 76 (before) | 67.5, 257.5 uA | 222.7, 171.6 ohm | 722.3, 668.1 ohm |
+| 34, 76 | 85, 275 uA | 301.1, 245.8 ohm | 739.4, 689.6 ohm |
+| 36, 84 | 90, 300 uA | 319.4, 265.9 ohm | 757.5, 715.8 ohm |
+| 40, 76 | 100, 290 uA | 356.0, 299.3 ohm | 751.9, 705.9 ohm |
+| 40, 88 | 100, 320 uA | 355.3, 298.9 ohm | 765.1, 733.6 ohm |
+| 40, 88, M1 560/1 | 100, 320 uA | 352.9, 297.1 ohm | 763.8, 735.0 ohm |
+| 41, 88 (kept) | 102.5, 322.5 uA | 364.1, 306.9 ohm | 765.9, 735.7 ohm |
+
+A wider M1 gave nothing; Rn follows the current. From 85 uA on, the worst point moves to TRIM_CAP 7
+at VCTRL 0.7 V.
+Fix: the low-range sink 41 fingers (20.5 x IREF) and the RANGE leg 88 (322.5 uA in all); the replica
+MR 24/1 (M1/20), so that XS = VBN at equal density in the low range as before. The drawn rows grew
+26 fingers each, and RB moved left of the sink row with a metal4 jog to CA's contact column. The
+wider sink made the amplitude loop's VBS travel further from rest to the sustaining current: with
+the detector's mirror at 32/7 the regulated XI read 304.5 mVpp at ff (agc_swing, limit 300); at 48/7
+(XMNB and XMNB2 12/1) 277.4 mVpp, and 198.9 mVpp at ss with XS at 94.8 mVpp (osc at ff and ss on
+commit aafefd2's sources).
+Extracted, in CI of aafefd2 (`.ci/run` on a clean clone, 4224 s, every row of vanxo.toml met):
+rn_low 409.2 ohm at tt, rn_high 794.7 ohm at ff, pull_span 82.6 ppm at ss (84.3 before: the
+cascodes' drains add to XS); rn_low_hot 296.9 ohm and rn_high_hot 731.6 ohm at ss, 85 C, 1.62 V;
+ferr_trim 0.53 ppm, ferr_trim_mc 0.64 to 1.83 ppm; idd_low 70.4 uA; agc_swing 277.4 mVpp at ff;
+sq_swing 94.8 mVpp at ss. 24 samples at tt: rn_low 386.7 to 434.3 ohm (below). At the four
+crossing corners of benches/records.toml
+(`signoff sim benches/records.toml sustain_ac --corner slow_cold,fast_hot_low,ss_rc_low,ff_rc_high
+--samples 0`) rn_low 296.8 ohm and rn_high 763.3 ohm at ff, 85 C, 1.98 V with res and cap high (180
+and 656 ohm in doc/crossings.md), 348.3 and 803.5 ohm at ff, 85 C, 1.62 V (215 ohm): crossings_rn
+leaves the pending list, while doc/crossings.md keeps its other benches from commit 8f8b785.
+The core now takes 102.5 uA at rest in the low range, above the architecture's 70 uA budget for
+xo_core: core_low (signoff/xo_core.toml) stands in signoff/pending. The specification's row, the
+supply current in regulation, holds (idd_low).
+The amplitude loop after the change (`signoff sim benches/records.toml agc_settle --corner ff`,
+the make agc-settle bench at ff): from 0.8 and 1.2 of the regulated motional current the low range
+ends on 106.90 and 107.01 uA and the high range on 101.96 and 102.08 uA; over the last 1,000 of
+6,000 cycles the envelope moves at most 0.071 % peak to peak, and its mean differs from the 1,000
+cycles before by at most 0.15 % (0.27 % before), each start still on its own side: the loop is
+faster and still overdamped.
+
+## Start-up margin over mismatch (R35): the estimate withdrawn
+The pending row and the review table said that about 1e-3 of parts lose the 250 ohm margin, an
+estimate from the review's detector sigma and its injected excess. That was not what the
+sustaining circuit gives over mismatch: `signoff sim signoff/vanxo.toml sustain_ac --corner tt
+--samples 24` (loop at rest, xo_core and xo_varcap extracted) on commit 1f89f90 gave rn_low 248.0
+to 282.9 ohm, sigma 8.9 ohm about a mean of 269.6, with sample 12 below 250 ohm, which the ten
+fixed samples (261.9 ohm at worst) did not show. After the sink's change above, the same run on
+commit aafefd2 gave 386.7 to 434.3 ohm, sigma 12.6 ohm about a mean of 410.3: no sample below
+250 ohm. The detector's own margin at rest (a DC bench of 200 samples) is still not built
+(review_R35).
