@@ -35,24 +35,24 @@ module logic_reset;
   int samples = 0;
   always @(negedge rst_n) armed = 1;
 
+  // One unknown counted, the first ten shown
+  function automatic void count_unknown(input string what);
+    unknowns++;
+    if (unknowns <= 10) $display("unknown at %0.1f ns%0s", $realtime, what);
+  endfunction
+
+  function automatic string copies_state();
+    return $sformatf(": CLK_OUT %b READY %b CKRAW %b RST_N %b", clk_out, ready, ckraw, rst_n);
+  endfunction
+
   always #0.5
     if (armed) begin
       samples++;
-      if ($isunknown(clk_out) || $isunknown(ready)) begin
-        unknowns++;
-        if (unknowns <= 10)
-          $display("unknown at %0.1f ns: CLK_OUT %b READY %b CKRAW %b RST_N %b", $realtime,
-                   clk_out, ready, ckraw, rst_n);
-      end
+      if ($isunknown(clk_out) || $isunknown(ready)) count_unknown(copies_state());
     end
 
   always @(clk_out or ready)
-    if (armed && ($isunknown(clk_out) || $isunknown(ready))) begin
-      unknowns++;
-      if (unknowns <= 10)
-        $display("unknown at %0.1f ns: CLK_OUT %b READY %b CKRAW %b RST_N %b", $realtime, clk_out,
-                 ready, ckraw, rst_n);
-    end
+    if (armed && ($isunknown(clk_out) || $isunknown(ready))) count_unknown(copies_state());
 
   // A fourth copy in reset from time zero
   // RST_N is low from the start, with no edge, and CKRAW is still, as at power-up before the
@@ -69,24 +69,20 @@ module logic_reset;
       .READY  (held_ready)
   );
 
+  function automatic string held_state();
+    return $sformatf(" in the copy reset from time zero: CLK_OUT %b READY %b", held_clk_out,
+                     held_ready);
+  endfunction
+
   always #0.5 begin
     samples++;
-    if ($isunknown(held_clk_out) || $isunknown(held_ready)) begin
-      unknowns++;
-      if (unknowns <= 10)
-        $display("unknown at %0.1f ns in the copy reset from time zero: CLK_OUT %b READY %b",
-                 $realtime, held_clk_out, held_ready);
-    end
+    if ($isunknown(held_clk_out) || $isunknown(held_ready)) count_unknown(held_state());
   end
 
   // Time zero's own deltas are left out: every net starts unknown there, before its first update.
   always @(held_clk_out or held_ready)
-    if ($realtime > 0 && ($isunknown(held_clk_out) || $isunknown(held_ready))) begin
-      unknowns++;
-      if (unknowns <= 10)
-        $display("unknown at %0.1f ns in the copy reset from time zero: CLK_OUT %b READY %b",
-                 $realtime, held_clk_out, held_ready);
-    end
+    if ($realtime > 0 && ($isunknown(held_clk_out) || $isunknown(held_ready)))
+      count_unknown(held_state());
 
   // Start stopped clocks without an edge
   task automatic start_all();
