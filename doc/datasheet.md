@@ -88,15 +88,16 @@ every row of signoff/vanxo.toml was met and each planted fault failed its row.
 | routed logic: violations, setup and hold slack (flow) | 0, >= 0 | 0, 37.4 ns, 0.107 ns | | | 0, 37.4 ns, 0.107 ns | routed netlist |
 | xo_core alone: core current at rest, low and high (signoff/xo_core.toml; 70 uA is the architecture's budget, not met) | <= 70, 400 uA | 102.5, 322.2 uA | 102.5, 322.3 uA | 102.5, 322.2 uA | 102.5 (ff), 322.3 uA (ss) | extracted |
 | xo_varcap alone: fine swing (signoff/xo_varcap.toml) | >= 10 pF | 12.10 pF | 13.55 pF | 10.73 pF | 10.73 pF (ff) | extracted |
-| time from power-up to the squarer's threshold, low and high range (not a row) | | 2.27, 0.76 ms | 2.85, 0.84 ms | 1.91, 0.69 ms | | model, Rn extracted (model records, a39dd25) |
-| time from power-up to settled, low and high range (not a row) | | 3.33, 1.11 ms | 4.17, 1.23 ms | 2.79, 1.01 ms | | model, Rn extracted (model records, a39dd25) |
-| error after trim, low and high range, 1.62 to 1.98 V (the model bench's trim; a row at tt only) | <= 2 ppm at tt | 0.56, 0.44 ppm | 0.57, 0.38 ppm | 1.23, 1.04 ppm | | extracted core, schematic compensation (model records, a39dd25) |
-| model against transistors, low and high range (the model bench) | <= 0.5 ppm at tt | 0.62, 0.65 ppm | 0.77, 0.89 ppm | 1.19, 1.94 ppm | | model (model records, a39dd25) |
+| time from power-up to the squarer's threshold, low and high range (not a row) | | 1.36, 0.68 ms | 1.59, 0.76 ms | 1.15, 0.60 ms | | model, Rn extracted (model records, aafefd2) |
+| time from power-up to settled, low and high range (not a row) | | 1.99, 0.99 ms | 2.32, 1.11 ms | 1.71, 0.89 ms | | model, Rn extracted (model records, aafefd2) |
+| error after trim, low and high range, 1.62 to 1.98 V (the model bench's trim; a row at tt only) | <= 2 ppm at tt | 0.40, 0.53 ppm | 0.49, 0.58 ppm | 1.30, 1.16 ppm | | extracted core, schematic compensation (model records, aafefd2) |
+| model against transistors, low and high range (the model bench; model_dev is the worse at tt) | <= 0.5 ppm at tt | 0.09, 0.24 ppm | 0.15, 0.21 ppm | 0.68, 0.21 ppm | | model against extracted (model records, aafefd2) |
 
 Cells left empty are rows that run at tt alone. CI ran each configuration's rows through `signoff
 run`; the README's table names the same runs. The last four rows come from the model bench run at
 each corner outside CI (`signoff sim signoff/vanxo.toml model --corner tt,ss,ff --samples 0 -j 3
---out build/records/model` at commit a39dd25, then tools/model_records.py; doc/model-records.md);
+--out build/records/model` on commit aafefd2's netlists, then tools/model_records.py;
+doc/model-records.md);
 the trim there ran at ss and ff as well as at tt.
 
 ## The bench crystal
@@ -168,31 +169,31 @@ CKRAW cycles from the first toggle before CLK_OUT runs. From the real-number mod
 
 | corner | range | tau | threshold reached | settled | CKRAW cycles from the threshold to settled | least RDY_SEL |
 |---|---|---|---|---|---|---|
-| tt | low | 229 us | 2.27 ms | 3.33 ms | 13,510 | 10 |
-| tt | high | 76 us | 0.76 ms | 1.11 ms | 4,495 | 9 |
-| ss | low | 288 us | 2.85 ms | 4.17 ms | 16,939 | 11 |
-| ss | high | 85 us | 0.84 ms | 1.23 ms | 5,016 | 9 |
-| ff | low | 193 us | 1.91 ms | 2.79 ms | 11,351 | 10 |
-| ff | high | 70 us | 0.69 ms | 1.01 ms | 4,103 | 9 |
+| tt | low | 137 us | 1.36 ms | 1.99 ms | 8,090 | 9 |
+| tt | high | 68 us | 0.68 ms | 0.99 ms | 4,033 | 8 |
+| ss | low | 159 us | 1.59 ms | 2.32 ms | 9,393 | 10 |
+| ss | high | 76 us | 0.76 ms | 1.11 ms | 4,480 | 9 |
+| ff | low | 122 us | 1.15 ms | 1.71 ms | 7,155 | 9 |
+| ff | high | 63 us | 0.60 ms | 0.89 ms | 3,712 | 8 |
 
 "Settled" is the later of the envelope within 1 % of its regulated amplitude and 4.6 tau past the
 threshold; in the model the second is always the later. In each case the model's own clock-ready
 logic, run at that RDY_SEL, raised READY after the settling and, one code lower, before it.
 
-Set RDY_SEL to 11 (32,768 CKRAW cycles, 2.56 ms at 12.8 MHz): it covers both ranges at every
+Set RDY_SEL to 10 (16,384 CKRAW cycles, 1.28 ms at 12.8 MHz): it covers both ranges at every
 corner run here. RDY_SEL 9 would do for the high range alone. Know what these figures rest on:
 
 - the envelope at power-up (1 uV) and the squarer's threshold (20 mV) are design values of the
   model, not block runs; each factor of 10 in their ratio moves the threshold by 2.3 tau;
 - Rn is taken at 27 C, VCTRL 0.7 V and the trimmed TRIM_CAP at each corner's process; at other
   temperatures and codes Rn, and so tau, differs (see the Rn plot: the low range's Rn falls to about
-  270 ohm near VCTRL 0.7 V and rises to 520 to 610 ohm at 0.2 V at tt);
+  410 to 440 ohm near VCTRL 0.7 V and rises to 720 to 800 ohm at 0.2 V at tt);
 - the model holds the envelope at the regulated amplitude at once, while the transistors' loop
   approaches it without overshoot over a few thousand cycles (make agc-settle); the 4.6 tau margin,
-  4,100 to 17,000 CKRAW cycles, is meant to cover that approach. No transistor run starts the
+  3,700 to 9,400 CKRAW cycles, is meant to cover that approach. No transistor run starts the
   oscillator from rest yet, so this margin is not checked against the transistors.
 
-If your crystal's ESR or your start-up conditions lie outside these, take RDY_SEL 12.
+If your crystal's ESR or your start-up conditions lie outside these, take RDY_SEL 11.
 
 ## Clock-ready behaviour
 
@@ -267,13 +268,13 @@ squarer_rest_noise).
 Frequency against temperature before trim (the bench crystal into CL_spec, compensation off: the
 same at every corner and range) and after trim at tt, ss and ff. "Transistors" is the trim's
 verified curve (xo_core and xo_varcap extracted, the rest schematic, at 1.80 V), "model" the
-real-number model at the same codes (model bench, `signoff sim signoff/vanxo.toml model --corner tt,ss,ff --samples 0 -j 3 --out build/records/model` at commit a39dd25):
+real-number model at the same codes (model bench, `signoff sim signoff/vanxo.toml model --corner tt,ss,ff --samples 0 -j 3 --out build/records/model` on commit aafefd2's netlists):
 
 ![frequency against temperature](freq_temp.png)
 
 Rn at the nominal bias and CL at the sustaining point against VCTRL, tt, 27 C, 1.80 V, TRIM_CAP 0,
 4 and 7 (transistors: `make load-curves`, xo_core and xo_varcap extracted, the rest schematic,
-`signoff sim benches/records.toml load_curves --corner tt --samples 0 --out build/records/load_curves`, the bench of commit 97a058c):
+`signoff sim benches/records.toml load_curves --corner tt --samples 0 --out build/records/load_curves`, on commit aafefd2's netlists):
 
 ![Rn and CL against VCTRL](load_curves.png)
 
@@ -290,7 +291,7 @@ it and the 20 pF hold of the cascode gates at the bottom, each MIM's top-plate c
 of its plate. The varcap has seven columns, left to right CC2, CF2, CF3, CF4, CF1, CC1, CC0, each MIM
 above its switch: the fine segments in the middle, the coarse bank at the ends. It is not mirrored:
 one coarse column lies left of the fine ones and two right, and only CF3 and CF4, whose MIMs are
-equal, stand side by side as mirror images. The core measures 214 x 209 um,
+equal, stand side by side as mirror images. The core measures 249 x 209 um,
 the varcap 258 x 107 um. The pictures come from the GDS by tools/layout_png.py (`make layout-png`).
 
 ![xo_core](xo_core.png)

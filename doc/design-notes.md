@@ -860,6 +860,10 @@ ends on 106.90 and 107.01 uA and the high range on 101.96 and 102.08 uA; over th
 6,000 cycles the envelope moves at most 0.071 % peak to peak, and its mean differs from the 1,000
 cycles before by at most 0.15 % (0.27 % before), each start still on its own side: the loop is
 faster and still overdamped.
+Start-up in the model (`make model-records` on aafefd2's netlists, doc/model-records.md): with the
+larger Rn at rest, tau at tt fell from 229 to 137 us (low) and from 76 to 68 us (high); the least
+RDY_SEL that covers every corner went from 11 to 10. The model bench's own agreement with the
+transistors reads 0.09 and 0.24 ppm at tt, 0.68 ppm at worst (ff, low range).
 
 ## Start-up margin over mismatch (R35): the estimate withdrawn
 The pending row and the review table said that about 1e-3 of parts lose the 250 ohm margin, an
