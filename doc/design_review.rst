@@ -199,8 +199,8 @@ the benches simulate xo_core and xo_varcap extracted from their layouts, the res
    * - R30
      - Rn below its bound at two crossing corners (ff, 85 C, high capacitance)
      - high
-     - open, issue 14: more start-up bias, the worst crossing as a fourth corner
-     - signoff/pending crossings_rn; make crossings
+     - start-up bias raised (I21); the worst crossing as a fourth corner is open (issue 14)
+     - sustain_ac at benches/records.toml's crossing corners; signoff/pending review_R31
    * - R31
      - CI takes 74 minutes against an aim of 30
      - medium

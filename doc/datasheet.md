@@ -305,9 +305,9 @@ From signoff/pending, as of this version, and the model records' check of the co
 |---|---|
 | compare_gap | not met: the running oscillator's frequency lies 1.5 to 4.6 ppm above the AC sustaining-point figure that the trim uses, and the gap spreads 0.22 to 2.54 ppm over -40 to 85 C against 0.1 ppm (make compare, commit fe15284); its cause is not found yet, so the error after trim is met by the AC definition only |
 | squarer_rest_noise | not met (plan R11): with the crystal still, the twin's output may rest inside the Schmitt's hysteresis with 200 to 236 mV rms of noise on it, so CKRAW may toggle at rest in silicon (the transient is noiseless) |
-| crossings_rn | not met at two crossing corners: rn_low 215 ohm at ff, 85 C, 1.62 V, and 180 ohm (rn_high 656 ohm) at ff, 85 C, 1.98 V with resistors and capacitors high (make crossings, doc/crossings.md) |
+| xo_core core_low | not met: the core takes 102.5 uA at rest in the low range against the architecture's 70 uA budget; the start-up margin at 85 C needs it (rn_low_hot). The supply current in regulation, the specification's row, is 70.4 uA at tt |
 | coarse_reach | not met (plan): the TRIM_CAP bank moves the window 92 ppm against 140 to 190 ppm |
 | cfg_cube_shape | not met (plan): the cube's shape error 0.9 to 3.0 % of its swing against about 1 % |
-| code LSB (R9) | not met in the model at tt: the largest step of f over -40..85 C is 0.72 to 0.75 ppm for TRIM_OFS, 0.89 to 0.93 ppm for TRIM_LIN, 0.29 to 0.32 ppm for TRIM_CUB and 1.5 to 1.7 ppm for TRIM_T0, and 0.27 to 0.71 ppm at the trimmed codes, against 0.2 ppm; the varactor's steepest slope sets it (doc/model-records.md) |
+| code LSB (R9) | not met in the model at tt: the largest step of f over -40..85 C is 0.72 to 0.74 ppm for TRIM_OFS, 0.87 to 0.91 ppm for TRIM_LIN, 0.28 to 0.29 ppm for TRIM_CUB and 1.5 to 1.6 ppm for TRIM_T0, and 0.26 to 0.74 ppm at the trimmed codes, against 0.2 ppm; the varactor's steepest slope sets it (doc/model-records.md) |
 | TRIM_CAP sweep | not made: the model's parameter file holds the load table of the trimmed TRIM_CAP only, so the records sweep the four fine codes alone |
 | review R27, R31, R34, R35, R37, R38 | open findings of the design review, each with its issue (doc/design_review.rst): the AC sustaining point's bias, CI's length, the transient's gap to the AC figure, the detector's margin at rest, the blocks' bench loads |
