@@ -34,6 +34,8 @@ Figures below come from the CI run on a clean clone of commit aafefd2 (`.ci/run`
 437 s; for its first half hour it shared the machine with an agc_settle run and a 24-sample
 sustain_ac run). vanxo.toml met all 37 rows and each of its four planted faults failed its row;
 xo_varcap ended SIGNOFF PASS, and xo_core SIGNOFF OPEN, with core_low in signoff/pending.
+CI of commit da7bc9b (the same netlists, with the reset test's shared counter and the documents;
+4574 s) gave every figure of vanxo.toml the same, with the same verdicts.
 "Extracted" is the drawn core and varcap extracted, with the rest of the macro as schematic.
 
 | figure | limit | worst | where | run, netlist | status |
