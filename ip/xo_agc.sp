@@ -57,8 +57,8 @@ XMNT6 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 
 XMNT7 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNT8 NA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * excess over the threshold, mirrored onto VBS
-* 1.75/1: 48/7 of the excess; at 32/7 VBS's longer travel from the sink's 20.5 x IREF at rest
-* raised the regulated XI above 300 mVpp at ff
+* 1.75/1: 48/7 of the excess, so that VBS's travel from the sink's 20.5 x IREF at rest keeps
+* the regulated XI under 300 mVpp at ff
 XMNA NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=1 ad=0.51 as=0.51 pd=4.08 ps=4.08
 XMNB VBS NA VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * high range: twice the excess, so that RD halved keeps the swing

@@ -35,8 +35,8 @@ XCBC VBC VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * ---- current sink at XS
 * Its gate VBS comes from the amplitude loop's own mirror stage, never from VBN (R24).
 * low range: 20.5 x = 102.5 uA
-* M1 runs near weak inversion at a fixed current, so its gm falls with absolute temperature; at
-* 13.5 x rn_low was 171 ohm at ss, 85 C.
+* M1 runs near weak inversion at a fixed current, so its gm falls with absolute temperature:
+* this current holds rn_low at 85 C with slow transistors and high capacitance.
 XMS1 NS1 VBS VSS VSS sky130_fd_pr__nfet_01v8 w=410 l=1 nf=41 ad=61.5 as=61.5 pd=492 ps=492
 XMC1 XS VBC NS1 VSS sky130_fd_pr__nfet_01v8_lvt w=410 l=0.5 nf=41 ad=61.5 as=61.5 pd=492 ps=492
 * RANGE leg: 44 x, 322.5 uA in all, rn_high 700 ohm at ss, 85 C with margin

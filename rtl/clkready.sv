@@ -18,7 +18,7 @@ module clkready (
   logic [1:0] sync;
   always_ff @(posedge CKRAW or negedge reset_n)
     if (!reset_n) sync <= 2'b00;
-    else        sync <= {sync[0], 1'b1};
+    else          sync <= {sync[0], 1'b1};
 
   wire running = sync[1];
 
@@ -29,11 +29,11 @@ module clkready (
   wire  [4:0]  done_bit   = {1'b0, RDY_SEL} + 5'd4;
 
   always_ff @(posedge CKRAW or negedge reset_n)
-    if (!reset_n)                 count <= '0;
+    if (!reset_n)                count <= '0;
     else if (running && !enable) count <= count_next;
 
   always_ff @(posedge CKRAW or negedge reset_n)
-    if (!reset_n)                 enable <= 1'b0;
+    if (!reset_n)                enable <= 1'b0;
     else if (running && !enable) enable <= count_next[done_bit];
 
   // Gate latch, open while CKRAW is low
@@ -59,6 +59,6 @@ module clkready (
   // Ready at the first gated edge
   always_ff @(posedge CKRAW or negedge reset_n)
     if (!reset_n) READY <= 1'b0;
-    else        READY <= gate;
+    else          READY <= gate;
 
 endmodule
